@@ -1,0 +1,39 @@
+* AGC detector: AC coupling, min-follower full-wave rectifier, replica, two filter poles
+* High_po is about 330 ohm/sq (965 ohm/um at 0.35 um width); lengths below use that.
+
+.subckt det vdd vss outp outn spp spn nb pb dp dn
+
+* coupling caps and bias resistors
+XCP outp gp sky130_fd_pr__cap_mim_m3_1 W=45 L=45 $ 4 pF, corner 130 kHz
+XCN outn gn sky130_fd_pr__cap_mim_m3_1 W=45 L=45 $ 4 pF, corner 130 kHz
+XRP gp vb vss sky130_fd_pr__res_high_po_0p35 L=300 $ 300 kohm bias feed
+XRN gn vb vss sky130_fd_pr__res_high_po_0p35 L=300 $ 300 kohm bias feed
+
+* bias at the set-point common mode
+* The main pair must sit at the replica's mean gate voltage, or the difference reads as amplitude.
+XRA spp vb vss sky130_fd_pr__res_high_po_0p35 L=500 $ light load on string
+XRB spn vb vss sky130_fd_pr__res_high_po_0p35 L=500 $ light load on string
+
+* main rectifier: min of the two gates plus VGS
+XM1 vss gp sm sm sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=4 ad=2.9 as=2.9 pd=24 ps=24 $ weak inversion, sharp min
+XM2 vss gn sm sm sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=4 ad=2.9 as=2.9 pd=24 ps=24 $ weak inversion, sharp min
+XM3 sm pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ unit tail 10 uA
+
+* replica rectifier on the DC set-point
+XM4 vss spp sr sr sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=4 ad=2.9 as=2.9 pd=24 ps=24 $ copy of XM1
+XM5 vss spn sr sr sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=4 ad=2.9 as=2.9 pd=24 ps=24 $ copy of XM2
+XM6 sr pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ copy of XM3
+
+* main filter, poles near 300 kHz and 900 kHz
+XR1N sm fn vss sky130_fd_pr__res_high_po_0p35 L=50 $ 50 kohm first pole
+XC1N fn vss sky130_fd_pr__cap_mim_m3_1 W=67 L=67 $ 9 pF first pole
+XR2N fn dn vss sky130_fd_pr__res_high_po_0p35 L=206 $ 200 kohm ripple pole
+XC2N dn vss sky130_fd_pr__cap_mim_m3_1 W=21 L=21 $ 0.9 pF ripple pole
+
+* replica filter, same network for matched DC
+XR1P sr fp vss sky130_fd_pr__res_high_po_0p35 L=50 $ copy of XR1N
+XC1P fp vss sky130_fd_pr__cap_mim_m3_1 W=67 L=67 $ copy of XC1N
+XR2P fp dp vss sky130_fd_pr__res_high_po_0p35 L=206 $ copy of XR2N
+XC2P dp vss sky130_fd_pr__cap_mim_m3_1 W=21 L=21 $ copy of XC2N
+
+.ends det

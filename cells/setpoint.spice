@@ -1,0 +1,48 @@
+* Set-point string: spp-spn is a poly ratio of vbg, 0.25 dB per tap
+* High_po 0.35 um is 965 ohm/um plus 1.26 kohm of heads; 5.73 um is 56.6 ohm/um plus 73 ohm.
+* Code 8 is 85.1 mV, not 79.6 mV: the follower rectifier's rounded minimum reads a sine
+* about 0.57 dB high against DC, and the string absorbs that so 250 mVpp regulates at code 8.
+
+.subckt setpoint vdd vss vbg sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11
++ sel12 sel13 sel14 sel15 spp spn
+
+* string from vbg to vss
+XRB vss spn vss sky130_fd_pr__res_high_po_0p35 L=91.30 $ common mode 0.36 V
+XR0 spn t0 vss sky130_fd_pr__res_high_po_0p35 L=16.78 $ code 0 level
+XR1 t0 t1 vss sky130_fd_pr__res_high_po_5p73 L=7.95 $ 0.25 dB step
+XR2 t1 t2 vss sky130_fd_pr__res_high_po_5p73 L=8.23 $ 0.25 dB step
+XR3 t2 t3 vss sky130_fd_pr__res_high_po_5p73 L=8.52 $ 0.25 dB step
+XR4 t3 t4 vss sky130_fd_pr__res_high_po_5p73 L=8.82 $ 0.25 dB step
+XR5 t4 t5 vss sky130_fd_pr__res_high_po_5p73 L=9.12 $ 0.25 dB step
+XR6 t5 t6 vss sky130_fd_pr__res_high_po_5p73 L=9.43 $ 0.25 dB step
+XR7 t6 t7 vss sky130_fd_pr__res_high_po_5p73 L=9.75 $ 0.25 dB step
+XR8 t7 t8 vss sky130_fd_pr__res_high_po_5p73 L=10.09 $ 0.25 dB step
+XR9 t8 t9 vss sky130_fd_pr__res_high_po_5p73 L=10.43 $ 0.25 dB step
+XR10 t9 t10 vss sky130_fd_pr__res_high_po_5p73 L=10.79 $ 0.25 dB step
+XR11 t10 t11 vss sky130_fd_pr__res_high_po_5p73 L=11.15 $ 0.25 dB step
+XR12 t11 t12 vss sky130_fd_pr__res_high_po_5p73 L=11.53 $ 0.25 dB step
+XR13 t12 t13 vss sky130_fd_pr__res_high_po_5p73 L=11.91 $ 0.25 dB step
+XR14 t13 t14 vss sky130_fd_pr__res_high_po_5p73 L=12.31 $ 0.25 dB step
+XR15 t14 t15 vss sky130_fd_pr__res_high_po_5p73 L=12.72 $ 0.25 dB step
+XRT t15 vbg vss sky130_fd_pr__res_high_po_0p35 L=188.79 $ string current 4 uA
+
+* tap switches
+* NMOS only: the taps sit near 0.4 V where a PMOS half would be off, and spp carries under 0.1 uA.
+XS0 t0 sel0 spp vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, no DC current
+XS1 t1 sel1 spp vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, no DC current
+XS2 t2 sel2 spp vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, no DC current
+XS3 t3 sel3 spp vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, no DC current
+XS4 t4 sel4 spp vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, no DC current
+XS5 t5 sel5 spp vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, no DC current
+XS6 t6 sel6 spp vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, no DC current
+XS7 t7 sel7 spp vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, no DC current
+XS8 t8 sel8 spp vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, no DC current
+XS9 t9 sel9 spp vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, no DC current
+XS10 t10 sel10 spp vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, no DC current
+XS11 t11 sel11 spp vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, no DC current
+XS12 t12 sel12 spp vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, no DC current
+XS13 t13 sel13 spp vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, no DC current
+XS14 t14 sel14 spp vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, no DC current
+XS15 t15 sel15 spp vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, no DC current
+
+.ends setpoint

@@ -1,0 +1,51 @@
+* Golden-ratio ladder and six tap pairs
+.subckt vga_core inp inn vcm i0 i1 i2 i3 i4 i5 sp sn vss
+
+* ladder positive line, series R
+XRP1 inp tp1 vss sky130_fd_pr__res_high_po_0p69 L=2
+XRP2 tp1 tp2 vss sky130_fd_pr__res_high_po_0p69 L=2
+XRP3 tp2 tp3 vss sky130_fd_pr__res_high_po_0p69 L=2
+XRP4 tp3 tp4 vss sky130_fd_pr__res_high_po_0p69 L=2
+XRP5 tp4 tp5 vss sky130_fd_pr__res_high_po_0p69 L=2
+
+* ladder negative line, series R
+XRN1 inn tn1 vss sky130_fd_pr__res_high_po_0p69 L=2
+XRN2 tn1 tn2 vss sky130_fd_pr__res_high_po_0p69 L=2
+XRN3 tn2 tn3 vss sky130_fd_pr__res_high_po_0p69 L=2
+XRN4 tn3 tn4 vss sky130_fd_pr__res_high_po_0p69 L=2
+XRN5 tn4 tn5 vss sky130_fd_pr__res_high_po_0p69 L=2
+
+* shunts, 2R across the lines
+XRS0A inp sh0 vss sky130_fd_pr__res_high_po_0p69 L=2
+XRS0B sh0 inn vss sky130_fd_pr__res_high_po_0p69 L=2
+XRS1A tp1 sh1 vss sky130_fd_pr__res_high_po_0p69 L=2
+XRS1B sh1 tn1 vss sky130_fd_pr__res_high_po_0p69 L=2
+XRS2A tp2 sh2 vss sky130_fd_pr__res_high_po_0p69 L=2
+XRS2B sh2 tn2 vss sky130_fd_pr__res_high_po_0p69 L=2
+XRS3A tp3 sh3 vss sky130_fd_pr__res_high_po_0p69 L=2
+XRS3B sh3 tn3 vss sky130_fd_pr__res_high_po_0p69 L=2
+XRS4A tp4 sh4 vss sky130_fd_pr__res_high_po_0p69 L=2
+XRS4B sh4 tn4 vss sky130_fd_pr__res_high_po_0p69 L=2
+
+* last shunt 0.5R per side, centre at vcm
+XRT5A tp5 vcm vss sky130_fd_pr__res_high_po_0p69 L=2
+XRT5B tp5 vcm vss sky130_fd_pr__res_high_po_0p69 L=2
+XRT5C tn5 vcm vss sky130_fd_pr__res_high_po_0p69 L=2
+XRT5D tn5 vcm vss sky130_fd_pr__res_high_po_0p69 L=2
+
+* tap 0 pair, flicker area
+XM0P sn inp i0 vss sky130_fd_pr__nfet_01v8 W=45 L=2 nf=5 ad=2.61 as=2.61 pd=54.0 ps=54.0
+XM0N sp inn i0 vss sky130_fd_pr__nfet_01v8 W=45 L=2 nf=5 ad=2.61 as=2.61 pd=54.0 ps=54.0
+
+* taps 1 to 5, weak inversion
+XM1P sn tp1 i1 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
+XM1N sp tn1 i1 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
+XM2P sn tp2 i2 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
+XM2N sp tn2 i2 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
+XM3P sn tp3 i3 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
+XM3N sp tn3 i3 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
+XM4P sn tp4 i4 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
+XM4N sp tn4 i4 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
+XM5P sn tp5 i5 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
+XM5N sp tn5 i5 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
+.ends vga_core

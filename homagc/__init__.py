@@ -1,0 +1,1 @@
+"""Measurement and production-trim code for the HOMAGC macro."""

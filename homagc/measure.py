@@ -1,0 +1,77 @@
+"""Waveform measurements for the HOMAGC benches."""
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _checked(time, value, rising=True):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 4:
+        raise MeasureError("time and value must be equal 1-D arrays of at least 4 points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("waveform holds a non-finite sample")
+    if rising and np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise strictly")
+    return time, value
+
+
+def amplitude_per_cycle(time, value, frequency):
+    """Peak-to-peak amplitude of each whole period; returns (cycle end times, amplitudes)."""
+    time, value = _checked(time, value)
+    if frequency <= 0:
+        raise MeasureError("frequency must be positive")
+    period = 1.0 / frequency
+    cycles = int(np.floor((time[-1] - time[0]) / period + 1e-9))
+    if cycles < 1:
+        raise MeasureError("waveform is shorter than one period")
+
+    # resample each period on a fine grid so that peaks between time points are not lost
+    ends, amplitudes = [], []
+    for index in range(cycles):
+        start = time[0] + index * period
+        grid = np.linspace(start, start + period, 64, endpoint=False)
+        cycle = np.interp(grid, time, value)
+        ends.append(start + period)
+        amplitudes.append(cycle.max() - cycle.min())
+    return np.array(ends), np.array(amplitudes)
+
+
+def settling_time(time, amplitude, band_db, step_time):
+    """Time after step_time for the amplitude to stay within band_db of its final value."""
+    time, amplitude = _checked(time, amplitude)
+    if band_db <= 0:
+        raise MeasureError("band must be positive")
+    if np.any(amplitude <= 0):
+        raise MeasureError("amplitude must be positive")
+    after = time > step_time
+    if after.sum() < 2:
+        raise MeasureError("no samples after the step")
+    error_db = 20 * np.log10(amplitude / amplitude[-1])
+
+    # the last quarter of the record stands for the final value, so it must be flat
+    tail = time >= time[-1] - (time[-1] - step_time) / 4
+    if np.ptp(error_db[tail]) > band_db / 2:
+        raise MeasureError("amplitude has not settled by the end of the record")
+    outside = np.nonzero(after & (np.abs(error_db) > band_db))[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == time.size - 1:
+        raise MeasureError("amplitude has not settled by the end of the record")
+    return time[last + 1] - step_time
+
+
+def gain_line(control, gain_db):
+    """Best-fit straight line of gain in dB over the control window.
+
+    Returns the span of the line over the window (dB), the most negative and the most positive
+    deviation from it (dB), and the slope (dB per unit control).
+    """
+    control, gain_db = _checked(control, gain_db, rising=False)
+    slope, offset = np.polyfit(control, gain_db, 1)
+    error = gain_db - (slope * control + offset)
+    span = abs(slope * (control.max() - control.min()))
+    return span, error.min(), error.max(), slope

@@ -1,0 +1,99 @@
+import numpy as np
+import pytest
+
+from homagc.measure import MeasureError, amplitude_per_cycle, gain_line, settling_time
+
+
+def sine(amplitude_vpp, frequency=2e6, cycles=20, points=50):
+    time = np.linspace(0, cycles / frequency, cycles * points + 1)
+    return time, amplitude_vpp / 2 * np.sin(2 * np.pi * frequency * time + 0.3)
+
+
+def test_amplitude_of_known_sine():
+    time, value = sine(0.250)
+    _, amplitude = amplitude_per_cycle(time, value, 2e6)
+    assert amplitude == pytest.approx(0.250, rel=2e-3)
+
+
+def test_amplitude_follows_a_step():
+    time, value = sine(0.1)
+    value = np.where(time > 5e-6, 2 * value, value)
+    _, amplitude = amplitude_per_cycle(time, value, 2e6)
+    assert amplitude[0] == pytest.approx(0.1, rel=5e-3)
+    assert amplitude[-1] == pytest.approx(0.2, rel=5e-3)
+
+
+@pytest.mark.parametrize("bad", [
+    (np.array([0.0, 1.0]), np.array([0.0, 1.0])),
+    (np.linspace(0, 1e-5, 10), np.full(10, np.nan)),
+    (np.linspace(0, 1e-5, 10)[::-1], np.zeros(10)),
+    (np.linspace(0, 1e-5, 10), np.zeros(9)),
+])
+def test_amplitude_rejects_garbled_input(bad):
+    with pytest.raises(MeasureError):
+        amplitude_per_cycle(*bad, 2e6)
+
+
+def test_amplitude_rejects_short_record():
+    time, value = sine(0.1, cycles=1)
+    with pytest.raises(MeasureError):
+        amplitude_per_cycle(time[:20], value[:20], 2e6)
+
+
+def exponential(final, start, tau, step=10e-6, end=60e-6):
+    time = np.linspace(0, end, 601)
+    value = np.where(time < step, start, final + (start - final) * np.exp(-(time - step) / tau))
+    return time, value
+
+
+def test_settling_of_known_exponential():
+    # 0.5 dB band around a 6 dB step: ln(1/(10**(0.5/20)-1)) time constants
+    tau = 2e-6
+    time, amplitude = exponential(0.25, 0.5, tau)
+    expected = tau * np.log((0.5 - 0.25) / (0.25 * (10 ** (0.5 / 20) - 1)))
+    assert settling_time(time, amplitude, 0.5, 10e-6) == pytest.approx(expected, rel=0.03)
+
+
+def test_settling_up_and_down_differ():
+    down = settling_time(*exponential(0.25, 0.5, 2e-6), 0.5, 10e-6)
+    up = settling_time(*exponential(0.25, 0.125, 2e-6), 0.5, 10e-6)
+    assert up < down
+
+
+def test_settling_not_reached_fails():
+    time, amplitude = exponential(0.25, 0.5, 30e-6)
+    with pytest.raises(MeasureError):
+        settling_time(time, amplitude, 0.5, 10e-6)
+
+
+def test_gain_line_of_known_law():
+    control = np.linspace(0.3, 1.3, 21)
+    ripple = 0.5 * np.sin(2 * np.pi * control / 0.2)
+    span, low, high, slope = gain_line(control, 42 * control - 20 + ripple)
+    assert slope == pytest.approx(42, rel=0.02)
+    assert span == pytest.approx(42, rel=0.02)
+    assert low == pytest.approx(-0.5, abs=0.05)
+    assert high == pytest.approx(0.5, abs=0.05)
+
+
+def test_gain_line_signs_of_error_in_both_orders():
+    control = np.linspace(0.3, 1.3, 11)
+    bump = np.zeros(11)
+    bump[3] = 0.8
+    bump[7] = -0.6
+    _, low, high, _ = gain_line(control, 40 * control + bump)
+    assert high > 0.6 and low < -0.5
+    _, low, high, _ = gain_line(control[::-1].copy(), (40 * control + bump)[::-1].copy())
+    assert high > 0.6 and low < -0.5
+
+
+def test_falling_gain_law_keeps_its_span():
+    control = np.linspace(0.3, 1.3, 11)
+    span, _, _, slope = gain_line(control, -40 * control)
+    assert slope == pytest.approx(-40)
+    assert span == pytest.approx(40)
+
+
+def test_gain_line_rejects_missing_points():
+    with pytest.raises(MeasureError):
+        gain_line([0.3, 0.4], [1.0, 2.0])
