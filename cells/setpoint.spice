@@ -24,7 +24,7 @@ XR12 t11 t12 vss sky130_fd_pr__res_high_po_5p73 L=11.53 $ 0.25 dB step
 XR13 t12 t13 vss sky130_fd_pr__res_high_po_5p73 L=11.91 $ 0.25 dB step
 XR14 t13 t14 vss sky130_fd_pr__res_high_po_5p73 L=12.31 $ 0.25 dB step
 XR15 t14 t15 vss sky130_fd_pr__res_high_po_5p73 L=12.72 $ 0.25 dB step
-XRT t15 vbg vss sky130_fd_pr__res_high_po_0p35 L=188.79 $ string current 4 uA
+XRT t15 vbg vss sky130_fd_pr__res_high_po_0p35 L=111.07 $ drops 0.9 V vbg to the string top, 4 uA
 
 * tap switches
 * NMOS only: the taps sit near 0.4 V where a PMOS half would be off, and spp carries under 0.1 uA.

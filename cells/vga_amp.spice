@@ -30,19 +30,20 @@ XRS17 ra16 ra17 vss sky130_fd_pr__res_high_po_0p35 L=93 $ 2 Mohm degeneration
 XRS18 ra17 ra18 vss sky130_fd_pr__res_high_po_0p35 L=93 $ 2 Mohm degeneration
 XRS19 ra18 ra19 vss sky130_fd_pr__res_high_po_0p35 L=93 $ 2 Mohm degeneration
 XRS20 ra19 san vss sky130_fd_pr__res_high_po_0p35 L=93 $ 2 Mohm degeneration
+XRDG s1p s1n vss sky130_fd_pr__res_high_po_1p41 L=7 $ degeneration, gain 6.5
 XT1p s1p nb vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail 40 uA
 XT1n s1n nb vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail 40 uA
 XRD1p vdd o1n vss sky130_fd_pr__res_high_po_0p35 L=16 $ 17.5 kohm, 0.7 V drop
 XRD1n vdd o1p vss sky130_fd_pr__res_high_po_0p35 L=16 $ 17.5 kohm, 0.7 V drop
 
 * second stage, nmos pair, pmos loads under common-mode control, poly differential load
-XM2p outn o1n s2 vss sky130_fd_pr__nfet_01v8 W=30 L=0.18 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ gm about 1.4 mS
-XM2n outp o1p s2 vss sky130_fd_pr__nfet_01v8 W=30 L=0.18 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ gm about 1.4 mS
+XM2p outp o1n s2 vss sky130_fd_pr__nfet_01v8 W=30 L=0.18 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ gm about 1.4 mS
+XM2n outn o1p s2 vss sky130_fd_pr__nfet_01v8 W=30 L=0.18 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ gm about 1.4 mS
 XT2 s2 nb vss vss sky130_fd_pr__nfet_01v8 W=44 L=2 nf=4 ad=6.38 as=6.38 pd=45.16 ps=45.16 $ tail 220 uA
 XL2p outp pcm vdd vdd sky130_fd_pr__pfet_01v8 W=44 L=0.5 nf=4 ad=6.38 as=6.38 pd=45.16 ps=45.16 $ load 110 uA
 XL2n outn pcm vdd vdd sky130_fd_pr__pfet_01v8 W=44 L=0.5 nf=4 ad=6.38 as=6.38 pd=45.16 ps=45.16 $ load 110 uA
-XR2p outp cmx vss sky130_fd_pr__res_high_po_1p41 L=14 $ 3.7 kohm, sets gain and pole
-XR2n outn cmx vss sky130_fd_pr__res_high_po_1p41 L=14 $ 3.7 kohm, sets gain and pole
+XR2p outp cmx vss sky130_fd_pr__res_high_po_1p41 L=18 $ 4.7 kohm, sets gain and pole
+XR2n outn cmx vss sky130_fd_pr__res_high_po_1p41 L=18 $ 4.7 kohm, sets gain and pole
 
 * common-mode reference, unit current into poly, 0.9 V flat
 XPR vr pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit 10 uA
@@ -64,7 +65,8 @@ XS1tp sap nb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.122 as=0.122 p
 XS1tn san nb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ tail 0.5 uA
 XSLd da da vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
 XSLo x da vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
-XCI x vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100 $ 20 pF integrator
+XCI1 x vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100 $ 20 pF integrator
+XCI2 x vss sky130_fd_pr__cap_mim_m3_1 W=60 L=60 $ 7 pF, corner below 20 kHz
 
 * correction pair, current into the tap load
 XS2p sp x scp vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ correction pair

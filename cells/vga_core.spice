@@ -15,9 +15,7 @@ XRN3 tn2 tn3 vss sky130_fd_pr__res_high_po_0p69 L=2
 XRN4 tn3 tn4 vss sky130_fd_pr__res_high_po_0p69 L=2
 XRN5 tn4 tn5 vss sky130_fd_pr__res_high_po_0p69 L=2
 
-* shunts, 2R across the lines
-XRS0A inp sh0 vss sky130_fd_pr__res_high_po_0p69 L=2
-XRS0B sh0 inn vss sky130_fd_pr__res_high_po_0p69 L=2
+* shunts, 2R across the lines at taps 1 to 4
 XRS1A tp1 sh1 vss sky130_fd_pr__res_high_po_0p69 L=2
 XRS1B sh1 tn1 vss sky130_fd_pr__res_high_po_0p69 L=2
 XRS2A tp2 sh2 vss sky130_fd_pr__res_high_po_0p69 L=2
@@ -34,18 +32,18 @@ XRT5C tn5 vcm vss sky130_fd_pr__res_high_po_0p69 L=2
 XRT5D tn5 vcm vss sky130_fd_pr__res_high_po_0p69 L=2
 
 * tap 0 pair, flicker area
-XM0P sn inp i0 vss sky130_fd_pr__nfet_01v8 W=45 L=2 nf=5 ad=2.61 as=2.61 pd=54.0 ps=54.0
-XM0N sp inn i0 vss sky130_fd_pr__nfet_01v8 W=45 L=2 nf=5 ad=2.61 as=2.61 pd=54.0 ps=54.0
+XM0P sp inp i0 vss sky130_fd_pr__nfet_01v8 W=45 L=2 nf=5 ad=2.61 as=2.61 pd=54.0 ps=54.0
+XM0N sn inn i0 vss sky130_fd_pr__nfet_01v8 W=45 L=2 nf=5 ad=2.61 as=2.61 pd=54.0 ps=54.0
 
 * taps 1 to 5, weak inversion
-XM1P sn tp1 i1 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
-XM1N sp tn1 i1 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
-XM2P sn tp2 i2 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
-XM2N sp tn2 i2 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
-XM3P sn tp3 i3 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
-XM3N sp tn3 i3 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
-XM4P sn tp4 i4 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
-XM4N sp tn4 i4 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
-XM5P sn tp5 i5 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
-XM5N sp tn5 i5 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
+XM1P sp tp1 i1 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
+XM1N sn tn1 i1 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
+XM2P sp tp2 i2 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
+XM2N sn tn2 i2 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
+XM3P sp tp3 i3 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
+XM3N sn tn3 i3 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
+XM4P sp tp4 i4 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
+XM4N sn tn4 i4 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
+XM5P sp tp5 i5 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
+XM5N sn tn5 i5 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
 .ends vga_core
