@@ -32,18 +32,18 @@ XRT5C tn5 vcm vss sky130_fd_pr__res_high_po_0p69 L=2
 XRT5D tn5 vcm vss sky130_fd_pr__res_high_po_0p69 L=2
 
 * tap 0 pair, flicker area
-XM0P sp inp i0 vss sky130_fd_pr__nfet_01v8 W=45 L=2 nf=5 ad=2.61 as=2.61 pd=54.0 ps=54.0
-XM0N sn inn i0 vss sky130_fd_pr__nfet_01v8 W=45 L=2 nf=5 ad=2.61 as=2.61 pd=54.0 ps=54.0
+XM0P sp inp i0 vss sky130_fd_pr__nfet_01v8 W=90 L=1 nf=10 ad=13.05 as=13.05 pd=185.8 ps=185.8
+XM0N sn inn i0 vss sky130_fd_pr__nfet_01v8 W=90 L=1 nf=10 ad=13.05 as=13.05 pd=185.8 ps=185.8
 
 * taps 1 to 5, weak inversion
-XM1P sp tp1 i1 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
-XM1N sn tn1 i1 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
-XM2P sp tp2 i2 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
-XM2N sn tn2 i2 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
-XM3P sp tp3 i3 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
-XM3N sn tn3 i3 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
-XM4P sp tp4 i4 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
-XM4N sn tn4 i4 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
-XM5P sp tp5 i5 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
-XM5N sn tn5 i5 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6
+XM1P sp tp1 i1 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2
+XM1N sn tn1 i1 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2
+XM2P sp tp2 i2 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2
+XM2N sn tn2 i2 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2
+XM3P sp tp3 i3 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2
+XM3N sn tn3 i3 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2
+XM4P sp tp4 i4 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2
+XM4N sn tn4 i4 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2
+XM5P sp tp5 i5 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2
+XM5N sn tn5 i5 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2
 .ends vga_core

@@ -1,0 +1,44 @@
+VGA gain law over the control window at 2 MHz
+
+V1 vdd 0 {vdd}
+Xbias vdd 0 vbg vcm vpiv nb pb bias
+
+* driver following vcm, 100 ohm per side
+Esp dp 0 vol='v(vcm)'
+Vdp srcp dp dc 0 ac 0.5
+Esn dn 0 vol='v(vcm)'
+Vdn srcn dn dc 0 ac -0.5
+Rsp srcp inp 100
+Rsn srcn inn 100
+
+Vc vc 0 0.8
+Xvga vdd 0 inp inn vcm vc vpiv nb pb outp outn vga
+Clp outp 0 1p
+Cln outn 0 1p
+
+.control
+set num_threads=1
+let npts = 21
+let vcs = vector(npts)/(npts-1) + 0.3
+let gain = vector(npts)
+let k = 0
+while k < npts
+  alter Vc dc = vcs[k]
+  ac lin 1 2e6 2e6
+  let gain[k] = db(v(outp)-v(outn))
+  let k = k + 1
+end
+let xm = mean(vcs)
+let ym = mean(gain)
+let slope = mean((vcs-xm)*(gain-ym))/mean((vcs-xm)*(vcs-xm))
+let fit = ym + slope*(vcs-xm)
+let dev = gain - fit
+let range = slope*(vcs[npts-1]-vcs[0])
+let errlo = vecmin(dev)
+let errhi = vecmax(dev)
+print vcs gain dev
+echo "range_db = $&range"
+echo "error_db = $&errlo"
+echo "error_db = $&errhi"
+.endc
+.end
