@@ -23,8 +23,11 @@ test:
 signoff: logic
 	signoff run signoff/homagc.toml
 
+LOOP_RUN := build/signoff/homagc.sim.loop/spec/loop/tt
+
 loop: logic
 	signoff sim signoff/homagc.toml loop --corner tt
+	PYTHONPATH=. $(PYTHON) scripts/plot_loop.py $(LOOP_RUN)/loop_wave.txt build/loop_tt.png
 
 clean:
 	rm -rf build

@@ -39,9 +39,13 @@ rtrim3 trim3_drive trim3 1k
 
 .control
 set num_threads=1
+save v(outp) v(outn) v(rssi) i(vdd)
 tran 5n 40u
-meas tran vpp pp par('v(outp)-v(outn)') from=38u to=40u
-meas tran offset avg par('v(outp)-v(outn)') from=38u to=40u
+let vout = v(outp)-v(outn)
+let vc_wave = v(rssi)
+wrdata loop_wave.txt vout vc_wave
+meas tran vpp pp vout from=38u to=40u
+meas tran offset avg vout from=38u to=40u
 meas tran idd avg i(vdd) from=38u to=40u
 meas tran ripple pp v(rssi) from=38u to=40u
 meas tran vc avg v(rssi) from=38u to=40u

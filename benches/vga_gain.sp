@@ -1,4 +1,5 @@
 VGA gain law over the control window at 2 MHz
+.include $ROOT/spice/vga.spice
 
 V1 vdd 0 {vdd}
 Xbias vdd 0 vbg vcm vpiv nb pb bias
@@ -15,6 +16,10 @@ Vc vc 0 0.8
 Xvga vdd 0 inp inn vcm vc vpiv nb pb outp outn vga
 Clp outp 0 1p
 Cln outn 0 1p
+
+* next stage: the detector with its set-point at code 8
+Xdet vdd 0 outp outn spp spn nb pb dp dn det
+Xsetpoint vdd 0 vbg nb 0 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 spp spn setpoint
 
 .control
 set num_threads=1

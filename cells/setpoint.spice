@@ -3,8 +3,21 @@
 * Code 8 is 85.1 mV, not 79.6 mV: the follower rectifier's rounded minimum reads a sine
 * about 0.57 dB high against DC, and the string absorbs that so 250 mVpp regulates at code 8.
 
-.subckt setpoint vdd vss vbg sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11
+.subckt setpoint vdd vss vbg nb sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11
 + sel12 sel13 sel14 sel15 spp spn
+
+* vbg buffer
+* The bandgap output is a tap on its core resistor, so the string's 4 uA would pull it down
+* by about 0.25 V. A unity-gain two-stage buffer drives the string instead.
+XB1 o1 vbg btail vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input side
+XB2 d2 vref btail vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ feedback side
+XB3 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
+XB4 o1 d2 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
+XB5 btail nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit tail 10 uA
+XB6 vref o1 vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=2.9 pd=19.16 ps=23.48 $ sources string and sink
+XB7 vref nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit sink 10 uA
+XBC bz vref sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pF Miller
+XBR o1 bz vss sky130_fd_pr__res_high_po_0p35 L=9 $ 10 kohm nulls RHP zero
 
 * string from vbg to vss
 XRB vss spn vss sky130_fd_pr__res_high_po_0p35 L=91.30 $ common mode 0.36 V
@@ -24,7 +37,7 @@ XR12 t11 t12 vss sky130_fd_pr__res_high_po_5p73 L=11.53 $ 0.25 dB step
 XR13 t12 t13 vss sky130_fd_pr__res_high_po_5p73 L=11.91 $ 0.25 dB step
 XR14 t13 t14 vss sky130_fd_pr__res_high_po_5p73 L=12.31 $ 0.25 dB step
 XR15 t14 t15 vss sky130_fd_pr__res_high_po_5p73 L=12.72 $ 0.25 dB step
-XRT t15 vbg vss sky130_fd_pr__res_high_po_0p35 L=111.07 $ drops 0.9 V vbg to the string top, 4 uA
+XRT t15 vref vss sky130_fd_pr__res_high_po_0p35 L=111.07 $ drops 0.9 V vbg to the string top, 4 uA
 
 * tap switches
 * NMOS only: the taps sit near 0.4 V where a PMOS half would be off, and spp carries under 0.1 uA.

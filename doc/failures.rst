@@ -35,3 +35,31 @@ Offset servo latch in vga_amp
 
 Starved common-mode amplifier in vga_amp
   The common-mode amplifier's narrow pair on a 0.83 V reference starved its tail. It uses a wider pair.
+
+Set-point pulled down by its string
+  The first whole-loop run regulated at 181 mVpp (-2.8 dB). The bandgap output is a tap on its
+  core resistor, and the set-point string's 4 uA pulled it from 0.90 to 0.65 V. The set-point cell
+  now drives its string from a unity-gain two-stage buffer on vbg. The first buffer had its inputs
+  swapped (positive feedback, string top at 1.77 V); the feedback now returns to the mirror's
+  diode side.
+
+Gain law moves with corner
+  vga_gain at ss_cold (1.62 V, -40 C) gives 47.9 dB with -1.91/+1.84 dB of error, and at ff_hot
+  36.1 dB (stand-in amplifier and bias, development run). The source degeneration of the steering
+  pairs (about 16 mV) is small next to the pair's own width of about 70 mV, so the weighting width
+  still follows kT/q. At ss_cold the residual PMOS diodes of the cascade need about 1.28 V, so the
+  stages near their threshold leave saturation. Not fixed yet: larger degeneration with a wider
+  threshold step, and a level-shifted residual diode.
+
+Interpolator current at minimum gain
+  The cascade draws Ie again at each of its four refolds, about 100 uA at minimum gain against a
+  60 uA budget. Not fixed yet: a scaled replica cascade that mirrors up only the tap currents.
+
+Noise at maximum gain
+  vga_ac gives 33.6 nV/rtHz against 25 at tt. Tap 0 runs at about 5.8 uA per device with a lower
+  gm/Id than planned, and the ladder, the source and vga_amp add to it. Not broken down by
+  contributor yet.
+
+Mirror fingers in the interpolator
+  An nf=4 diode against an nf=1 copy gave a 10 % ratio error, compounded over four refolds to
+  +2.8 dB at tap 5. The mirrors are repeated unit instances.

@@ -7,7 +7,7 @@ xvga vdd vss inp inn vcm rssi vpiv nb pb outp outn vga
 xdet vdd vss outp outn spp spn nb pb dp dn det
 
 * set-point and trim
-xsetpoint vdd vss vbg sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 spp spn setpoint
+xsetpoint vdd vss vbg nb sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 spp spn setpoint
 xtrim vdd vss clk rst_n trim_load trim0 trim1 trim2 trim3 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 trim_logic
 
 * loop integrator
