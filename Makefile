@@ -1,11 +1,23 @@
 KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIB_TT := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+VENV_READY := $(VENV)/installed
 export TMPDIR := /tmp
 
-.PHONY: all logic test signoff loop clean
+# benches call python3, which must be the venv's
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv logic test signoff loop clean
 
 all: logic
+
+venv: $(VENV_READY)
+
+$(VENV_READY): requirements.txt
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --no-cache-dir -r requirements.txt
+	touch $@
 
 logic: build/logic/trim_logic.sp
 
@@ -15,18 +27,18 @@ build/logic/trim_logic.json: rtl/trim_logic.sv scripts/synth_trim.ys
 	yosys -q -l build/logic/synth.log -s build/logic/synth.ys
 
 build/logic/trim_logic.sp: build/logic/trim_logic.json scripts/netlist_logic.py
-	$(PYTHON) scripts/netlist_logic.py $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice trim_logic $@
+	/usr/bin/python3 scripts/netlist_logic.py $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice trim_logic $@
 
-test:
+test: $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic $(VENV_READY)
 	signoff run signoff/homagc.toml
 
 LOOP_RUN := build/signoff/homagc.sim.loop/spec/loop/tt
 
-loop: logic
-	signoff sim signoff/homagc.toml loop --corner tt
+loop: logic $(VENV_READY)
+	signoff sim signoff/homagc.toml loop --corner tt --samples 0
 	PYTHONPATH=. $(PYTHON) scripts/plot_loop.py $(LOOP_RUN)/loop_wave.txt build/loop_tt.png
 
 clean:

@@ -63,3 +63,52 @@ Noise at maximum gain
 Mirror fingers in the interpolator
   An nf=4 diode against an nf=1 copy gave a 10 % ratio error, compounded over four refolds to
   +2.8 dB at tap 5. The mirrors are repeated unit instances.
+
+Trim register lost its code in the whole-circuit runs
+  The regulation bench loaded code 12 at ff_hot, code 5 on one mismatch sample at ss and code 15
+  on one at tt, and the register read back 8, 1 and 11. In each, one flop's master latch flipped
+  at a clock edge after the load while its D input held steady, and the register fed its own
+  output back through a multiplexer, so every clock edge re-captured the code. Three causes were
+  found and mended. The kit's SPICE of its standard cells gives no junction areas, so the latch
+  nodes held only gate and overlap capacitance; the benches now simulate the kit cells of
+  trim_logic from their drawn layout, extracted with junction areas and wiring capacitance. The
+  flops missed their capture with the 2 ns clock edge that the pin sees through 1 kohm, beyond
+  the cell's 1.5 ns Liberty limit; a clkbuf_2 now drives the clock, as after clock-tree synthesis.
+  Trapezoidal integration rang on the flops' inner nodes at each edge; the runs use Gear. With
+  all three, one tt mismatch sample of eight still flipped a bit 52 us after the load, so the
+  synthesis script now gates the register's clock with the kit's dlclkp_1: the flops see an edge
+  only while trim_load is high and hold their state statically in between.
+
+Temperature not applied after the trim
+  The first regulation runs did the trim at 27 C and then ran the levels at 27 C as well, because
+  ngspice ignores option temp inside a sourced script. The deck now sets the temperature from a
+  variable that the script defines, and regulation.py fails unless the log shows both analyses at
+  the intended temperatures.
+
+Regulation at the ends of the input range
+  After the production trim, 30 mVpp regulates within 0.03 dB at tt, but 4 mVpp comes out 5.7 dB
+  low (vc 1.17 V) and 224 mVpp 1.9 dB high (vc 0.53 V), so the regulation row misses at tt. At
+  ss_cold the loop does not regulate at all: vc stays near 0.76 V whatever the level, 4 mVpp is
+  19.9 dB low and 224 mVpp 11.6 dB high. The static error grows with the distance of vc from its
+  30 mVpp value, which points at the integrator's op-amp, whose NMOS input pair works near triode
+  at the detector's output common mode; at ss_cold it has almost no gain. Not fixed yet: an op-amp
+  whose input range holds the detector's output at every corner, with at least 72 dB of gain.
+
+Settling of an unregulated loop
+  At ss_cold the first settling bench reported every step settled within 2.5 us, because vc never
+  moved, so the output followed each input step with a fixed gain. A settling time is now given
+  only for a step whose final amplitude lies within the function row's 1.5 dB of 250 mVpp, and
+  the bench fails the others by name.
+
+Common-mode loop of vga_amp
+  The stability bench gives the output common-mode loop 35.0 degrees at tt and 32.4 at ff_hot,
+  with a crossover near 60 MHz. Its DC loop gain is 37 dB at tt, and the phase falls by about 110
+  degrees near 1 to 2 MHz. Breaking the loop at the load gates instead of the sense pair gives the
+  same 34.8 degrees. Not fixed yet: a compensated common-mode amplifier.
+
+Loops that starve at ss_cold
+  At 1.62 V and -40 C the stability bench shows three more faults. The vga_ctrl op-amp's PMOS
+  pair at the 0.8 V pivot leaves its tail within 4 mV of the supply, so its crossover falls from
+  2.1 MHz to 6.8 kHz, inside the AGC loop. The offset servo's correction pair is nearly off
+  (loop gain 14 dB, crossover 0.54 kHz, against 31 kHz at tt). The integrator's op-amp has 0 dB
+  of DC gain, so its output cannot go below 0.687 V. Not fixed yet.

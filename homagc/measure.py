@@ -39,6 +39,17 @@ def amplitude_per_cycle(time, value, frequency):
     return np.array(ends), np.array(amplitudes)
 
 
+def settled_amplitude(time, value, frequency, end, span):
+    """Mean peak-to-peak amplitude of the whole periods that end within span before end."""
+    ends, amplitudes = amplitude_per_cycle(time, value, frequency)
+    if span <= 0:
+        raise MeasureError("span must be positive")
+    inside = (ends > end - span - 1e-12) & (ends <= end + 1e-12)
+    if inside.sum() < 2:
+        raise MeasureError("fewer than two whole periods in the span")
+    return amplitudes[inside].mean()
+
+
 def settling_time(time, amplitude, band_db, step_time):
     """Time after step_time for the amplitude to stay within band_db of its final value."""
     time, amplitude = _checked(time, amplitude)
@@ -62,6 +73,25 @@ def settling_time(time, amplitude, band_db, step_time):
     if last == time.size - 1:
         raise MeasureError("amplitude has not settled by the end of the record")
     return time[last + 1] - step_time
+
+
+def regulated_settling_time(time, amplitude, band_db, step_time, target, bound_db):
+    """settling_time of a step whose final amplitude is regulated within bound_db of target.
+
+    A loop held at a limit follows the input with a fixed gain and so "settles" at once; such a
+    step has no settling time to give.
+    """
+    time, amplitude = _checked(time, amplitude)
+    if target <= 0 or bound_db <= 0:
+        raise MeasureError("target and bound must be positive")
+    if np.any(amplitude <= 0):
+        raise MeasureError("amplitude must be positive")
+    seconds = settling_time(time, amplitude, band_db, step_time)
+    final_db = 20 * np.log10(amplitude[-1] / target)
+    if abs(final_db) > bound_db:
+        raise MeasureError(f"final amplitude is {final_db:+.2f} dB from the target, "
+                           f"outside +-{bound_db} dB: the loop does not regulate there")
+    return seconds
 
 
 def gain_line(control, gain_db):

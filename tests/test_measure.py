@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from homagc.measure import MeasureError, amplitude_per_cycle, gain_line, settling_time
+from homagc.measure import (MeasureError, amplitude_per_cycle, gain_line,
+                            regulated_settling_time, settled_amplitude, settling_time)
 
 
 def sine(amplitude_vpp, frequency=2e6, cycles=20, points=50):
@@ -97,3 +98,34 @@ def test_falling_gain_law_keeps_its_span():
 def test_gain_line_rejects_missing_points():
     with pytest.raises(MeasureError):
         gain_line([0.3, 0.4], [1.0, 2.0])
+
+
+def test_settled_amplitude_takes_the_end_of_the_record():
+    time, value = sine(0.1, cycles=40)
+    value = np.where(time > 10e-6, 2.5 * value, value)
+    assert settled_amplitude(time, value, 2e6, 20e-6, 2e-6) == pytest.approx(0.25, rel=5e-3)
+    assert settled_amplitude(time, value, 2e6, 10e-6, 2e-6) == pytest.approx(0.1, rel=5e-3)
+
+
+def test_settled_amplitude_needs_whole_periods_in_the_span():
+    time, value = sine(0.1, cycles=40)
+    with pytest.raises(MeasureError):
+        settled_amplitude(time, value, 2e6, 20e-6, 0.4e-6)
+    with pytest.raises(MeasureError):
+        settled_amplitude(time, value, 2e6, 30e-6, 2e-6)
+
+
+def test_regulated_settling_matches_settling_when_regulated():
+    time, amplitude = exponential(0.25, 0.5, 2e-6)
+    plain = settling_time(time, amplitude, 0.5, 10e-6)
+    assert regulated_settling_time(time, amplitude, 0.5, 10e-6, 0.25, 1.5) == plain
+
+
+def test_regulated_settling_refuses_a_loop_held_at_a_limit():
+    # the output steps 6 dB and stays there, as with the control voltage at its limit
+    time = np.linspace(0, 60e-6, 601)
+    amplitude = np.where(time < 10e-6, 0.0625, 0.125)
+    with pytest.raises(MeasureError):
+        regulated_settling_time(time, amplitude, 0.5, 10e-6, 0.25, 1.5)
+    with pytest.raises(MeasureError):
+        regulated_settling_time(time, 4 * amplitude, 0.5, 10e-6, 0.25, 1.5)

@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+"""Settling time of each 6 dB step in the settling deck's record."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from homagc.measure import MeasureError, amplitude_per_cycle, regulated_settling_time  # noqa: E402
+
+BEAT_HZ = 2e6
+BAND_DB = 0.5
+SETPOINT_VPP = 0.250
+
+# the function row's untrimmed bound; a step that ends outside it is not regulated
+REGULATED_DB = 1.5
+
+# step time, window end (s), levels before and after (mVpp); the deck's vamp schedule
+STEPS = [
+    (50e-6, 90e-6, 4, 8),
+    (90e-6, 130e-6, 8, 4),
+    (160e-6, 200e-6, 30, 60),
+    (200e-6, 240e-6, 60, 30),
+    (270e-6, 310e-6, 112, 224),
+    (310e-6, 350e-6, 224, 112),
+]
+
+
+def main():
+    wave = Path(os.environ["SIGNOFF_DIR"]) / "settling_wave.txt"
+    data = np.loadtxt(wave)
+    if data.ndim != 2 or data.shape[1] != 4:
+        sys.exit(f"settling: {wave} does not hold two wrdata vectors")
+    time, vout, vc = data[:, 0], data[:, 1], data[:, 3]
+    ends, amplitude = amplitude_per_cycle(time, vout, BEAT_HZ)
+
+    failed = []
+    for start, end, before, after in STEPS:
+        name = f"{before}_to_{after}"
+        window = (ends > start) & (ends <= end)
+        ahead = (ends > start - 5e-6) & (ends <= start)
+
+        # the level before the step must have settled, or the time means little
+        drift = 20 * np.log10(amplitude[ahead].max() / amplitude[ahead].min())
+        final = amplitude[window][-1]
+        print(f"drift_before_{name}_db = {drift:.3f}")
+        print(f"final_{name}_mvpp = {final * 1e3:.1f}")
+        try:
+            seconds = regulated_settling_time(ends[window], amplitude[window], BAND_DB, start,
+                                              SETPOINT_VPP, REGULATED_DB)
+        except MeasureError as error:
+            print(f"step {before} to {after} mVpp: {error} (window {(end - start) * 1e6:.0f} us)")
+            failed.append(name)
+            continue
+        print(f"time_{name}_us = {seconds * 1e6:.2f}")
+        print(f"time_us = {seconds * 1e6:.2f}")
+
+    vc_end = vc[-1]
+    print(f"vc_end_v = {vc_end:.4f}")
+    if failed:
+        sys.exit("settling: no settling time for " + ", ".join(failed))
+
+
+if __name__ == "__main__":
+    main()

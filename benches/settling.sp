@@ -1,0 +1,28 @@
+HOMAGC settling after 6 dB input steps, 4 to 8, 30 to 60 and 112 to 224 mVpp, up and down
+.include $ROOT/spice/vga.spice
+.include $ROOT/spice/homagc.spice
+.include $ROOT/benches/fixture.spice
+
+* Steps fall on zero crossings of the 2 MHz input. settling.py holds the same schedule.
+vamp amp 0 pwl(0 4m
++ 50u 4m 50.002u 8m
++ 90u 8m 90.002u 4m
++ 130u 4m 130.002u 30m
++ 160u 30m 160.002u 60m
++ 200u 60m 200.002u 30m
++ 240u 30m 240.002u 112m
++ 270u 112m 270.002u 224m
++ 310u 224m 310.002u 112m)
+
+* start near the control voltage for 4 mVpp
+.ic v(rssi)=1.1
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(rssi)
+tran 5n 350u
+let vout = v(outp)-v(outn)
+let vc_wave = v(rssi)
+wrdata settling_wave.txt vout vc_wave
+.endc
+.end

@@ -1,0 +1,252 @@
+#!/usr/bin/env python3
+"""Loop gain of every feedback amplifier in the whole macro, at its in-loop operating point."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from homagc.loopgain import LoopGainError, margin, middlebrook, worst  # noqa: E402
+
+CONTROL = [("low", 0.4), ("mid", 0.85), ("high", 1.3)]
+SWEEP = "dec 20 0.1 10g"
+
+# single-ended breaks: loop, cell, instance path, devices, gate node
+LOOPS = [
+    ("bandgap", "bias", "xdut.xbias", ["XPA", "XPB"], "pg"),
+    ("vcm", "bias", "xdut.xbias", ["XB1"], "bfb"),
+    ("buffer", "setpoint", "xdut.xsetpoint", ["XB2"], "vref"),
+    ("ctrl", "vga_ctrl", "xdut.xvga.xctrl", ["XM1"], "sum"),
+    ("integ", "integ", "xdut.xinteg", ["XM2"], "nm"),
+    ("cmfb", "vga_amp", "xdut.xvga.xamp", ["XC1"], "cmx"),
+]
+
+# differential break of the offset servo: both correction-pair gates
+SERVO = ("servo", "vga_amp", "xdut.xvga.xamp", {"XS2p": "x", "XS2n": "da"})
+
+FIXTURE = """
+* no input; the fixture's pins at DC hold rst_n low
+* A DC operating point cannot tell which state a latch holds (with rst_n high, tt gave code 0),
+* so reset stays asserted and the register sits at the nominal code 8.
+vamp amp 0 0
+
+* held control voltage
+* With no input the AGC loop would rail vc. A DC-only servo pulls current from the integrator's
+* summing node, as a detector error would through Rint; its 1e9 s low-pass leaves under 1e-5 of
+* loop gain at the sweep's 0.1 Hz. The current is bounded at 1 uA so that a target the
+* integrator cannot reach leaves it at its limit instead of driving nm volts away.
+vtarget target 0 0.85
+ecopy copy 0 rssi 0 1
+rlow copy low 1e9
+clow low 0 1
+bhold xdut.xinteg.nm 0 i = 1u*tanh(100*v(target, low))
+"""
+
+
+def fail(message):
+    raise SystemExit(f"stability: {message}")
+
+
+def break_gates(netlist, breaks):
+    """The netlist with each (cell, device) in breaks moved from its gate node to NODE_brk."""
+    found = set()
+    cell = None
+    lines = []
+    for line in netlist.splitlines():
+        tokens = line.split()
+        if tokens and tokens[0].lower() == ".subckt":
+            cell = tokens[1]
+        elif tokens and tokens[0].lower().startswith(".ends"):
+            cell = None
+        key = (cell, tokens[0]) if tokens else None
+        if key in breaks:
+            if key in found:
+                fail(f"device {key[1]} appears twice in {key[0]}")
+            if len(tokens) < 5 or tokens[2] != breaks[key]:
+                fail(f"{key[1]} in {key[0]} does not have its gate on {breaks[key]}: {line}")
+            tokens[2] = breaks[key] + "_brk"
+            line = " ".join(tokens)
+            found.add(key)
+        lines.append(line)
+    missing = set(breaks) - found
+    if missing:
+        fail(f"devices not found in the netlist: {sorted(missing)}")
+    return "\n".join(lines) + "\n"
+
+
+def probes():
+    """Top-level probe elements, all 0 V DC with AC off."""
+    lines = ["* loop probes: driver node, sense source, injection node, series source, broken gates"]
+    for name, _, path, _, node in LOOPS:
+        lines += [f"vsense_{name} m_{name} {path}.{node} 0",
+                  f"vinj_{name} {path}.{node}_brk m_{name} dc 0 ac 0",
+                  f"iinj_{name} 0 m_{name} dc 0 ac 0"]
+    name, _, path, nodes = SERVO
+    plus, minus = nodes.values()
+    lines += ["* servo, opposite halves of a differential injection",
+              f"vservo_p {path}.{plus}_brk {path}.{plus} dc 0 ac 0",
+              f"vservo_n {path}.{minus}_brk {path}.{minus} dc 0 ac 0 180"]
+    return "\n".join(lines) + "\n"
+
+
+def control():
+    """Control section: at each control voltage, the operating point and the AC runs of every loop.
+
+    Each ac solves its own operating point from scratch; the op before them records vc and the
+    set-point code for the checks.
+    """
+    saves = ["v(rssi)", "v(xdut.xinteg.np)"] + [f"v(xdut.sel{bit})" for bit in range(16)]
+    for name, _, path, _, node in LOOPS:
+        saves += [f"v({path}.{node})", f"v({path}.{node}_brk)", f"i(vsense_{name})", f"i(vinj_{name})"]
+    name, _, path, nodes = SERVO
+    saves += [f"v({path}.{node})" for node in nodes.values()]
+    saves += [f"v({path}.{node}_brk)" for node in nodes.values()]
+
+    selects = " ".join(f"v(xdut.sel{bit})" for bit in range(16))
+    lines = [".control", "set num_threads=1", "save " + " ".join(saves)]
+    for label, vc in CONTROL:
+        lines += ["", f"* vc {vc} V", f"alter vtarget dc={vc}", "op",
+                  f"print v(rssi) {selects} > op_{label}.txt"]
+        for name, _, path, _, node in LOOPS:
+            extra = " v(rssi) v(xdut.xinteg.np)" if name == "integ" else ""
+            lines += [f"alter vinj_{name} acmag=1", f"ac {SWEEP}",
+                      f"wrdata v_{name}_{label}.txt v({path}.{node}) v({path}.{node}_brk){extra}",
+                      f"alter vinj_{name} acmag=0", "destroy all",
+                      f"alter iinj_{name} acmag=1", f"ac {SWEEP}",
+                      f"wrdata i_{name}_{label}.txt i(vsense_{name}) i(vinj_{name})",
+                      f"alter iinj_{name} acmag=0", "destroy all"]
+        name, _, path, nodes = SERVO
+        columns = " ".join(f"v({path}.{node})" for node in nodes.values())
+        columns += " " + " ".join(f"v({path}.{node}_brk)" for node in nodes.values())
+        lines += ["alter vservo_p acmag=0.5", "alter vservo_n acmag=0.5", f"ac {SWEEP}",
+                  f"wrdata v_{name}_{label}.txt {columns}",
+                  "alter vservo_p acmag=0", "alter vservo_n acmag=0", "destroy all"]
+    lines += [".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def read_complex(path, columns):
+    """wrdata of complex vectors: frequency, real, imaginary for each vector."""
+    if not path.exists():
+        fail(f"{path.name} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 3 * columns or data.shape[0] < 100:
+        fail(f"{path.name} holds {data.shape}, expected {3 * columns} columns")
+    frequency = data[:, 0]
+    return frequency, [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(columns)]
+
+
+def read_point(path):
+    if not path.exists():
+        fail(f"{path.name} was not written")
+    values = dict(re.findall(r"^(\S+)\s*=\s*(\S+)", path.read_text(), re.MULTILINE))
+    try:
+        return {key: float(value) for key, value in values.items()}
+    except ValueError:
+        fail(f"{path.name} holds a value that is not a number")
+
+
+def simulate(folder):
+    breaks = {(cell, device): node for _, cell, _, devices, node in LOOPS for device in devices}
+    breaks.update({(SERVO[1], device): node for device, node in SERVO[3].items()})
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    (folder / "cells_broken.spice").write_text(break_gates(netlist, breaks))
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+
+    includes = [os.environ["SIGNOFF_HEADER"], folder / "cells_broken.spice",
+                ROOT / "spice/vga.spice", ROOT / "spice/homagc.spice", ROOT / "benches/fixture.spice"]
+    deck = ["HOMAGC loop gains at the in-loop operating point"]
+    deck += [f".include {path}" for path in includes]
+    deck += [FIXTURE, probes(), control(), ".end"]
+    (folder / "stability_run.sp").write_text("\n".join(deck) + "\n")
+    for stale in list(folder.glob("v_*.txt")) + list(folder.glob("i_*.txt")) + list(folder.glob("op_*.txt")):
+        stale.unlink()
+
+    with open(folder / "stability.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "stability_run.sp"], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "stability.log").read_text()
+    if result.returncode != 0 or re.search(r"^\s*Error|doAnalyses|aborted|singular|transient op", text,
+                                           re.MULTILINE | re.IGNORECASE):
+        fail(f"ngspice failed, see {folder / 'stability.log'}")
+
+
+def loop_gain(folder, name, label):
+    """Frequency and complex loop gain of one loop at one control voltage."""
+    if name == SERVO[0]:
+        # differential voltage injection is enough here: both sides are MOS gates, crossover in kHz
+        frequency, (plus, minus, plus_break, minus_break) = read_complex(folder / f"v_{name}_{label}.txt", 4)
+        return frequency, -(plus - minus) / (plus_break - minus_break)
+    columns = 4 if name == "integ" else 2
+    frequency, (driver, load, *_) = read_complex(folder / f"v_{name}_{label}.txt", columns)
+    current_frequency, (sense, injected) = read_complex(folder / f"i_{name}_{label}.txt", 2)
+    if not np.allclose(frequency, current_frequency):
+        fail(f"the two runs of {name} at vc {label} differ in frequency")
+    return frequency, middlebrook(-driver / load, sense / -injected)
+
+
+def integrator_gain_db(folder, label):
+    """Open-loop gain of the integrator's op-amp at the sweep's lowest frequency, from vc over its input."""
+    _, (_, load, vc, plus) = read_complex(folder / f"v_integ_{label}.txt", 4)
+    return 20 * np.log10(abs(vc[0] / (load[0] - plus[0])))
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    simulate(folder)
+    problems = []
+
+    # operating points
+    reached = {}
+    for label, vc in CONTROL:
+        point = read_point(folder / f"op_{label}.txt")
+        high = [bit for bit in range(16) if point.get(f"v(xdut.sel{bit})", 0) > vdd / 2]
+        if len(point) != 17 or high != [8]:
+            fail(f"set-point selects {high} at vc {vc} V, expected code 8 alone")
+        reached[label] = point["v(rssi)"]
+        if abs(reached[label] - vc) > 0.01:
+            problems.append(f"vc {vc} V is not held: the integrator stops at {reached[label]:.3f} V")
+    held = [label for label, vc in CONTROL if abs(reached[label] - vc) <= 0.01]
+
+    # the points held are measured and printed, but any point or loop missing fails the run
+
+    # loop gains
+    results = {}
+    gain_db = []
+    for label in held:
+        for name, *_ in LOOPS + [SERVO]:
+            try:
+                frequency, gain = loop_gain(folder, name, label)
+                crossover, phase_margin = margin(frequency, gain)
+            except LoopGainError as error:
+                problems.append(f"{name} at vc {reached[label]:.3f} V: {error}")
+                continue
+            results.setdefault(name, []).append((phase_margin, crossover, reached[label]))
+        gain_db.append(integrator_gain_db(folder, label))
+
+    # figures
+    for label, _ in CONTROL:
+        print(f"vc_{label}_v = {reached[label]:.4f}")
+    for name, *_ in LOOPS + [SERVO]:
+        if name in results:
+            pm, fc, vc = worst(results[name])
+            print(f"pm_deg = {pm:.2f}")
+            print(f"pm_{name}_deg = {pm:.2f}")
+            print(f"fc_{name}_khz = {fc / 1e3:.4g}")
+            print(f"worst_vc_{name}_v = {vc:.3f}")
+    if gain_db:
+        print(f"dc_gain_integ_db = {min(gain_db):.2f}")
+    if problems:
+        fail("; ".join(problems))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except LoopGainError as error:
+        fail(str(error))
