@@ -90,8 +90,9 @@ measured and the bench fails there. `doc/failures.rst` explains each miss that i
 
 The plot is made by `make loop` (schematic, tt). One whole-loop transient of 40 us takes about
 40 s on one thread, a regulation run (trim and three levels, 180 us) about 3.5 minutes and a
-settling run (350 us) about 6 minutes. The whole sign-off run took 9 minutes 48 s on 8 cores with
-the logic flow already built.
+settling run (350 us) about 6 minutes. On 8 cores the whole CI run (`.ci/run` on a clean clone,
+the stock flow included) took 9 minutes, 524 s of it in `signoff run`, and `make loop` on a fresh
+clone took 1 minute.
 
 ## Sign-off
 
