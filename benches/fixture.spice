@@ -1,6 +1,4 @@
-* Whole-macro fixture: supply, macro, ADC load, input driver and digital pins.
-* The deck that includes it sets the input level as a voltage source vamp (volts give mVpp/1000
-* differential) and keeps the digital pin units rst_u, clk_u, load_u, trim0_u to trim3_u as below.
+* Whole-macro fixture: supply, macro, ADC load, input driver and digital pins
 
 vsupply vdd 0 {vdd}
 xdut vdd 0 inp inn vcm outp outn rssi trim0 trim1 trim2 trim3 trim_load clk rst_n homagc
@@ -11,6 +9,7 @@ cload_n outn 0 1p
 crssi rssi 0 1p
 
 * driver following vcm, 100 ohm per side, 2 MHz
+* The including deck sets the level with its source vamp: v(amp) in volts is the differential Vpp.
 ecm drive_cm 0 vcm 0 1
 bsig_p drive_p drive_cm v = 0.25*v(amp)*sin(4e6*pi*time)
 bsig_n drive_n drive_cm v = -0.25*v(amp)*sin(4e6*pi*time)

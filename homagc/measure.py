@@ -81,11 +81,8 @@ def regulated_settling_time(time, amplitude, band_db, step_time, target, bound_d
     A loop held at a limit follows the input with a fixed gain and so "settles" at once; such a
     step has no settling time to give.
     """
-    time, amplitude = _checked(time, amplitude)
     if target <= 0 or bound_db <= 0:
         raise MeasureError("target and bound must be positive")
-    if np.any(amplitude <= 0):
-        raise MeasureError("amplitude must be positive")
     seconds = settling_time(time, amplitude, band_db, step_time)
     final_db = 20 * np.log10(amplitude[-1] / target)
     if abs(final_db) > bound_db:
