@@ -91,8 +91,8 @@ measured and the bench fails there. `doc/failures.rst` explains each miss that i
 The plot is made by `make loop` (schematic, tt). One whole-loop transient of 40 us takes about
 40 s on one thread, a regulation run (trim and three levels, 180 us) about 3.5 minutes and a
 settling run (350 us) about 6 minutes. On 8 cores the whole CI run (`.ci/run` on a clean clone,
-the stock flow included) took 9 minutes, 524 s of it in `signoff run`, and `make loop` on a fresh
-clone took 1 minute.
+the stock flow included) took 9 and 10 minutes in two runs (524 and 597 s of it in `signoff run`),
+and `make loop` on a fresh clone took 1 minute.
 
 ## Sign-off
 
