@@ -2,7 +2,6 @@
 """Regulation after the production trim: trim at 27 C and 1.8 V, then 4, 30 and 224 mVpp at the corner."""
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from homagc.measure import settled_amplitude  # noqa: E402
+from homagc.spice import SpiceError, run_deck  # noqa: E402
 from homagc.trim import SETPOINT_VPP, trim_code  # noqa: E402
 
 BEAT_HZ = 2e6
@@ -46,8 +46,6 @@ def write_code(wave, script):
 def run(folder):
     temp = float(os.environ["SIGNOFF_TEMP"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
     (folder / "corner.cmd").write_text(
         f"*ng_script\nset corner_temp = {temp:g}\nalter vsupply dc={vdd:g}\n")
     (folder / "trim.sh").write_text(
@@ -55,18 +53,12 @@ def run(folder):
     includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                 ROOT / "spice/vga.spice", ROOT / "spice/homagc.spice",
                 ROOT / "benches/fixture.spice", ROOT / "benches/regulation.sp"]
-    deck = ["HOMAGC regulation after the production trim"]
-    deck += [f".include {path}" for path in includes] + [".end"]
-    (folder / "regulation_run.sp").write_text("\n".join(deck) + "\n")
     for stale in ("code.cmd", "code.txt", "trim_wave.txt", "levels_wave.txt"):
         (folder / stale).unlink(missing_ok=True)
-
-    with open(folder / "regulation.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "regulation_run.sp"], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "regulation.log").read_text()
-    if result.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE):
-        raise SystemExit(f"regulation: ngspice failed, see {folder / 'regulation.log'}")
+    try:
+        text = run_deck(folder, "regulation", "HOMAGC regulation after the production trim", includes)
+    except SpiceError as error:
+        raise SystemExit(f"regulation: {error}")
 
     # the trim at 27 C, the levels at the corner's own temperature
     temps = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)]

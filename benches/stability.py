@@ -2,7 +2,6 @@
 """Loop gain of every feedback amplifier in the whole macro, at its in-loop operating point."""
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from homagc.loopgain import LoopGainError, margin, middlebrook, worst  # noqa: E402
+from homagc.spice import SpiceError, run_deck  # noqa: E402
 
 CONTROL = [("low", 0.4), ("mid", 0.85), ("high", 1.3)]
 SWEEP = "dec 20 0.1 10g"
@@ -155,24 +155,16 @@ def simulate(folder):
     breaks.update({(SERVO[1], device): node for device, node in SERVO[3].items()})
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     (folder / "cells_broken.spice").write_text(break_gates(netlist, breaks))
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-
-    includes = [os.environ["SIGNOFF_HEADER"], folder / "cells_broken.spice",
-                ROOT / "spice/vga.spice", ROOT / "spice/homagc.spice", ROOT / "benches/fixture.spice"]
-    deck = ["HOMAGC loop gains at the in-loop operating point"]
-    deck += [f".include {path}" for path in includes]
-    deck += [FIXTURE, probes(), control(), ".end"]
-    (folder / "stability_run.sp").write_text("\n".join(deck) + "\n")
     for stale in list(folder.glob("v_*.txt")) + list(folder.glob("i_*.txt")) + list(folder.glob("op_*.txt")):
         stale.unlink()
 
-    with open(folder / "stability.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "stability_run.sp"], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "stability.log").read_text()
-    if result.returncode != 0 or re.search(r"^\s*Error|doAnalyses|aborted|singular|transient op", text,
-                                           re.MULTILINE | re.IGNORECASE):
-        fail(f"ngspice failed, see {folder / 'stability.log'}")
+    includes = [os.environ["SIGNOFF_HEADER"], folder / "cells_broken.spice",
+                ROOT / "spice/vga.spice", ROOT / "spice/homagc.spice", ROOT / "benches/fixture.spice"]
+    try:
+        run_deck(folder, "stability", "HOMAGC loop gains at the in-loop operating point", includes,
+                 [FIXTURE, probes(), control()])
+    except SpiceError as error:
+        fail(str(error))
 
 
 def loop_gain(folder, name, label):

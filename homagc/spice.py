@@ -1,0 +1,30 @@
+"""Running the project's own ngspice decks from a sign-off command bench."""
+import re
+import subprocess
+from pathlib import Path
+
+# the settings that the sign-off tool gives its own decks
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+
+FAILED = re.compile(r"^\s*Error|doAnalyses|aborted|singular|transient op", re.MULTILINE | re.IGNORECASE)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def run_deck(folder, name, title, includes, body=()):
+    """Write NAME_run.sp in folder (title, an .include of each path, body), run it, return its log."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck = [title] + [f".include {path}" for path in includes] + list(body) + [".end"]
+    (folder / f"{name}_run.sp").write_text("\n".join(deck) + "\n")
+
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}_run.sp"], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT)
+    text = log_path.read_text()
+    if result.returncode != 0 or FAILED.search(text):
+        raise SpiceError(f"ngspice failed, see {log_path}")
+    return text

@@ -1,0 +1,22 @@
+import pytest
+
+from homagc.spice import SpiceError, run_deck
+
+
+def test_deck_runs_and_returns_its_log(tmp_path):
+    (tmp_path / "divider.sp").write_text(
+        "v1 in 0 1\nr1 in out 3k\nr2 out 0 1k\n.control\nop\necho \"out = $&v(out)\"\n.endc\n")
+    text = run_deck(tmp_path, "divider", "divider", [tmp_path / "divider.sp"])
+    assert "out = 0.25" in text
+    assert (tmp_path / "divider_run.sp").exists()
+
+
+def test_failed_deck_raises(tmp_path):
+    (tmp_path / "broken.sp").write_text("r1 in 0 1k\nx1 in 0 nosuch\n.control\nop\n.endc\n")
+    with pytest.raises(SpiceError):
+        run_deck(tmp_path, "broken", "broken", [tmp_path / "broken.sp"])
+
+
+def test_missing_include_raises(tmp_path):
+    with pytest.raises(SpiceError):
+        run_deck(tmp_path, "missing", "missing", [tmp_path / "absent.sp"])

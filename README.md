@@ -121,5 +121,5 @@ From a fresh clone, with the sky130A kit under `$PDK_ROOT` and the stock flow un
 | Command | What it does |
 |---|---|
 | `make loop` | sets up the Python packages, runs the whole loop at the typical corner, prints the regulated amplitude and writes `build/loop_tt.png` |
-| `make test` | runs the pytest tests of the measurement, trim and loop-gain code |
+| `make test` | runs the pytest tests of the measurement, trim, loop-gain and ngspice-run code |
 | `bash .ci/run` | what CI runs: installs what it uses, builds the logic, runs the tests and `signoff run` |
