@@ -3,8 +3,8 @@ bias start-up, fast and slow supply ramps
 .param tfast=1u tslow=20u
 Vfast vddf 0 PWL(0 0 1u 0 {1u+tfast} {vdd})
 Vslow vdds 0 PWL(0 0 1u 0 {1u+tslow} {vdd})
-Xfast vddf 0 vbgf vcmf vpivf nbf pbf bias
-Xslow vdds 0 vbgs vcms vpivs nbs pbs bias
+Xfast vddf 0 vbgf vcmf vpivf nbf pbf npf bias
+Xslow vdds 0 vbgs vcms vpivs nbs pbs nps bias
 
 * mirror loads standing in for the consumers
 XLf1 vddf nbf 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

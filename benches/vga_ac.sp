@@ -2,7 +2,7 @@ VGA bandwidth and input noise at maximum gain
 .include $ROOT/spice/vga.spice
 
 V1 vdd 0 {vdd}
-Xbias vdd 0 vbg vcm vpiv nb pb bias
+Xbias vdd 0 vbg vcm vpiv nb pb np bias
 
 * driver following vcm, 100 ohm per side
 Esp dp 0 vol='v(vcm)'
@@ -14,7 +14,7 @@ Rsn srcn inn 100
 
 * window top
 Vc vc 0 1.3
-Xvga vdd 0 inp inn vcm vc vpiv nb pb outp outn vga
+Xvga vdd 0 inp inn vcm vc vpiv nb pb np outp outn vga
 Clp outp 0 1p
 Cln outn 0 1p
 

@@ -2,7 +2,7 @@ VGA gain law over the control window at 2 MHz
 .include $ROOT/spice/vga.spice
 
 V1 vdd 0 {vdd}
-Xbias vdd 0 vbg vcm vpiv nb pb bias
+Xbias vdd 0 vbg vcm vpiv nb pb np bias
 
 * driver following vcm, 100 ohm per side
 Esp dp 0 vol='v(vcm)'
@@ -13,7 +13,7 @@ Rsp srcp inp 100
 Rsn srcn inn 100
 
 Vc vc 0 0.8
-Xvga vdd 0 inp inn vcm vc vpiv nb pb outp outn vga
+Xvga vdd 0 inp inn vcm vc vpiv nb pb np outp outn vga
 Clp outp 0 1p
 Cln outn 0 1p
 

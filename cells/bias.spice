@@ -3,7 +3,7 @@
 * vbg is the branch current into a poly string of the same kind, 0.9 V, sub-1 V for mirror headroom at 1.62 V.
 * vpiv is a string tap; vcm is vpiv times 1.25 from a two-stage amplifier, low impedance.
 
-.subckt bias vdd vss vbg vcm vpiv nb pb
+.subckt bias vdd vss vbg vcm vpiv nb pb np
 
 * core mirrors, sixteen times the unit width over length so pg stays inside the amplifier range at ss 1.62 V -40 C
 XPA na pg vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=1 nf=4 ad=4.64 as=6.96 pd=34.3 ps=51.5 $ low overdrive mirror
@@ -58,6 +58,10 @@ XN1 dl nb8 tail vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=11.1
 XN2 pg na tail vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=21.74 $ weak inversion pair
 XP1 dl dl vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ wide load, range at ss
 XP2 pg dl vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ wide load, range at ss
+
+* np unit, flat for now
+XPE np pg vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=1 nf=4 ad=4.64 as=6.96 pd=34.3 ps=51.5 $ mirror to np
+XNP np np vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit diode
 
 * nb diode
 XND nb nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit diode

@@ -1,7 +1,7 @@
 * vga_amp: tap load, two gain stages, output common-mode loop, offset servo
 * Gain from sp/sn to outp/outn is about 27 (28.6 dB); 20 kohm poly tap loads give 3.3 with the tap pairs.
 
-.subckt vga_amp vdd vss sp sn outp outn nb pb
+.subckt vga_amp vdd vss sp sn outp outn nb pb np
 
 * tap load
 XRLp vdd sp vss sky130_fd_pr__res_high_po_0p35 L=18.5 $ 20 kohm tap load

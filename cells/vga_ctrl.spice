@@ -1,5 +1,5 @@
 * Control voltage to differential vcp/vcn about the pivot
-.subckt vga_ctrl vdd vss vc vpiv nb pb vcp vcn
+.subckt vga_ctrl vdd vss vc vpiv nb pb np vcp vcn
 
 * input string, vcp at half of vc about the pivot
 XRA1 vc ra vss sky130_fd_pr__res_high_po_0p35 L=18.3

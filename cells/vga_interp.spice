@@ -1,5 +1,5 @@
 * Five cascaded steering pairs and threshold strings
-.subckt vga_interp vdd vss vcp vcn nb i0 i1 i2 i3 i4 i5
+.subckt vga_interp vdd vss vcp vcn nb np i0 i1 i2 i3 i4 i5
 
 * pmos reference from nb
 XMPR pr nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA unit

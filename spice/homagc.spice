@@ -2,8 +2,8 @@
 .subckt homagc vdd vss inp inn vcm outp outn rssi trim0 trim1 trim2 trim3 trim_load clk rst_n
 
 * bias, VGA and detector
-xbias vdd vss vbg vcm vpiv nb pb bias
-xvga vdd vss inp inn vcm rssi vpiv nb pb outp outn vga
+xbias vdd vss vbg vcm vpiv nb pb np bias
+xvga vdd vss inp inn vcm rssi vpiv nb pb np outp outn vga
 xdet vdd vss outp outn spp spn nb pb dp dn det
 
 * set-point and trim
@@ -22,4 +22,5 @@ cw_spn spn vss 15f
 cw_vbg vbg vss 20f
 cw_nb nb vss 30f
 cw_pb pb vss 30f
+cw_np np vss 30f
 .ends
