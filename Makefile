@@ -8,7 +8,7 @@ export TMPDIR := /tmp
 # benches call python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv logic test signoff loop clean
+.PHONY: all venv logic test signoff loop crossings clean
 
 all: logic
 
@@ -40,6 +40,20 @@ LOOP_RUN := build/signoff/homagc.sim.loop/spec/loop/tt
 loop: logic $(VENV_READY)
 	signoff sim signoff/homagc.toml loop --corner tt --samples 0
 	PYTHONPATH=. $(PYTHON) scripts/plot_loop.py $(LOOP_RUN)/loop_wave.txt build/loop_tt.png
+
+# Each block's shortest bench at the crossings of the ranges, outside CI; one bench's corners in turn.
+CROSSING_BENCHES := startup vga_gain vga_ac detector stability loop
+CROSSING_CORNERS := ss_cold_rc_typical ff_hot_low_supply ss_cold_rc_low ff_hot_rc_high
+
+crossings: logic $(VENV_READY)
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  ( for corner in $(CROSSING_CORNERS); do \
+	      signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 \
+	        > build/crossings/$$bench.$$corner.log 2>&1 || echo "$$bench $$corner: failed"; \
+	    done ) & \
+	done; wait
+	grep -h "^row\|failed" build/crossings/*.log || true
 
 clean:
 	rm -rf build

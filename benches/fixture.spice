@@ -1,6 +1,9 @@
 * Whole-macro fixture: supply, macro, ADC load, input driver and digital pins
 
-vsupply vdd 0 {vdd}
+vsupply supply 0 {vdd}
+
+* series source for supply ramps, zero unless a deck alters it
+vramp vdd supply pwl(0 0 1 0)
 xdut vdd 0 inp inn vcm outp outn rssi trim0 trim1 trim2 trim3 trim_load clk rst_n homagc
 
 * ADC and RSSI loads

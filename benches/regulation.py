@@ -9,7 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from homagc.measure import settled_amplitude  # noqa: E402
+from homagc.measure import mean_level, settled_amplitude  # noqa: E402
 from homagc.spice import SpiceError, run_deck  # noqa: E402
 from homagc.trim import SETPOINT_VPP, trim_code  # noqa: E402
 
@@ -19,6 +19,9 @@ TRIM_END = 40e-6
 # level (mVpp) and the end of its segment (s); regulation.sp holds the same schedule
 LEVELS = [(4, 60e-6), (30, 100e-6), (224, 140e-6)]
 AVERAGE = 2e-6
+
+# output offset 20 us after each level step, as well as settled
+AFTER_STEP = 20e-6
 
 # trim_load high around the clk edge at 1.5 us, after rst_n is released at 1 us
 LOAD_PULSE = "0 0 1.2u 0 1.202u 1 1.8u 1 1.802u 0"
@@ -107,7 +110,15 @@ def main():
         print(f"error_{level}mvpp_db = {error:.3f}")
         print(f"rssi_{level}mvpp_v = {vc[last].mean():.4f}")
         print(f"rssi_drift_{level}mvpp_mv = {(vc[last].mean() - vc[before].mean()) * 1e3:.2f}")
-        print(f"offset_{level}mvpp_mv = {vout[last].mean() * 1e3:.2f}")
+        offset = mean_level(time, vout, end, AVERAGE)
+        print(f"offset_{level}mvpp_mv = {offset * 1e3:.2f}")
+        print(f"offset_mv = {offset * 1e3:.2f}")
+
+    # the steps to 30 and 224 mVpp
+    for (_, step), (level, _) in zip(LEVELS, LEVELS[1:]):
+        offset = mean_level(time, vout, step + AFTER_STEP, AVERAGE)
+        print(f"offset_step_{level}mvpp_mv = {offset * 1e3:.2f}")
+        print(f"offset_mv = {offset * 1e3:.2f}")
 
 
 if __name__ == "__main__":

@@ -50,6 +50,21 @@ def settled_amplitude(time, value, frequency, end, span):
     return amplitudes[inside].mean()
 
 
+def mean_level(time, value, end, span):
+    """Time-weighted mean of value over the span before end, for the DC level under a signal.
+
+    The simulator's time step varies, so a plain mean of the samples would weight the fast
+    edges of the waveform more than the rest.
+    """
+    time, value = _checked(time, value)
+    if span <= 0:
+        raise MeasureError("span must be positive")
+    if end - span < time[0] - 1e-12 or end > time[-1] + 1e-12:
+        raise MeasureError("the span lies outside the record")
+    grid = np.linspace(end - span, end, 4096)
+    return np.interp(grid, time, value).mean()
+
+
 def settling_time(time, amplitude, band_db, step_time):
     """Time after step_time for the amplitude to stay within band_db of its final value."""
     time, amplitude = _checked(time, amplitude)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from homagc.measure import (MeasureError, amplitude_per_cycle, gain_line,
+from homagc.measure import (MeasureError, amplitude_per_cycle, gain_line, mean_level,
                             regulated_settling_time, settled_amplitude, settling_time)
 
 
@@ -129,3 +129,28 @@ def test_regulated_settling_refuses_a_loop_held_at_a_limit():
         regulated_settling_time(time, amplitude, 0.5, 10e-6, 0.25, 1.5)
     with pytest.raises(MeasureError):
         regulated_settling_time(time, 4 * amplitude, 0.5, 10e-6, 0.25, 1.5)
+
+
+
+def test_mean_level_of_sine_on_uneven_steps():
+    # dense points on each rising quarter, as an adaptive time step gives
+    dense = [np.linspace(0, 0.125e-6, 500) + 0.5e-6 * k for k in range(4)]
+    time = np.unique(np.concatenate([np.linspace(0, 2e-6, 400)] + dense))
+    value = 0.012 + 0.125 * np.sin(2 * np.pi * 2e6 * time)
+    assert abs(value.mean() - 0.012) > 0.02
+    assert mean_level(time, value, 2e-6, 2e-6) == pytest.approx(0.012, abs=2e-4)
+
+
+def test_mean_level_takes_the_span_before_end():
+    time = np.linspace(0, 10e-6, 1001)
+    value = np.where(time < 5e-6, -0.03, 0.02)
+    assert mean_level(time, value, 10e-6, 2e-6) == pytest.approx(0.02)
+    assert mean_level(time, value, 4e-6, 2e-6) == pytest.approx(-0.03)
+
+
+def test_mean_level_refuses_a_span_outside_the_record():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(MeasureError):
+        mean_level(time, np.zeros_like(time), 12e-6, 2e-6)
+    with pytest.raises(MeasureError):
+        mean_level(time, np.zeros_like(time), 1e-6, 2e-6)

@@ -1,0 +1,59 @@
+#!/usr/bin/env python3
+"""Acquisition time and final error of the three runs in the acquisition deck's records."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from homagc.measure import MeasureError, amplitude_per_cycle, regulated_settling_time  # noqa: E402
+
+BEAT_HZ = 2e6
+BAND_DB = 0.5
+SETPOINT_VPP = 0.250
+
+# the function row's untrimmed bound; a run that ends outside it has not acquired
+REGULATED_DB = 1.5
+
+# record, event time (s) from which the acquisition time counts; the deck's schedule
+RUNS = [
+    ("ramp4", 6e-6),
+    ("ramp224", 6e-6),
+    ("overload", 30e-6),
+]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    failed = []
+    for name, event in RUNS:
+        wave = folder / f"acquisition_{name}.txt"
+        data = np.loadtxt(wave)
+        if data.ndim != 2 or data.shape[1] != 4:
+            sys.exit(f"acquisition: {wave} does not hold two wrdata vectors")
+        time, vout, vc = data[:, 0], data[:, 1], data[:, 3]
+        ends, amplitude = amplitude_per_cycle(time, vout, BEAT_HZ)
+        after = ends > event
+
+        final = amplitude[after][-1]
+        print(f"final_error_{name}_db = {20 * np.log10(final / SETPOINT_VPP):.3f}")
+        print(f"final_error_db = {20 * np.log10(final / SETPOINT_VPP):.3f}")
+        print(f"vc_event_{name}_v = {np.interp(event, time, vc):.4f}")
+        print(f"vc_end_{name}_v = {vc[-1]:.4f}")
+        try:
+            seconds = regulated_settling_time(ends[after], amplitude[after], BAND_DB, event,
+                                              SETPOINT_VPP, REGULATED_DB)
+        except MeasureError as error:
+            print(f"run {name}: {error}")
+            failed.append(name)
+            continue
+        print(f"time_{name}_us = {seconds * 1e6:.2f}")
+        print(f"time_us = {seconds * 1e6:.2f}")
+
+    if failed:
+        sys.exit("acquisition: no acquisition time for " + ", ".join(failed))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,41 @@
+HOMAGC acquisition with no control-voltage preset: power-up at 4 and 224 mVpp, 224 mVpp after a pause
+.include $ROOT/spice/vga.spice
+.include $ROOT/spice/homagc.spice
+.include $ROOT/benches/fixture.spice
+
+vamp amp 0 pwl(0 4m 1 4m)
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(rssi)
+
+* supply from 0 V at 1 us to the corner's value at 6 us, reset released after the ramp
+* acquisition.py holds the same event times.
+let supply_v = @vsupply[dc]
+let ramp_low = -supply_v
+alter @vramp[pwl] = [ 0 $&ramp_low 1e-6 $&ramp_low 6e-6 0 ]
+alter @vrst[pwl] = [ 0 0 8e-6 0 8.002e-6 1 ]
+
+* power-up with 4 mVpp
+tran 5n 116u
+let vout = v(outp)-v(outn)
+let vc_wave = v(rssi)
+wrdata acquisition_ramp4.txt vout vc_wave
+
+* power-up with 224 mVpp
+alter @vamp[pwl] = [ 0 0.224 1 0.224 ]
+tran 5n 116u
+let vout = v(outp)-v(outn)
+let vc_wave = v(rssi)
+wrdata acquisition_ramp224.txt vout vc_wave
+
+* supply steady, no input until 30 us, so vc runs to its top limit before 224 mVpp arrives
+alter @vramp[pwl] = [ 0 0 1 0 ]
+alter @vrst[pwl] = [ 0 0 1e-6 0 1.002e-6 1 ]
+alter @vamp[pwl] = [ 0 0 30e-6 0 30.002e-6 0.224 1 0.224 ]
+tran 5n 140u
+let vout = v(outp)-v(outn)
+let vc_wave = v(rssi)
+wrdata acquisition_overload.txt vout vc_wave
+.endc
+.end
