@@ -31,19 +31,19 @@ XRT5B tp5 vcm vss sky130_fd_pr__res_high_po_0p69 L=2
 XRT5C tn5 vcm vss sky130_fd_pr__res_high_po_0p69 L=2
 XRT5D tn5 vcm vss sky130_fd_pr__res_high_po_0p69 L=2
 
-* tap 0 pair, flicker area
-XM0P sp inp i0 vss sky130_fd_pr__nfet_01v8 W=90 L=1 nf=10 ad=13.05 as=13.05 pd=185.8 ps=185.8
-XM0N sn inn i0 vss sky130_fd_pr__nfet_01v8 W=90 L=1 nf=10 ad=13.05 as=13.05 pd=185.8 ps=185.8
+* tap 0 pair, flicker area, sixteen fingers for a common-centroid split
+XM0P sp inp i0 vss sky130_fd_pr__nfet_01v8 W=96 L=0.94 nf=16 ad=13.92 as=13.92 pd=201.28 ps=201.28 $ 90 um2, weak inversion at 12 uA
+XM0N sn inn i0 vss sky130_fd_pr__nfet_01v8 W=96 L=0.94 nf=16 ad=13.92 as=13.92 pd=201.28 ps=201.28 $ 90 um2, weak inversion at 12 uA
 
-* taps 1 to 5, weak inversion
-XM1P sp tp1 i1 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2
-XM1N sn tn1 i1 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2
-XM2P sp tp2 i2 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2
-XM2N sn tn2 i2 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2
-XM3P sp tp3 i3 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2
-XM3N sn tn3 i3 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2
-XM4P sp tp4 i4 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2
-XM4N sn tn4 i4 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2
-XM5P sp tp5 i5 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2
-XM5N sn tn5 i5 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2
+* taps 1 to 5, same W/L as tap 0 so that gm/Id matches between taps
+XM1P sp tp1 i1 vss sky130_fd_pr__nfet_01v8 W=52 L=0.52 nf=8 ad=7.54 as=7.54 pd=108.64 ps=108.64 $ 27 um2 for matching
+XM1N sn tn1 i1 vss sky130_fd_pr__nfet_01v8 W=52 L=0.52 nf=8 ad=7.54 as=7.54 pd=108.64 ps=108.64 $ 27 um2 for matching
+XM2P sp tp2 i2 vss sky130_fd_pr__nfet_01v8 W=52 L=0.52 nf=8 ad=7.54 as=7.54 pd=108.64 ps=108.64 $ 27 um2 for matching
+XM2N sn tn2 i2 vss sky130_fd_pr__nfet_01v8 W=52 L=0.52 nf=8 ad=7.54 as=7.54 pd=108.64 ps=108.64 $ 27 um2 for matching
+XM3P sp tp3 i3 vss sky130_fd_pr__nfet_01v8 W=52 L=0.52 nf=8 ad=7.54 as=7.54 pd=108.64 ps=108.64 $ 27 um2 for matching
+XM3N sn tn3 i3 vss sky130_fd_pr__nfet_01v8 W=52 L=0.52 nf=8 ad=7.54 as=7.54 pd=108.64 ps=108.64 $ 27 um2 for matching
+XM4P sp tp4 i4 vss sky130_fd_pr__nfet_01v8 W=52 L=0.52 nf=8 ad=7.54 as=7.54 pd=108.64 ps=108.64 $ 27 um2 for matching
+XM4N sn tn4 i4 vss sky130_fd_pr__nfet_01v8 W=52 L=0.52 nf=8 ad=7.54 as=7.54 pd=108.64 ps=108.64 $ 27 um2 for matching
+XM5P sp tp5 i5 vss sky130_fd_pr__nfet_01v8 W=52 L=0.52 nf=8 ad=7.54 as=7.54 pd=108.64 ps=108.64 $ 27 um2 for matching
+XM5N sn tn5 i5 vss sky130_fd_pr__nfet_01v8 W=52 L=0.52 nf=8 ad=7.54 as=7.54 pd=108.64 ps=108.64 $ 27 um2 for matching
 .ends vga_core
