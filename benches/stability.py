@@ -19,6 +19,7 @@ SWEEP = "dec 20 0.1 10g"
 LOOPS = [
     ("bandgap", "bias", "xdut.xbias", ["XPA", "XPB"], "pg"),
     ("vcm", "bias", "xdut.xbias", ["XB1"], "bfb"),
+    ("ptat", "bias", "xdut.xbias", ["XQPA", "XQPB"], "qg"),
     ("buffer", "setpoint", "xdut.xsetpoint", ["XB2"], "vref"),
     ("ctrl", "vga_ctrl", "xdut.xvga.xctrl", ["XM1"], "sum"),
     ("integ", "integ", "xdut.xinteg", ["XM2"], "nm"),
@@ -26,7 +27,7 @@ LOOPS = [
 ]
 
 # differential break of the offset servo: both correction-pair gates
-SERVO = ("servo", "vga_amp", "xdut.xvga.xamp", {"XS2p": "x", "XS2n": "da"})
+SERVO = ("servo", "vga_amp", "xdut.xvga.xamp", {"XS2p": "x", "XS2n": "dr"})
 
 FIXTURE = """
 * no input; the fixture's pins at DC hold rst_n low
@@ -231,8 +232,8 @@ def main():
             print(f"pm_{name}_deg = {pm:.2f}")
             print(f"fc_{name}_khz = {fc / 1e3:.4g}")
             print(f"worst_vc_{name}_v = {vc:.3f}")
-    if gain_db:
-        print(f"dc_gain_integ_db = {min(gain_db):.2f}")
+    for value in gain_db:
+        print(f"dc_gain_db = {value:.2f}")
     if problems:
         fail("; ".join(problems))
 

@@ -6,13 +6,21 @@
 * coupling caps and bias resistors
 XCP outp gp sky130_fd_pr__cap_mim_m3_1 W=45 L=45 $ 4 pF, corner 130 kHz
 XCN outn gn sky130_fd_pr__cap_mim_m3_1 W=45 L=45 $ 4 pF, corner 130 kHz
-XRP gp vb vss sky130_fd_pr__res_high_po_0p35 L=300 $ 300 kohm bias feed
-XRN gn vb vss sky130_fd_pr__res_high_po_0p35 L=300 $ 300 kohm bias feed
+XRP1 gp rp1 vss sky130_fd_pr__res_high_po_0p35 L=149.4 $ 290 kohm bias feed in two segments
+XRP2 rp1 vb vss sky130_fd_pr__res_high_po_0p35 L=149.4 $ 290 kohm bias feed in two segments
+XRN1 gn rn1 vss sky130_fd_pr__res_high_po_0p35 L=149.4 $ copy of XRP1
+XRN2 rn1 vb vss sky130_fd_pr__res_high_po_0p35 L=149.4 $ copy of XRP2
 
 * bias at the set-point common mode
 * The main pair must sit at the replica's mean gate voltage, or the difference reads as amplitude.
-XRA spp vb vss sky130_fd_pr__res_high_po_0p35 L=500 $ light load on string
-XRB spn vb vss sky130_fd_pr__res_high_po_0p35 L=500 $ light load on string
+XRA1 spp ra1 vss sky130_fd_pr__res_high_po_0p35 L=124 $ light load on string, 484 kohm in four
+XRA2 ra1 ra2 vss sky130_fd_pr__res_high_po_0p35 L=124 $ light load on string, 484 kohm in four
+XRA3 ra2 ra3 vss sky130_fd_pr__res_high_po_0p35 L=124 $ light load on string, 484 kohm in four
+XRA4 ra3 vb vss sky130_fd_pr__res_high_po_0p35 L=124 $ light load on string, 484 kohm in four
+XRB1 spn rb1 vss sky130_fd_pr__res_high_po_0p35 L=124 $ copy of XRA1
+XRB2 rb1 rb2 vss sky130_fd_pr__res_high_po_0p35 L=124 $ copy of XRA2
+XRB3 rb2 rb3 vss sky130_fd_pr__res_high_po_0p35 L=124 $ copy of XRA3
+XRB4 rb3 vb vss sky130_fd_pr__res_high_po_0p35 L=124 $ copy of XRA4
 
 * main rectifier: min of the two gates plus VGS
 XM1 vss gp sm sm sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=4 ad=2.9 as=2.9 pd=24 ps=24 $ weak inversion, sharp min
@@ -24,16 +32,18 @@ XM4 vss spp sr sr sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=4 ad=2.9 as=2.9 pd=24 ps
 XM5 vss spn sr sr sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=4 ad=2.9 as=2.9 pd=24 ps=24 $ copy of XM2
 XM6 sr pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ copy of XM3
 
-* main filter, poles near 300 kHz and 900 kHz
+* main filter, poles near 350 kHz and 950 kHz with the integrator as load
 XR1N sm fn vss sky130_fd_pr__res_high_po_0p35 L=50 $ 50 kohm first pole
 XC1N fn vss sky130_fd_pr__cap_mim_m3_1 W=67 L=67 $ 9 pF first pole
-XR2N fn dn vss sky130_fd_pr__res_high_po_0p35 L=206 $ 200 kohm ripple pole
-XC2N dn vss sky130_fd_pr__cap_mim_m3_1 W=21 L=21 $ 0.9 pF ripple pole
+XR2N1 fn r2n vss sky130_fd_pr__res_high_po_0p35 L=102.3 $ 200 kohm ripple pole in two
+XR2N2 r2n dn vss sky130_fd_pr__res_high_po_0p35 L=102.3 $ 200 kohm ripple pole in two
+XC2N dn vss sky130_fd_pr__cap_mim_m3_1 W=26.8 L=26.8 $ 1.4 pF ripple pole
 
 * replica filter, same network for matched DC
 XR1P sr fp vss sky130_fd_pr__res_high_po_0p35 L=50 $ copy of XR1N
 XC1P fp vss sky130_fd_pr__cap_mim_m3_1 W=67 L=67 $ copy of XC1N
-XR2P fp dp vss sky130_fd_pr__res_high_po_0p35 L=206 $ copy of XR2N
-XC2P dp vss sky130_fd_pr__cap_mim_m3_1 W=21 L=21 $ copy of XC2N
+XR2P1 fp r2p vss sky130_fd_pr__res_high_po_0p35 L=102.3 $ copy of XR2N1
+XR2P2 r2p dp vss sky130_fd_pr__res_high_po_0p35 L=102.3 $ copy of XR2N2
+XC2P dp vss sky130_fd_pr__cap_mim_m3_1 W=26.8 L=26.8 $ copy of XC2N
 
 .ends det
