@@ -7,14 +7,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from homagc.loop import BEAT_HZ, REGULATED_DB, SETPOINT_VPP, SETTLE_BAND_DB  # noqa: E402
 from homagc.measure import MeasureError, amplitude_per_cycle, regulated_settling_time  # noqa: E402
-
-BEAT_HZ = 2e6
-BAND_DB = 0.5
-SETPOINT_VPP = 0.250
-
-# the function row's untrimmed bound; a run that ends outside it has not acquired
-REGULATED_DB = 1.5
+from homagc.spice import SpiceError, read_wrdata  # noqa: E402
 
 # record, event time (s) from which the acquisition time counts; the deck's schedule
 RUNS = [
@@ -28,11 +23,10 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     failed = []
     for name, event in RUNS:
-        wave = folder / f"acquisition_{name}.txt"
-        data = np.loadtxt(wave)
-        if data.ndim != 2 or data.shape[1] != 4:
-            sys.exit(f"acquisition: {wave} does not hold two wrdata vectors")
-        time, vout, vc = data[:, 0], data[:, 1], data[:, 3]
+        try:
+            time, vout, vc = read_wrdata(folder / f"acquisition_{name}.txt", 2)
+        except (OSError, SpiceError) as error:
+            sys.exit(f"acquisition: {error}")
         ends, amplitude = amplitude_per_cycle(time, vout, BEAT_HZ)
         after = ends > event
 
@@ -42,7 +36,7 @@ def main():
         print(f"vc_event_{name}_v = {np.interp(event, time, vc):.4f}")
         print(f"vc_end_{name}_v = {vc[-1]:.4f}")
         try:
-            seconds = regulated_settling_time(ends[after], amplitude[after], BAND_DB, event,
+            seconds = regulated_settling_time(ends[after], amplitude[after], SETTLE_BAND_DB, event,
                                               SETPOINT_VPP, REGULATED_DB)
         except MeasureError as error:
             print(f"run {name}: {error}")

@@ -90,9 +90,9 @@ def main():
     trim = (folder / "code.txt")
     if not trim.exists():
         raise SystemExit("regulation: the trim step wrote no code")
-    amplitude, code = trim.read_text().split()
+    amplitude_27c, code = trim.read_text().split()
     code = int(code)
-    print(f"trim_amplitude_mvpp = {float(amplitude) * 1e3:.2f}")
+    print(f"trim_amplitude_mvpp = {float(amplitude_27c) * 1e3:.2f}")
     print(f"trim_code = {code}")
     loaded = loaded_code(text)
     if loaded != code:
@@ -101,18 +101,26 @@ def main():
     # the levels
     data = load_wave(folder / "levels_wave.txt", 2)
     time, vout, vc = data[:, 0], data[:, 1], data[:, 3]
+    errors = {}
     for level, end in LEVELS:
         amplitude = settled_amplitude(time, vout, BEAT_HZ, end, AVERAGE)
         error = 20 * np.log10(amplitude / SETPOINT_VPP)
-        last = (time > end - AVERAGE) & (time <= end)
-        before = (time > end - 10e-6 - AVERAGE) & (time <= end - 10e-6)
+        errors[level] = error
+        rssi = mean_level(time, vc, end, AVERAGE)
+        rssi_before = mean_level(time, vc, end - 10e-6, AVERAGE)
         print(f"error_db = {error:.3f}")
         print(f"error_{level}mvpp_db = {error:.3f}")
-        print(f"rssi_{level}mvpp_v = {vc[last].mean():.4f}")
-        print(f"rssi_drift_{level}mvpp_mv = {(vc[last].mean() - vc[before].mean()) * 1e3:.2f}")
+        print(f"rssi_{level}mvpp_v = {rssi:.4f}")
+        print(f"rssi_drift_{level}mvpp_mv = {(rssi - rssi_before) * 1e3:.2f}")
         offset = mean_level(time, vout, end, AVERAGE)
         print(f"offset_{level}mvpp_mv = {offset * 1e3:.2f}")
         print(f"offset_mv = {offset * 1e3:.2f}")
+
+    # regulation budget: drift of the trimmed set-point from 27 C, and the spread between levels
+    # The trimmed level at 27 C is taken as the code-8 amplitude moved by the code's nominal steps.
+    trimmed_db = 20 * np.log10(float(amplitude_27c) / SETPOINT_VPP) + (code - 8) * 0.25
+    print(f"setpoint_drift_db = {errors[30] - trimmed_db:.3f}")
+    print(f"level_spread_db = {max(errors.values()) - min(errors.values()):.3f}")
 
     # the steps to 30 and 224 mVpp
     for (_, step), (level, _) in zip(LEVELS, LEVELS[1:]):

@@ -7,14 +7,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from homagc.loop import BEAT_HZ, REGULATED_DB, SETPOINT_VPP, SETTLE_BAND_DB  # noqa: E402
 from homagc.measure import MeasureError, amplitude_per_cycle, regulated_settling_time  # noqa: E402
-
-BEAT_HZ = 2e6
-BAND_DB = 0.5
-SETPOINT_VPP = 0.250
-
-# the function row's untrimmed bound; a step that ends outside it is not regulated
-REGULATED_DB = 1.5
+from homagc.spice import SpiceError, read_wrdata  # noqa: E402
 
 # step time, window end (s), levels before and after (mVpp); the deck's vamp schedule
 STEPS = [
@@ -28,11 +23,10 @@ STEPS = [
 
 
 def main():
-    wave = Path(os.environ["SIGNOFF_DIR"]) / "settling_wave.txt"
-    data = np.loadtxt(wave)
-    if data.ndim != 2 or data.shape[1] != 4:
-        sys.exit(f"settling: {wave} does not hold two wrdata vectors")
-    time, vout, vc = data[:, 0], data[:, 1], data[:, 3]
+    try:
+        time, vout, vc = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "settling_wave.txt", 2)
+    except (OSError, SpiceError) as error:
+        sys.exit(f"settling: {error}")
     ends, amplitude = amplitude_per_cycle(time, vout, BEAT_HZ)
 
     failed = []
@@ -47,7 +41,7 @@ def main():
         print(f"drift_before_{name}_db = {drift:.3f}")
         print(f"final_{name}_mvpp = {final * 1e3:.1f}")
         try:
-            seconds = regulated_settling_time(ends[window], amplitude[window], BAND_DB, start,
+            seconds = regulated_settling_time(ends[window], amplitude[window], SETTLE_BAND_DB, start,
                                               SETPOINT_VPP, REGULATED_DB)
         except MeasureError as error:
             print(f"step {before} to {after} mVpp: {error} (window {(end - start) * 1e6:.0f} us)")

@@ -112,3 +112,72 @@ Loops that starve at ss_cold
   2.1 MHz to 6.8 kHz, inside the AGC loop. The offset servo's correction pair is nearly off
   (loop gain 14 dB, crossover 0.54 kHz, against 31 kHz at tt). The integrator's op-amp has 0 dB
   of DC gain, so its output cannot go below 0.687 V. Not fixed yet.
+
+PMOS headroom in vga_amp
+  The kit's standard pfet_01v8 needs 1.1 to 1.4 V of gate drive at 10 uA in the new vga_amp. The
+  servo's mirror pulled its nodes down to 0.6 V, the correction tails collapsed and the
+  common-mode tail went into triode. The PMOS devices, and the wide NMOS pairs at the 0.9 V output
+  common mode, are now the kit's low-threshold types.
+
+Servo that did not integrate
+  The correction pair's second gate sat on the servo's mirror diode, which passes the output
+  straight through. Mid-band gain fell by about 2 dB and the servo's corner moved to 240 kHz. The
+  correction pair now takes its reference from a diode of its own.
+
+Tap load pole at 17 MHz
+  About 250 fF sat on the tap load, 136 fF of it from the drains of taps 1 to 5. NMOS cascodes
+  between the tap drains and the 48 kohm loads now hide that capacitance, which also leaves room
+  for a tap-stage gain of 12 (R15).
+
+Finite servo gain
+  The servo's integrating node was only about 1.2 Mohm, so 0.5 mV at the input gave 6.5 mV at the
+  output. A long-channel mirror (L=4) and sense pair (L=2) raise it. The servo's DC loop gain is
+  still about 24, so the output offset is 2.5 to 4.1 times the input offset over the corners.
+
+Common-mode loop at 47 degrees
+  Long controlled loads put the mirror's pole near 40 MHz, close to the 12.6 MHz crossover. Each
+  output load is now split into a fixed PTAT half and a short controlled half with 30 kohm of
+  degeneration, which gives 78 to 82 degrees.
+
+Output common mode at ss_cold
+  The common-mode reference (a flat current into poly) fell 9 % at -40 C, to 0.78 V at the output.
+  It is now poly over an NMOS diode, which gives 0.89, 0.90 and 0.86 V at tt, ss_cold and ff_hot.
+
+Tap-stage gain over temperature
+  A weak-inversion pair on a PTAT tail over poly still moves with n and with the slope factor's
+  own temperature dependence: -0.64 dB at -40 C and +0.2 dB at 85 C at tap 0. vga_amp itself
+  stays within 0.2 dB. This is inside the plan's allowance of about 1 dB and is not corrected.
+
+Integrator input pair in triode (mended)
+  The first cut's NMOS pair with a PMOS mirror load had its mirror diode at vdd - VSG, about
+  0.67 V at ss_cold, below what a 1.45 V input needs. The integrator is now a folded cascode whose
+  fold nodes sit 0.18 V below vdd (a bias current through poly), so the detector's 1.2 to 1.45 V
+  common mode leaves the pair saturated at every corner.
+
+Fold sources in triode
+  Biased from the shared pb diode, the fold sources needed 0.28 to 0.40 V but had 0.2 to 0.3 V,
+  and the first stage gave 64 dB. They now run from a low-density PMOS diode of their own, which
+  saturates at about 0.1 V.
+
+PMOS output driver at ss_cold
+  The integrator's PMOS driver needed 1.24 V of VSG at ss_cold, which pulled the first stage's
+  output to its mirror's saturation edge, and its nb sink went into triode at vc = 0.3 V at
+  ff_hot. The output stage is now an NMOS driver with a low-density PMOS source.
+
+Cascode bias at ss_cold
+  With 0.35 V of I*R the integrator's cascode gate bias fell to 0.05 V at ss_cold. The drop is now
+  0.18 V, with wider cascodes.
+
+Summing-node pole
+  Rint in parallel with Rcomp (270 kohm) and the summing node's capacitance made a pole near
+  5 MHz, which left 52.6 degrees at ff_hot. A 50 fF lead capacitor across Rcomp cancels it.
+
+Detector bench with the integrator attached
+  Without the loop the integrator rails, and its Cint pulled dp at each level step, so the
+  sensitivity read 15 mV on one side of 250 mVpp and 23 mV on the other. The detector bench
+  leaves the integrator out; at balance its resistors carry no DC current.
+
+Drift of the regulated level at ff_hot
+  The first cut's +0.88 dB at ff_hot after trim was not the detector, whose balance moves only
+  -0.08 dB from 27 C. It was the integrator's static error: -0.73 dB at tt, trimmed out at 27 C,
+  then almost gone at ff_hot, where the old op-amp had 57 dB of gain.

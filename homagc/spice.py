@@ -3,6 +3,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 # the settings that the sign-off tool gives its own decks
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
@@ -28,3 +30,13 @@ def run_deck(folder, name, title, includes, body=()):
     if result.returncode != 0 or FAILED.search(text):
         raise SpiceError(f"ngspice failed, see {log_path}")
     return text
+
+
+def read_wrdata(path, vectors):
+    """Time and each vector of an ngspice wrdata file that holds exactly that many vectors."""
+    if Path(path).stat().st_size == 0:
+        raise SpiceError(f"{path} is empty")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * vectors or data.shape[0] < 2:
+        raise SpiceError(f"{path} does not hold {vectors} wrdata vectors")
+    return (data[:, 0],) + tuple(data[:, 2 * index + 1] for index in range(vectors))

@@ -1,6 +1,6 @@
 import pytest
 
-from homagc.spice import SpiceError, run_deck
+from homagc.spice import SpiceError, read_wrdata, run_deck
 
 
 def test_deck_runs_and_returns_its_log(tmp_path):
@@ -20,3 +20,22 @@ def test_failed_deck_raises(tmp_path):
 def test_missing_include_raises(tmp_path):
     with pytest.raises(SpiceError):
         run_deck(tmp_path, "missing", "missing", [tmp_path / "absent.sp"])
+
+
+def test_wrdata_columns_come_back_in_order(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 1 0 -1\n1e-6 2 1e-6 -2\n2e-6 3 2e-6 -3\n")
+    time, first, second = read_wrdata(path, 2)
+    assert list(time) == [0, 1e-6, 2e-6]
+    assert list(first) == [1, 2, 3]
+    assert list(second) == [-1, -2, -3]
+
+
+def test_wrdata_with_the_wrong_vector_count_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 1 0 -1\n1e-6 2 1e-6 -2\n")
+    with pytest.raises(SpiceError):
+        read_wrdata(path, 1)
+    path.write_text("")
+    with pytest.raises(SpiceError):
+        read_wrdata(path, 2)
