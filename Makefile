@@ -32,12 +32,12 @@ build/logic/trim_logic.sp: build/logic/trim_logic.json scripts/netlist_logic.py
 test: $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic $(VENV_READY)
+signoff: logic layout $(VENV_READY)
 	signoff run signoff/homagc.toml
 
 LOOP_RUN := build/signoff/homagc.sim.loop/spec/loop/tt
 
-loop: logic $(VENV_READY)
+loop: logic layout $(VENV_READY)
 	signoff sim signoff/homagc.toml loop --corner tt --samples 0
 	PYTHONPATH=. $(PYTHON) scripts/plot_loop.py $(LOOP_RUN)/loop_wave.txt build/loop_tt.png
 
@@ -45,7 +45,7 @@ loop: logic $(VENV_READY)
 CROSSING_BENCHES := startup vga_gain vga_ac detector stability loop
 CROSSING_CORNERS := ss_cold_rc_typical ff_hot_low_supply ss_cold_rc_low ff_hot_rc_high
 
-crossings: logic $(VENV_READY)
+crossings: logic layout $(VENV_READY)
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
 	  ( for corner in $(CROSSING_CORNERS); do \
@@ -57,3 +57,17 @@ crossings: logic $(VENV_READY)
 
 clean:
 	rm -rf build
+
+# Drawn vga_core: Magic writes the GDS that signoff/homagc_core.toml judges
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-png
+
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/vga_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vga_core.tcl < /dev/null > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; false)
+	test -s build/layout/vga_core.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/vga_core.gds doc/vga_core_layout.png

@@ -56,42 +56,7 @@ let gain = ac1.g1m
 let nv = onoise_spectrum/gain*1e9
 echo "noise_nv = $&nv"
 
-* contributors, input-referred at 1 MHz
-let pair = 0
-foreach dev xm0p xm0n xm1p xm1n xm2p xm2n xm3p xm3n xm4p xm4n xm5p xm5n
-  let pair = pair + onoise.m.xvga.xcore.{$dev}.msky130_fd_pr__nfet_01v8^2
-end
-let load = 0
-foreach dev xrlp xrln
-  let load = load + onoise_r.xvga.xamp.{$dev}.x0.rbody^2 + onoise_r.xvga.xamp.{$dev}.x0.rhead^2
-end
-let ladder = onoise_rsp^2 + onoise_rsn^2
-foreach dev xrp1 xrp2 xrp3 xrp4 xrp5 xrn1 xrn2 xrn3 xrn4 xrn5 xrs1a xrs1b xrs2a xrs2b xrs3a xrs3b xrs4a xrs4b xrt5a xrt5b xrt5c xrt5d
-  let ladder = ladder + onoise_r.xvga.xcore.{$dev}.x0.rbody^2 + onoise_r.xvga.xcore.{$dev}.x0.rhead^2
-end
-let amp = 0
-foreach dev xnr xdr xkp xkn xnk xm1p xm1n xt1p xt1n xm2p xm2n xt2p xt2n xcta xctb xs1tp xs1tn xstr xs2tp xs2tn
-  let amp = amp + onoise.m.xvga.xamp.{$dev}.msky130_fd_pr__nfet_01v8^2
-end
-foreach dev xc1 xc2 xs1p xs1n xs2p xs2n
-  let amp = amp + onoise.m.xvga.xamp.{$dev}.msky130_fd_pr__nfet_01v8_lvt^2
-end
-foreach dev xpr xp1p xp1n xl2p xl2n xl2cp xl2cn xcd xsld xslo xslr
-  let amp = amp + onoise.m.xvga.xamp.{$dev}.msky130_fd_pr__pfet_01v8_lvt^2
-end
-foreach dev xrk xrl1p xrl1n xrd1 xrd2 xr2p xr2n xrr1 xrc1 xra1 xra2 xrca xrcb xrcc
-  let amp = amp + onoise_r.xvga.xamp.{$dev}.x0.rbody^2 + onoise_r.xvga.xamp.{$dev}.x0.rhead^2
-end
-let rest = onoise_spectrum^2 - pair - load - ladder - amp
-let pair_nv = sqrt(pair)/gain*1e9
-let load_nv = sqrt(load)/gain*1e9
-let ladder_nv = sqrt(ladder)/gain*1e9
-let amp_nv = sqrt(amp)/gain*1e9
-let rest_nv = sqrt(abs(rest))/gain*1e9
-echo "noise_tap_pair_nv = $&pair_nv"
-echo "noise_tap_load_nv = $&load_nv"
-echo "noise_ladder_source_nv = $&ladder_nv"
-echo "noise_vga_amp_nv = $&amp_nv"
-echo "noise_other_nv = $&rest_nv"
+* every device's contribution for vga_ac.py, which groups them by block
+print all > noise_contrib.txt
 .endc
 .end
