@@ -181,3 +181,28 @@ Drift of the regulated level at ff_hot
   The first cut's +0.88 dB at ff_hot after trim was not the detector, whose balance moves only
   -0.08 dB from 27 C. It was the integrator's static error: -0.73 dB at tt, trimmed out at 27 C,
   then almost gone at ff_hot, where the old op-amp had 57 dB of gain.
+
+Via sizes in the core's layout script
+  The kit's Magic via procedures refused every via ("Via1 width must be at least 0.26um") once
+  the script set units to microns, because they convert the box size as if it were in internal
+  units. The script keeps internal units and gives its coordinates with a um suffix.
+
+Contact spacing where taps cross
+  Where the substrate ring and the tap rows crossed, overlapping contact areas made cut arrays
+  that broke licon.2 and mcon.2 in both KLayout's and Magic's rules. Contacts now stop 0.6 um
+  short of each crossing, and diffusion, li and metal1 run through.
+
+Latch-up distance in tap 0
+  The middle of tap 0's rows lay more than 15 um from the nearest substrate tap (LU.2). Vertical
+  tap strips beside the bands fixed it.
+
+Uneven gate rails
+  Rails shared between rows gave the positive side of every tap pair one rail more than the
+  negative side, 3 to 4 fF more on tp than on tn. Each row now has its own rail on each side, and
+  the two sides differ by about 1 fF.
+
+Noise contributors on the extracted core
+  The first contributor list in vga_ac named the core's schematic devices, which the extracted
+  netlist renumbers, so the deck would have failed on the drawn core. The deck now prints the
+  whole noise plot to a file, and vga_ac.py groups each device's total by its place in the
+  hierarchy and checks that the groups add up to the total.
