@@ -45,5 +45,37 @@ print vcs gain dev
 echo "range_db = $&range"
 echo "error_db = $&errlo"
 echo "error_db = $&errhi"
+
+* window ends and local slope between neighbouring points
+let top = gain[npts-1]
+let bottom = gain[0]
+let step = vcs[1]-vcs[0]
+let slopes = vector(npts-1)
+let k = 0
+while k < npts-1
+  let slopes[k] = (gain[k+1]-gain[k])/step
+  let k = k + 1
+end
+let smin = vecmin(slopes)
+let smax = vecmax(slopes)
+echo "gain_top_db = $&top"
+echo "gain_bottom_db = $&bottom"
+echo "slope_min_db_per_v = $&smin"
+echo "slope_max_db_per_v = $&smax"
+echo "slope_mean_db_per_v = $&slope"
+
+* local slope at the gains that 4 and 224 mVpp need
+let k = 0
+while k < npts-1
+  if (gain[k] le 35.9) & (gain[k+1] gt 35.9)
+    let s4 = slopes[k]
+    echo "slope_4mvpp_db_per_v = $&s4"
+  end
+  if (gain[k] le 0.95) & (gain[k+1] gt 0.95)
+    let s224 = slopes[k]
+    echo "slope_224mvpp_db_per_v = $&s224"
+  end
+  let k = k + 1
+end
 .endc
 .end

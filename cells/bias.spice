@@ -1,7 +1,4 @@
-* bias: Banba bandgap core on the kit pnp, poly-referenced 10 uA mirrors, vcm buffer, pivot
-* Each branch carries Vbe/R3 + Vt*ln8/R1, a bandgap voltage over poly, so I*R products elsewhere are flat.
-* vbg is the branch current into a poly string of the same kind, 0.9 V, sub-1 V for mirror headroom at 1.62 V.
-* vpiv is a string tap; vcm is vpiv times 1.25 from a two-stage amplifier, low impedance.
+* Bandgap core, poly-referenced mirrors, PTAT unit, pivot and vcm
 
 .subckt bias vdd vss vbg vcm vpiv nb pb np
 
@@ -59,9 +56,36 @@ XN2 pg na tail vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=11.16
 XP1 dl dl vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ wide load, range at ss
 XP2 pg dl vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ wide load, range at ss
 
-* np unit, flat for now
-XPE np pg vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=1 nf=4 ad=4.64 as=6.96 pd=34.3 ps=51.5 $ mirror to np
-XNP np np vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit diode
+* PTAT core, delta Vbe of the 1 to 8 pair over one poly resistor, 5 uA a branch at 27 C
+XQPA qa qg vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=2 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ half the np copy
+XQPB qb qg vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=2 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ half the np copy
+XQPN np qg vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=1 nf=4 ad=4.64 as=6.96 pd=34.3 ps=51.5 $ np copy, twice the branch
+XQCP qg vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ dominant pole, supply tracking
+XQ3 vss vss qa sky130_fd_pr__pnp_05v5_W3p40L3p40 $ unit emitter
+XQ4a vss vss qe sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ratio 8
+XQ4b vss vss qe sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ratio 8
+XQ4c vss vss qe sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ratio 8
+XQ4d vss vss qe sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ratio 8
+XQ4e vss vss qe sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ratio 8
+XQ4f vss vss qe sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ratio 8
+XQ4g vss vss qe sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ratio 8
+XQ4h vss vss qe sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ratio 8
+XRP qb qe vss sky130_fd_pr__res_high_po_0p35 L=9.67 $ Vt ln8 over 10.6 kohm, np 10 uA at 27 C
+
+* PTAT error amplifier, same as the core's
+XQNT qt nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail 5 uA
+XQN1 qd qb qt vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=21.74 $ weak inversion pair
+XQN2 qg qa qt vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=21.74 $ weak inversion pair
+XQL1 qd qd vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ wide load, range at ss
+XQL2 qg qd vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ wide load, range at ss
+
+* np diode at the unit size
+XNP np np vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit diode, 10 uA PTAT
+
+* PTAT start-up, pulls qg low while np is low
+XQSP qx vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=8 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ weak pull-up
+XQSN qx np vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off when np up
+XQSK qg qx vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ start-up kick
 
 * nb diode
 XND nb nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit diode
@@ -72,6 +96,7 @@ XSN sx vbg vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.5
 XSK pg sx vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ start-up kick
 
 * output string, vbg 0.9 V, vpiv tap 0.8 V
+* The branch current is a bandgap voltage over poly, so vbg stays under 1 V for mirror headroom at 1.62 V.
 XS1 vbg vpiv vss sky130_fd_pr__res_high_po_0p35 L=9.4 $ 0.1 V step
 XS2 vpiv s1 vss sky130_fd_pr__res_high_po_0p35 L=9.4 $ 0.1 V step
 XS3 s1 s2 vss sky130_fd_pr__res_high_po_0p35 L=9.4 $ 0.1 V step

@@ -1,28 +1,55 @@
-* Control voltage to differential vcp/vcn about the pivot
+* Control voltage to differential vcp/vcn about the pivot, PTAT gain
 .subckt vga_ctrl vdd vss vc vpiv nb pb np vcp vcn
 
-* input string, vcp at half of vc about the pivot
-XRA1 vc ra vss sky130_fd_pr__res_high_po_0p35 L=18.3
-XRA2 ra vcp vss sky130_fd_pr__res_high_po_0p35 L=18.3
-XRB1 vcp rb vss sky130_fd_pr__res_high_po_0p35 L=18.3
-XRB2 rb sum vss sky130_fd_pr__res_high_po_0p35 L=18.3
+* input resistor, 88.8 kohm
+XRI1 vc ri1 vss sky130_fd_pr__res_high_po_0p35 L=35.5
+XRI2 ri1 ri2 vss sky130_fd_pr__res_high_po_0p35 L=35.5
+XRI3 ri2 sum vss sky130_fd_pr__res_high_po_0p35 L=17.1
 
-* feedback, vcn at minus half
-XRF1 sum rf vss sky130_fd_pr__res_high_po_0p35 L=18.3
-XRF2 rf vcn vss sky130_fd_pr__res_high_po_0p35 L=18.3
+* amplifier holding sum at the pivot, lvt pair for tail headroom at 0.8 V
+XMT tail nb vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail about 1.2 uA, low gm against the zero resistor
+XM1 d1 sum tail vss sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ non-inverting side
+XM2 va vpiv tail vss sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ inverting side
+XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
+XM4 va d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
 
-* first stage, pmos pair at the 0.8 V pivot
-XMT tail pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA tail
-XM1 d1 sum tail vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ low offset
-XM2 o1 vpiv tail vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ low offset
-XM3 d1 d1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
-XM4 o1 d1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
+* Miller compensation around the input pair of the gain cell
+XRZ va cz vss sky130_fd_pr__res_high_po_0p35 L=9.1 $ zero near gm of the pair
+XCC cz sum sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ about 2 pF
 
-* second stage drives the 80 kohm feedback
-XM5 vcn o1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA at mirror vgs
-XM6 vcn pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2 ad=2.32 as=2.32 pd=16.74 ps=16.74 $ 20 uA load
+* pair and cascode references, a flat 2.5 uA down a chain
+* The chain holds the tails at about 0.45 V and every pair drain about 0.2 V above its source.
+XBR bp nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2.5 uA from nb
+XBP bp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference diode
+XBC vk bp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ chain source
+XRS vk vb vss sky130_fd_pr__res_high_po_0p35 L=81.6 $ 0.2 V, pair drain over source
+XBD vb vb ys vss sky130_fd_pr__nfet_01v8_lvt W=30 L=2 nf=3 ad=4.35 as=5.8 pd=32.9 ps=43.5 $ pair density at half the current
+XRB1 ys rb vss sky130_fd_pr__res_high_po_0p35 L=92.6 $ 0.45 V, tail headroom
+XRB2 rb vss vss sky130_fd_pr__res_high_po_0p35 L=92.6 $ 0.45 V, tail headroom
 
-* Miller compensation
-XRZ o1 cz vss sky130_fd_pr__res_high_po_0p35 L=5 $ zero on the right
-XCC cz vcn sky130_fd_pr__cap_mim_m3_1 W=16 L=16 $ about 0.5 pF
+* gain cell input pair, flat tail, mirror load takes the input current
+* Cascodes hold both drains at the same voltage, since drain-induced shifts of a few mV
+* in the pair would offset the gain law by several dB over the corners.
+XQT qt nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ flat 10 uA
+XQA ka va qt vss sky130_fd_pr__nfet_01v8_lvt W=60 L=2 nf=6 ad=8.7 as=10.15 pd=64.16 ps=74.74 $ weak inversion
+XQB kb vb qt vss sky130_fd_pr__nfet_01v8_lvt W=60 L=2 nf=6 ad=8.7 as=10.15 pd=64.16 ps=74.74 $ weak inversion
+XKA sum vk ka vss sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ cascode
+XKB qb vk kb vss sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ cascode
+XQL1 qb qb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror load
+XQL2 sum qb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror load
+
+* gain cell output pair, PTAT tail, current gain Iptat over Iflat
+XPT pt np vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PTAT 10 uA
+XQC kc va pt vss sky130_fd_pr__nfet_01v8_lvt W=60 L=2 nf=6 ad=8.7 as=10.15 pd=64.16 ps=74.74 $ matches the input pair
+XQD kd vb pt vss sky130_fd_pr__nfet_01v8_lvt W=60 L=2 nf=6 ad=8.7 as=10.15 pd=64.16 ps=74.74 $ matches the input pair
+XKC vcn vk kc vss sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ cascode
+XKE vcp vk kd vss sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ cascode
+
+* loads, 71 kohm a side under a common 8.9 kohm
+XRC1 vdd cm vss sky130_fd_pr__res_high_po_0p35 L=17.1
+XRC2 vdd cm vss sky130_fd_pr__res_high_po_0p35 L=17.1
+XRP1 cm rp vss sky130_fd_pr__res_high_po_0p35 L=35.5
+XRP2 rp vcp vss sky130_fd_pr__res_high_po_0p35 L=35.5
+XRN1 cm rn vss sky130_fd_pr__res_high_po_0p35 L=35.5
+XRN2 rn vcn vss sky130_fd_pr__res_high_po_0p35 L=35.5
 .ends vga_ctrl

@@ -1,97 +1,104 @@
-* Five cascaded steering pairs and threshold strings
+* Five cascaded weak-inversion steering pairs on a PTAT replica, mirrored up into the tap tails
 .subckt vga_interp vdd vss vcp vcn nb np i0 i1 i2 i3 i4 i5
 
-* pmos reference from nb
-XMPR pr nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA unit
-XMPRD pr pr vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos unit diode
+* threshold strings, half step Ib Rb a unit, vcp side offset by half a unit
+XRG0a vcp g5 vss sky130_fd_pr__res_high_po_0p35 L=35.5
+XRG0b vcp g5 vss sky130_fd_pr__res_high_po_0p35 L=35.5
+XRG1 g5 g4 vss sky130_fd_pr__res_high_po_0p35 L=35.5
+XRG2 g4 g3 vss sky130_fd_pr__res_high_po_0p35 L=35.5
+XRG3 g3 g2 vss sky130_fd_pr__res_high_po_0p35 L=35.5
+XRG4 g2 g1 vss sky130_fd_pr__res_high_po_0p35 L=35.5
+XRH1 vcn h2 vss sky130_fd_pr__res_high_po_0p35 L=35.5
+XRH2 h2 h3 vss sky130_fd_pr__res_high_po_0p35 L=35.5
+XRH3 h3 h4 vss sky130_fd_pr__res_high_po_0p35 L=35.5
+XRH4 h4 h5 vss sky130_fd_pr__res_high_po_0p35 L=35.5
 
-* vcp string, Ib Rb per half step, gates one step above the pivot for tail headroom
-XMSP pt3 pr vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Ib 5 uA
-XRP0 pt3 pt2 vss sky130_fd_pr__res_high_po_0p35 L=19
-XRP1 pt2 pt1 vss sky130_fd_pr__res_high_po_0p35 L=19
-XRP2 pt1 vcp vss sky130_fd_pr__res_high_po_0p35 L=19
-XRP3 vcp pm1 vss sky130_fd_pr__res_high_po_0p35 L=19
-XMSPB pm1 nb vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Ib 5 uA
+* string sinks, four units in series, a quarter of the PTAT unit
+XSG1 g1 np sg1 vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Ib 2.5 uA PTAT
+XSG2 sg1 np sg2 vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSG3 sg2 np sg3 vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSG4 sg3 np vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSH1 h5 np sh1 vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Ib 2.5 uA PTAT
+XSH2 sh1 np sh2 vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSH3 sh2 np sh3 vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSH4 sh3 np vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* vcn string
-XMSN nt3 pr vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Ib 5 uA
-XRN0 nt3 nt2 vss sky130_fd_pr__res_high_po_0p35 L=19
-XRN1 nt2 nt1 vss sky130_fd_pr__res_high_po_0p35 L=19
-XRN2 nt1 n0 vss sky130_fd_pr__res_high_po_0p35 L=19
-XRN3 n0 vcn vss sky130_fd_pr__res_high_po_0p35 L=9.5 $ window centre offset
-XRN4 vcn nm1 vss sky130_fd_pr__res_high_po_0p35 L=9.5
-XMSNB nm1 nb vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Ib 5 uA
+* replica tail, five units in series, a fifth of the PTAT unit
+XST1 s1 np st1 vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica 2 uA PTAT
+XST2 st1 np st2 vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XST3 st2 np st3 vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XST4 st3 np st4 vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XST5 st4 np vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* stage 1 tail
-XMT1 c1 nb vss vss sky130_fd_pr__nfet_01v8 W=2.4 L=2 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ Ie 12 uA
+* stage 1
+XA1 p0 g1 s1 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2 $ weak inversion
+XB1 r1 vcn s1 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2 $ weak inversion
+XRD1 r1 r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ residual diode, lvt for headroom at 1.62 V
+XRC1 e1 r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ residual copy
+XED1 e1 e1 vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ residual sink diode
+XEC1 s2 e1 vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ next tail
 
-* stage 1, degenerated steering pair
-XRA1 c1 sa1 vss sky130_fd_pr__res_high_po_0p35 L=2.5
-XRB1 c1 sb1 vss sky130_fd_pr__res_high_po_0p35 L=2.5
-XMA1 i0 pm1 sa1 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ weak inversion
-XMB1 r1 nt3 sb1 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ weak inversion
-XMPD1a r1 r1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ residual diode, four units
-XMPD1b r1 r1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ residual diode, four units
-XMPD1c r1 r1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ residual diode, four units
-XMPD1d r1 r1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ residual diode, four units
-XMPO1 f1 r1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter copy
-XMND1 f1 f1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter diode
-XMNO1a c2 f1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next tail, four units
-XMNO1b c2 f1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next tail, four units
-XMNO1c c2 f1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next tail, four units
-XMNO1d c2 f1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next tail, four units
+* stage 2
+XA2 p1 g2 s2 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2 $ weak inversion
+XB2 r2 h2 s2 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2 $ weak inversion
+XRD2 r2 r2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ residual diode, lvt for headroom at 1.62 V
+XRC2 e2 r2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ residual copy
+XED2 e2 e2 vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ residual sink diode
+XEC2 s3 e2 vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ next tail
 
-* stage 2, degenerated steering pair
-XRA2 c2 sa2 vss sky130_fd_pr__res_high_po_0p35 L=2.5
-XRB2 c2 sb2 vss sky130_fd_pr__res_high_po_0p35 L=2.5
-XMA2 i1 vcp sa2 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ weak inversion
-XMB2 r2 nt2 sb2 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ weak inversion
-XMPD2a r2 r2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ residual diode, four units
-XMPD2b r2 r2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ residual diode, four units
-XMPD2c r2 r2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ residual diode, four units
-XMPD2d r2 r2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ residual diode, four units
-XMPO2 f2 r2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter copy
-XMND2 f2 f2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter diode
-XMNO2a c3 f2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next tail, four units
-XMNO2b c3 f2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next tail, four units
-XMNO2c c3 f2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next tail, four units
-XMNO2d c3 f2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next tail, four units
+* stage 3
+XA3 p2 g3 s3 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2 $ weak inversion
+XB3 r3 h3 s3 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2 $ weak inversion
+XRD3 r3 r3 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ residual diode, lvt for headroom at 1.62 V
+XRC3 e3 r3 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ residual copy
+XED3 e3 e3 vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ residual sink diode
+XEC3 s4 e3 vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ next tail
 
-* stage 3, degenerated steering pair
-XRA3 c3 sa3 vss sky130_fd_pr__res_high_po_0p35 L=2.5
-XRB3 c3 sb3 vss sky130_fd_pr__res_high_po_0p35 L=2.5
-XMA3 i2 pt1 sa3 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ weak inversion
-XMB3 r3 nt1 sb3 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ weak inversion
-XMPD3a r3 r3 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ residual diode, four units
-XMPD3b r3 r3 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ residual diode, four units
-XMPD3c r3 r3 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ residual diode, four units
-XMPD3d r3 r3 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ residual diode, four units
-XMPO3 f3 r3 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter copy
-XMND3 f3 f3 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter diode
-XMNO3a c4 f3 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next tail, four units
-XMNO3b c4 f3 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next tail, four units
-XMNO3c c4 f3 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next tail, four units
-XMNO3d c4 f3 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next tail, four units
+* stage 4
+XA4 p3 g4 s4 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2 $ weak inversion
+XB4 r4 h4 s4 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2 $ weak inversion
+XRD4 r4 r4 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ residual diode, lvt for headroom at 1.62 V
+XRC4 e4 r4 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ residual copy
+XED4 e4 e4 vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ residual sink diode
+XEC4 s5 e4 vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ next tail
 
-* stage 4, degenerated steering pair
-XRA4 c4 sa4 vss sky130_fd_pr__res_high_po_0p35 L=2.5
-XRB4 c4 sb4 vss sky130_fd_pr__res_high_po_0p35 L=2.5
-XMA4 i3 pt2 sa4 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ weak inversion
-XMB4 r4 n0 sb4 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ weak inversion
-XMPD4a r4 r4 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ residual diode, four units
-XMPD4b r4 r4 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ residual diode, four units
-XMPD4c r4 r4 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ residual diode, four units
-XMPD4d r4 r4 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ residual diode, four units
-XMPO4 f4 r4 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter copy
-XMND4 f4 f4 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter diode
-XMNO4a c5 f4 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next tail, four units
-XMNO4b c5 f4 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next tail, four units
-XMNO4c c5 f4 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next tail, four units
-XMNO4d c5 f4 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next tail, four units
+* stage 5
+XA5 p4 g5 s5 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2 $ weak inversion
+XB5 p5 h5 s5 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2 $ weak inversion
 
-* stage 5, degenerated steering pair
-XRA5 c5 sa5 vss sky130_fd_pr__res_high_po_0p35 L=2.5
-XRB5 c5 sb5 vss sky130_fd_pr__res_high_po_0p35 L=2.5
-XMA5 i4 pt3 sa5 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ weak inversion
-XMB5 i5 nm1 sb5 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ weak inversion
+* tap 0 tail, twelve times the replica
+XPD0 p0 p0 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tap diode, lvt for headroom at 1.62 V
+XPC0 d0 p0 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tap copy
+XND0 d0 d0 vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tap sink diode
+XNT0 i0 d0 vss vss sky130_fd_pr__nfet_01v8 W=48 L=2 nf=12 ad=6.96 as=7.54 pd=58.32 ps=62.64 $ tail, compliance 0.25 V at ss
+
+* tap 1 tail, twelve times the replica
+XPD1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tap diode, lvt for headroom at 1.62 V
+XPC1 d1 p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tap copy
+XND1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tap sink diode
+XNT1 i1 d1 vss vss sky130_fd_pr__nfet_01v8 W=48 L=2 nf=12 ad=6.96 as=7.54 pd=58.32 ps=62.64 $ tail, compliance 0.25 V at ss
+
+* tap 2 tail, twelve times the replica
+XPD2 p2 p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tap diode, lvt for headroom at 1.62 V
+XPC2 d2 p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tap copy
+XND2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tap sink diode
+XNT2 i2 d2 vss vss sky130_fd_pr__nfet_01v8 W=48 L=2 nf=12 ad=6.96 as=7.54 pd=58.32 ps=62.64 $ tail, compliance 0.25 V at ss
+
+* tap 3 tail, twelve times the replica
+XPD3 p3 p3 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tap diode, lvt for headroom at 1.62 V
+XPC3 d3 p3 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tap copy
+XND3 d3 d3 vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tap sink diode
+XNT3 i3 d3 vss vss sky130_fd_pr__nfet_01v8 W=48 L=2 nf=12 ad=6.96 as=7.54 pd=58.32 ps=62.64 $ tail, compliance 0.25 V at ss
+
+* tap 4 tail, twelve times the replica
+XPD4 p4 p4 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tap diode, lvt for headroom at 1.62 V
+XPC4 d4 p4 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tap copy
+XND4 d4 d4 vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tap sink diode
+XNT4 i4 d4 vss vss sky130_fd_pr__nfet_01v8 W=48 L=2 nf=12 ad=6.96 as=7.54 pd=58.32 ps=62.64 $ tail, compliance 0.25 V at ss
+
+* tap 5 tail, twelve times the replica
+XPD5 p5 p5 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tap diode, lvt for headroom at 1.62 V
+XPC5 d5 p5 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tap copy
+XND5 d5 d5 vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tap sink diode
+XNT5 i5 d5 vss vss sky130_fd_pr__nfet_01v8 W=40 L=2 nf=10 ad=5.8 as=6.38 pd=48.9 ps=53.48 $ ten units, stretches the low end
 .ends vga_interp
