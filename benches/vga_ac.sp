@@ -24,6 +24,18 @@ Xsetpoint vdd 0 vbg nb 0 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 spp spn setpoint
 
 .control
 set num_threads=1
+
+* tap-pair and cascode headroom, output offset
+op
+let tap0_vds = v(xvga.sp) - v(xvga.i0)
+let cascode_vds = v(xvga.xamp.lp) - v(xvga.sp)
+let out_offset = (v(outp) - v(outn))*1000
+let out_cm = (v(outp) + v(outn))/2
+echo "tap0_vds_v = $&tap0_vds"
+echo "cascode_vds_v = $&cascode_vds"
+echo "out_offset_mv = $&out_offset"
+echo "out_cm_v = $&out_cm"
+
 ac dec 50 1e3 1e9
 let gdb = db(v(outp)-v(outn))
 let tapdb = db(v(xvga.xamp.lp)-v(xvga.xamp.ln))
