@@ -206,3 +206,49 @@ Noise contributors on the extracted core
   netlist renumbers, so the deck would have failed on the drawn core. The deck now prints the
   whole noise plot to a file, and vga_ac.py groups each device's total by its place in the
   hierarchy and checks that the groups add up to the total.
+
+Gain law over the corners (mended)
+  The first cut's weighting width followed kT/q against flat thresholds, so the gain range ran
+  from 39.5 dB at ff_hot to 46.2 dB at ss_cold. The interpolator now steers with weak-inversion
+  pairs on PTAT thresholds, and vga_ctrl has a PTAT gain, so width and spacing scale together.
+
+Offset at the pivot
+  Drain-voltage shifts in vga_ctrl's translinear input pair, whose drains sat at 0.8 V against the
+  mirror diode, plus the mirror's own error, gave 50 mV of offset at the pivot and moved the law
+  by up to 1.7 dB over the corners. Cascodes on both pairs, L=4 mirrors and a reference chain
+  bring it to 2 to 10 mV.
+
+Residual mirrors in the interpolator
+  PMOS copies at a different VSD from their diodes gained about 1.6 % per stage of the cascade.
+  L=4 mirrors reduce it.
+
+Standard PMOS diodes at 1.62 V
+  A pfet_01v8 at 2 uA needs about 1.1 to 1.2 V of VSG at ss_cold, too much for the replica and
+  tap-tail diodes. They are the kit's low-threshold PMOS.
+
+vga_ctrl phase margin at the window top
+  The Miller compensation's gm1*Rz left a loop-gain plateau, and the second stage's gm swings 4 to
+  1 with vc, so the loop had 10 to 14 degrees at vc = 1.3 V. A smaller first-stage gm (tail about
+  1.2 uA) with 2 pF and 10 kohm gives 70 to 76 degrees, with the crossover near 0.9 MHz.
+
+Tap pairs in triode at ss_cold
+  The tap pairs' drains (the cascode sources) sat at 0.50 V at ss_cold, which left tap 0 with
+  0.17 V of VDS at maximum gain and put the window bottom's error at +1.78 dB. The cascode gate
+  now sits 70 mV below vdd (a PTAT drop), which gives tap 0 at least 0.38 V at ss_cold and
+  0.33 V at ff 1.62 V 85 C.
+
+One-sided servo range
+  Scaling the servo's degenerations alone left its range at -3.5 mV at ff_hot and +7 mV at
+  ss_cold, because its integrating node sat at the low-threshold PMOS diode level. The correction
+  pair's reference is now a replica of the pair over 0.4 V of poly, and the integrating mirror is
+  degenerated, which gives +-8 to +-10 mV of input-referred range.
+
+Noise from the servo's replica
+  The replica brought the bias cell's noise and its own poly onto the correction gate, and the
+  "other" noise rose from 1.6 to 5.6 nV/rtHz at tt. 5 pF on the replica node brings it to 1 nV.
+
+First stage of vga_amp at ff 1.62 V 85 C
+  The first stage's outputs hang a PTAT drop below vdd, so at ff, 1.62 V and 85 C the second
+  stage's tail is left with 0.12 V and the output common mode rises to 1.15 to 1.22 V. Larger
+  PMOS sources to lower the drop took them out of saturation and cost 1.5 to 2.2 dB of gain, so
+  that change was not kept. Open, at a crossing that no sign-off corner holds.
