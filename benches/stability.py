@@ -22,6 +22,7 @@ LOOPS = [
     ("ptat", "bias", "xdut.xbias", ["XQPA", "XQPB"], "qg"),
     ("buffer", "setpoint", "xdut.xsetpoint", ["XB2"], "vref"),
     ("ctrl", "vga_ctrl", "xdut.xvga.xctrl", ["XM1"], "sum"),
+    ("ctrl_cm", "vga_ctrl", "xdut.xvga.xctrl", ["XSP", "XSN"], "cg"),
     ("integ", "integ", "xdut.xinteg", ["XM2"], "nm"),
     ("cmfb", "vga_amp", "xdut.xvga.xamp", ["XC1"], "cmx"),
 ]
