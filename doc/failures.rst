@@ -252,3 +252,12 @@ First stage of vga_amp at ff 1.62 V 85 C
   stage's tail is left with 0.12 V and the output common mode rises to 1.15 to 1.22 V. Larger
   PMOS sources to lower the drop took them out of saturation and cost 1.5 to 2.2 dB of gain, so
   that change was not kept. Open, at a crossing that no sign-off corner holds.
+
+Control common mode at ff 1.62 V 85 C
+  vcp and vcn hung below vdd by a PTAT drop, about 0.78 V at 85 C, which at 1.62 V pushed
+  vga_ctrl's output cascodes and the interpolator's replica sinks into triode; the window top fell
+  to 20.4 dB. Low-threshold PMOS sources now carry the bias current and a common-mode loop holds
+  the midpoint of vcp and vcn against the pivot, at 1.08 to 1.21 V at every corner and crossing.
+  The loop's first sources (regular threshold, then too short) and a wrong diode ratio each
+  failed on the way, by triode at ss_cold, a 9 % lower load at ff 1.62 V 85 C, and a saturated
+  loop pair.
