@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from homagc.loop import BEAT_HZ, REGULATED_DB, SETPOINT_VPP, SETTLE_BAND_DB  # noqa: E402
-from homagc.measure import MeasureError, amplitude_per_cycle, regulated_settling_time  # noqa: E402
+from homagc.loop import BEAT_HZ, SETPOINT_VPP, regulated_time  # noqa: E402
+from homagc.measure import amplitude_per_cycle  # noqa: E402
 from homagc.spice import SpiceError, read_wrdata  # noqa: E402
 
 # record, event time (s) from which the acquisition time counts; the deck's schedule
@@ -35,11 +35,9 @@ def main():
         print(f"final_error_db = {20 * np.log10(final / SETPOINT_VPP):.3f}")
         print(f"vc_event_{name}_v = {np.interp(event, time, vc):.4f}")
         print(f"vc_end_{name}_v = {vc[-1]:.4f}")
-        try:
-            seconds = regulated_settling_time(ends[after], amplitude[after], SETTLE_BAND_DB, event,
-                                              SETPOINT_VPP, REGULATED_DB)
-        except MeasureError as error:
-            print(f"run {name}: {error}")
+        seconds, reason = regulated_time(ends[after], amplitude[after], event)
+        if reason:
+            print(f"run {name}: {reason}")
             failed.append(name)
             continue
         print(f"time_{name}_us = {seconds * 1e6:.2f}")

@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from homagc.loop import BEAT_HZ, REGULATED_DB, SETPOINT_VPP, SETTLE_BAND_DB  # noqa: E402
-from homagc.measure import MeasureError, amplitude_per_cycle, regulated_settling_time  # noqa: E402
+from homagc.loop import BEAT_HZ, SETPOINT_VPP, regulated_time  # noqa: E402
+from homagc.measure import amplitude_per_cycle  # noqa: E402
 from homagc.spice import SpiceError, read_wrdata  # noqa: E402
 
 # step time, window end (s), levels before and after (mVpp); the deck's vamp schedule
@@ -40,11 +40,9 @@ def main():
         final = amplitude[window][-1]
         print(f"drift_before_{name}_db = {drift:.3f}")
         print(f"final_{name}_mvpp = {final * 1e3:.1f}")
-        try:
-            seconds = regulated_settling_time(ends[window], amplitude[window], SETTLE_BAND_DB, start,
-                                              SETPOINT_VPP, REGULATED_DB)
-        except MeasureError as error:
-            print(f"step {before} to {after} mVpp: {error} (window {(end - start) * 1e6:.0f} us)")
+        seconds, reason = regulated_time(ends[window], amplitude[window], start)
+        if reason:
+            print(f"step {before} to {after} mVpp: {reason} (window {(end - start) * 1e6:.0f} us)")
             failed.append(name)
             continue
         print(f"time_{name}_us = {seconds * 1e6:.2f}")
