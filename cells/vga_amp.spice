@@ -17,22 +17,23 @@ XNR pr np vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 p
 XPR pr pr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt unit diode, headroom at 1.62 V
 
 * first stage, degenerated nmos pair
-XM1p o1n lp s1p vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=42.32 ps=42.32 $ 1/gm a quarter of the degeneration
-XM1n o1p ln s1n vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=42.32 ps=42.32 $ 1/gm a quarter of the degeneration
+XM1p o1n lp s1p vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=42.32 ps=42.32 $ lvt, tail headroom at 1.62 V 85 C
+XM1n o1p ln s1n vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=42.32 ps=42.32 $ lvt, tail headroom at 1.62 V 85 C
 XRD1 s1p s1n vss sky130_fd_pr__res_high_po_0p35 L=8 $ 9 kohm across the sources
 XT1p s1p np vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=4 ad=1.16 as=1.16 pd=18.32 ps=18.32 $ four units, 40 uA
 XT1n s1n np vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=4 ad=1.16 as=1.16 pd=18.32 ps=18.32 $ four units, 40 uA
 
 * first-stage loads, poly in parallel with pmos sources
-* The sources carry 30 of the 50 uA a side, so the poly load is twice what its drop alone would allow.
-XRL1p vdd o1n vss sky130_fd_pr__res_high_po_0p35 L=37.6 $ 37.5 kohm, 0.75 V drop at 20 uA
-XRL1n vdd o1p vss sky130_fd_pr__res_high_po_0p35 L=37.6 $ 37.5 kohm, 0.75 V drop at 20 uA
-XP1p o1n pr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=2 nf=3 ad=1.74 as=1.74 pd=25.74 ps=25.74 $ three units, 30 uA
-XP1n o1p pr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=2 nf=3 ad=1.74 as=1.74 pd=25.74 ps=25.74 $ three units, 30 uA
+* The sources carry 33 of the 50 uA a side, so the poly load is three times what its drop alone would allow.
+* The smaller drop keeps the second stage's tail above 0.25 V at 1.62 V 85 C.
+XRL1p vdd o1n vss sky130_fd_pr__res_high_po_0p35 L=37.6 $ 37.5 kohm, 0.64 V drop at 17 uA
+XRL1n vdd o1p vss sky130_fd_pr__res_high_po_0p35 L=37.6 $ 37.5 kohm, 0.64 V drop at 17 uA
+XP1p o1n pr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=13.2 L=2 nf=3 ad=1.91 as=1.91 pd=26.94 ps=26.94 $ 3.3 units, 33 uA
+XP1n o1p pr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=13.2 L=2 nf=3 ad=1.91 as=1.91 pd=26.94 ps=26.94 $ 3.3 units, 33 uA
 
 * second stage, degenerated nmos pair, pmos loads under common-mode control, poly differential load
-XM2p outp o1n s2p vss sky130_fd_pr__nfet_01v8 W=20 L=0.25 nf=4 ad=2.9 as=2.9 pd=42.32 ps=42.32 $ moderate inversion at 80 uA
-XM2n outn o1p s2n vss sky130_fd_pr__nfet_01v8 W=20 L=0.25 nf=4 ad=2.9 as=2.9 pd=42.32 ps=42.32 $ moderate inversion at 80 uA
+XM2p outp o1n s2p vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.25 nf=4 ad=2.9 as=2.9 pd=42.32 ps=42.32 $ lvt, tail headroom at 1.62 V 85 C
+XM2n outn o1p s2n vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.25 nf=4 ad=2.9 as=2.9 pd=42.32 ps=42.32 $ lvt, tail headroom at 1.62 V 85 C
 XRD2 s2p s2n vss sky130_fd_pr__res_high_po_1p41 L=7.2 $ 2 kohm across the sources
 XT2p s2p np vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=8 ad=2.32 as=2.32 pd=36.64 ps=36.64 $ eight units, 80 uA
 XT2n s2n np vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=8 ad=2.32 as=2.32 pd=36.64 ps=36.64 $ eight units, 80 uA
@@ -44,9 +45,10 @@ XR2p outp cmx vss sky130_fd_pr__res_high_po_1p41 L=13.1 $ 3.4 kohm, sets gain an
 XR2n outn cmx vss sky130_fd_pr__res_high_po_1p41 L=13.1 $ 3.4 kohm, sets gain and the output pole
 
 * common-mode reference, unit current into poly over an nmos diode
-* The diode's falling VGS offsets the unit current's own drift, so vr stays near 0.9 V at both ends.
+* The diode's falling VGS offsets the unit current's own drift, so vr stays near 0.95 V at both ends.
+* The loop leaves the outputs 10 to 50 mV below vr, which centres them on 0.9 V.
 XPV vr pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit 10 uA
-XRR1 vr rr1 vss sky130_fd_pr__res_high_po_0p35 L=28.7 $ 29 kohm, 0.29 V
+XRR1 vr rr1 vss sky130_fd_pr__res_high_po_0p35 L=33.7 $ 34 kohm, 0.34 V
 XDR rr1 rr1 vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=42.32 ps=42.32 $ 0.61 V at 10 uA
 
 * common-mode amplifier, degenerated so that the loop crosses well below the mirror pole
