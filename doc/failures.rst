@@ -261,3 +261,27 @@ Control common mode at ff 1.62 V 85 C
   The loop's first sources (regular threshold, then too short) and a wrong diode ratio each
   failed on the way, by triode at ss_cold, a 9 % lower load at ff 1.62 V 85 C, and a saturated
   loop pair.
+
+Leakage of the off tap tails at 85 C
+  Each low-threshold PMOS tap-tail copy leaks about 1.3 nA at VGS = 0 at ff and 85 C, twelve
+  times that in its tail, which lifted the bottom of the gain law by 1.0 to 1.3 dB at the hot
+  points and made the range fall with temperature. A leakage replica now returns that current at
+  each tap's sink diode.
+
+Sag at the window top
+  With evenly spaced thresholds, tap 0's saturation pulled the gain at vc = 1.3 V 0.7 to 1.0 dB
+  below the fitted line at every corner. The vcp string's end steps are now uneven, tap 0 has 13
+  units of tail and tap 5 has 9, which leaves -0.72/+0.67 dB at worst over the corners and the
+  crossings.
+
+Second stage of vga_amp at ff 1.62 V 85 C
+  The second stage's tail sat at 0.12 V, so the tap load's drop, which moves with vc, moved that
+  stage's gain by 1.8 dB across the window and lifted the output common mode to 1.23 V. Low-
+  threshold gain pairs, a smaller first-stage poly drop and a 50 mV higher reference give 0.27 V
+  of tail and 0.87 to 0.92 V of common mode everywhere.
+
+Input coupling through the off tap pairs
+  In the drawn core, the off tap pairs couple the input into the summing node through their
+  gate capacitance, which adds 0.6 to 1.0 dB at 2 MHz at the bottom of the window (+10.8 dB at
+  20 MHz at ff 1.98 V 85 C, vc = 0.3 V). Tap 5's taper absorbs it at 2 MHz. Not otherwise
+  corrected.
