@@ -4,8 +4,8 @@
 .subckt det vdd vss outp outn spp spn nb pb dp dn
 
 * coupling caps and bias resistors
-XCP outp gp sky130_fd_pr__cap_mim_m3_1 W=45 L=45 $ 4 pF, corner 130 kHz
-XCN outn gn sky130_fd_pr__cap_mim_m3_1 W=45 L=45 $ 4 pF, corner 130 kHz
+XCP outp gp sky130_fd_pr__cap_mim_m3_1 W=55 L=55 $ 6 pF, so the large followers' gates take under 0.5 dB
+XCN outn gn sky130_fd_pr__cap_mim_m3_1 W=55 L=55 $ copy of XCP
 XRP1 gp rp1 vss sky130_fd_pr__res_high_po_0p35 L=149.4 $ 290 kohm bias feed in two segments
 XRP2 rp1 vb vss sky130_fd_pr__res_high_po_0p35 L=149.4 $ 290 kohm bias feed in two segments
 XRN1 gn rn1 vss sky130_fd_pr__res_high_po_0p35 L=149.4 $ copy of XRP1
@@ -23,14 +23,15 @@ XRB3 rb2 rb3 vss sky130_fd_pr__res_high_po_0p35 L=124 $ copy of XRA3
 XRB4 rb3 vb vss sky130_fd_pr__res_high_po_0p35 L=124 $ copy of XRA4
 
 * main rectifier: min of the two gates plus VGS
-XM1 vss gp sm sm sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=4 ad=2.9 as=2.9 pd=24 ps=24 $ weak inversion, sharp min
-XM2 vss gn sm sm sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=4 ad=2.9 as=2.9 pd=24 ps=24 $ weak inversion, sharp min
-XM3 sm pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ unit tail 10 uA
+XM1 vss gp sm sm sky130_fd_pr__pfet_01v8 W=160 L=0.5 nf=16 ad=11.6 as=12.3 pd=172 ps=184 $ deep weak inversion for a sharp min, area for matching
+XM2 vss gn sm sm sky130_fd_pr__pfet_01v8 W=160 L=0.5 nf=16 ad=11.6 as=12.3 pd=172 ps=184 $ deep weak inversion for a sharp min, area for matching
+XM3 sm pb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=8 nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16 $ unit tail 10 uA, long for matching
 
 * replica rectifier on the DC set-point
-XM4 vss spp sr sr sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=4 ad=2.9 as=2.9 pd=24 ps=24 $ copy of XM1
-XM5 vss spn sr sr sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=4 ad=2.9 as=2.9 pd=24 ps=24 $ copy of XM2
-XM6 sr pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ copy of XM3
+* Twice the main pair at twice the current, so the same VGS with half the mismatch. Its gates are DC.
+XM4 vss spp sr sr sky130_fd_pr__pfet_01v8 W=320 L=0.5 nf=32 ad=23.2 as=23.9 pd=344 ps=356 $ two main devices
+XM5 vss spn sr sr sky130_fd_pr__pfet_01v8 W=320 L=0.5 nf=32 ad=23.2 as=23.9 pd=344 ps=356 $ two main devices
+XM6 sr pb vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=8 nf=4 ad=4.64 as=5.8 pd=37.16 ps=46.32 $ two main tails, 20 uA
 
 * main filter, poles near 350 kHz and 950 kHz with the integrator as load
 XR1N sm fn vss sky130_fd_pr__res_high_po_0p35 L=50 $ 50 kohm first pole

@@ -1,7 +1,7 @@
 * Set-point string: spp-spn is a poly ratio of vbg, 0.25 dB per tap
 * High_po 0.35 um is 965 ohm/um plus 1.26 kohm of heads; 5.73 um is 56.6 ohm/um plus 73 ohm.
-* Code 8 is 85.1 mV, not 79.6 mV: the follower rectifier's rounded minimum reads a sine
-* about 0.57 dB high against DC, and the string absorbs that so 250 mVpp regulates at code 8.
+* Code 8 is about 83 mV, not 79.6 mV: the follower rectifier's rounded minimum reads a sine
+* about 0.4 dB high against DC, and the string absorbs that so 250 mVpp regulates at code 8.
 
 .subckt setpoint vdd vss vbg nb sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11
 + sel12 sel13 sel14 sel15 spp spn
@@ -9,10 +9,10 @@
 * vbg buffer
 * The bandgap output is a tap on its core resistor, so the string's 4 uA would pull it down
 * by about 0.25 V. A unity-gain two-stage buffer drives the string instead.
-XB1 o1 vbg btail vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input side
-XB2 d2 vref btail vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ feedback side
-XB3 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
-XB4 o1 d2 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
+XB1 o1 vbg btail vss sky130_fd_pr__nfet_01v8 W=16 L=4 nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16 $ input side, area against offset
+XB2 d2 vref btail vss sky130_fd_pr__nfet_01v8 W=16 L=4 nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16 $ feedback side, area against offset
+XB3 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16 $ mirror load, area against offset
+XB4 o1 d2 vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16 $ mirror load, area against offset
 XB5 btail nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit tail 10 uA
 XB6 vref o1 vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=2.9 pd=19.16 ps=23.48 $ sources string and sink
 XB7 vref nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit sink 10 uA
@@ -21,7 +21,7 @@ XBR o1 bz vss sky130_fd_pr__res_high_po_0p35 L=9 $ 10 kohm nulls RHP zero
 
 * string from vbg to vss
 XRB vss spn vss sky130_fd_pr__res_high_po_0p35 L=91.30 $ common mode 0.36 V
-XR0 spn t0 vss sky130_fd_pr__res_high_po_0p35 L=16.78 $ code 0 level
+XR0 spn t0 vss sky130_fd_pr__res_high_po_0p35 L=16.35 $ code 0 level
 XR1 t0 t1 vss sky130_fd_pr__res_high_po_5p73 L=7.95 $ 0.25 dB step
 XR2 t1 t2 vss sky130_fd_pr__res_high_po_5p73 L=8.23 $ 0.25 dB step
 XR3 t2 t3 vss sky130_fd_pr__res_high_po_5p73 L=8.52 $ 0.25 dB step
