@@ -285,3 +285,24 @@ Input coupling through the off tap pairs
   gate capacitance, which adds 0.6 to 1.0 dB at 2 MHz at the bottom of the window (+10.8 dB at
   20 MHz at ff 1.98 V 85 C, vc = 0.3 V). Tap 5's taper absorbs it at 2 MHz. Not otherwise
   corrected.
+
+Untrimmed spread on the mismatch samples
+  The regulated amplitude before trim spread from 195 to 268 mVpp over the eight samples (0.89 dB
+  sigma), because the detector's and integrator's offsets (3.2 mV sigma at the integrator's input
+  against a sensitivity of 25 mV) add to the set-point. An additive error makes the production
+  trim overshoot, at 0.29 to 0.35 dB per code upward, so two samples ended 0.63 and 0.29 dB off
+  after trim. The integrator's input pair (W=32 L=4), its degenerated fold sources and mirror, and
+  the detector's followers, replica and tails were enlarged, which leaves 0.84 mV and a spread of
+  0.40 dB sigma. The bandgap's own spread (vbg 28 mV sigma, 3.2 %) is now the largest term; it is
+  multiplicative, so the trim takes it out.
+
+Integrator margin with the larger input pair
+  An input pair of W=64 L=4 and a mirror of W=16 L=4 dropped the integrator's phase margin to 38
+  to 47 degrees, from the gate capacitance at the summing node against a 50 fF lead capacitor.
+  The pair is W=32 L=4, the mirror stays small and degenerated, and the lead is 0.25 pF, which
+  puts a pole at 0.7 MHz with Rcomp, inside the plan's 1 MHz rule.
+
+Set-point ratio across poly widths
+  Moving the set-point string's code-0 segment to a wider poly made the balance drift +0.21 dB at
+  ss_cold, because a ratio of two poly widths moves with the resistor corner. The segment stays
+  in the 0.35 um poly of the string's ends, with only its length changed.
