@@ -11,7 +11,7 @@ vamp amp 0 30m
 .control
 set num_threads=1
 save v(outp) v(outn) v(rssi) i(vsupply)
-tran 5n 40u
+tran 10n 40u
 let vout = v(outp)-v(outn)
 let vc_wave = v(rssi)
 wrdata loop_wave.txt vout vc_wave

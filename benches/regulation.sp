@@ -13,9 +13,11 @@ save v(outp) v(outn) v(rssi) v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3)
 + v(xdut.sel12) v(xdut.sel13) v(xdut.sel14) v(xdut.sel15)
 
 * production trim: 30 mVpp, code 8, 27 C and 1.8 V
-option temp=27
+* reltol is tightened because at the default a register flop of one mismatch sample settled into
+* its other state with no clock edge, a Newton solution rather than a circuit fault.
+option temp=27 reltol=1e-4
 alter vsupply dc=1.8
-tran 5n 40u
+tran 10n 40u
 let vout = v(outp)-v(outn)
 wrdata trim_wave.txt vout
 shell sh trim.sh
@@ -24,9 +26,9 @@ source code.cmd
 * the corner's temperature and supply, the code loaded at 1.5 us, then 4, 30 and 224 mVpp
 * option has no effect inside a sourced script, so corner.cmd only sets the variable.
 source corner.cmd
-option temp=$corner_temp
+option temp=$corner_temp reltol=1e-4
 alter @vamp[pwl] = [ 0 4m 60u 4m 60.002u 30m 100u 30m 100.002u 224m ]
-tran 5n 140u
+tran 10n 140u
 let vout = v(outp)-v(outn)
 let vc_wave = v(rssi)
 wrdata levels_wave.txt vout vc_wave

@@ -20,7 +20,7 @@ vamp amp 0 pwl(0 4m
 .control
 set num_threads=1
 save v(outp) v(outn) v(rssi)
-tran 5n 350u
+tran 10n 350u
 let vout = v(outp)-v(outn)
 let vc_wave = v(rssi)
 wrdata settling_wave.txt vout vc_wave

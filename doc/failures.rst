@@ -306,3 +306,11 @@ Set-point ratio across poly widths
   Moving the set-point string's code-0 segment to a wider poly made the balance drift +0.21 dB at
   ss_cold, because a ratio of two poly widths moves with the resistor corner. The segment stays
   in the 0.35 um poly of the string's ends, with only its length changed.
+
+Trim register flop flipping in one mismatch sample
+  On mismatch sample 2 the regulation bench read back code 5 or 6 after loading 13 or 14: the
+  dfstp flop of bit 3 changed state at 64.5 us with its clock held low by the clock gate and its
+  inputs steady, which a static latch cannot do. With reltol tightened from 1e-3 to 1e-4 the
+  same sample keeps its code, so the flip is a Newton solution at a loose tolerance, not a circuit
+  fault. The regulation deck runs at reltol 1e-4, and the whole-loop decks print every 10 ns
+  instead of 5 ns, which keeps the run times (the loop's figure moves by 0.002 dB).
