@@ -34,8 +34,9 @@ def middlebrook(tv, ti):
 def margin(frequency, gain):
     """Crossover frequency and phase margin (deg) at the last point where |T| falls through 1.
 
-    The phase is unwrapped from the lowest frequency, so the sweep must start where the loop's
-    phase is known without ambiguity. Between two points the crossing is interpolated in log f.
+    The phase is unwrapped from the lowest frequency and the margin is taken modulo 360 degrees,
+    into (-180, 180], because a loop with 100 dB of gain can gain a whole turn in the numerical
+    noise of the lowest decades. Between two points the crossing is interpolated in log f.
     """
     gain = _complex("gain", gain)
     frequency = np.asarray(frequency, dtype=float)
@@ -64,7 +65,7 @@ def margin(frequency, gain):
     fraction = -y[0] / (y[1] - y[0])
     crossover = float(np.exp(x[0] + fraction * (x[1] - x[0])))
     phase_at = phase[index] + fraction * (phase[index + 1] - phase[index])
-    return crossover, float(180 + phase_at)
+    return crossover, float(180 - (-phase_at % 360))
 
 
 def worst(results):

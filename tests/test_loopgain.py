@@ -130,3 +130,10 @@ def test_margin_rejects_missing_or_garbled_input(frequency, gain):
 def test_middlebrook_rejects_garbled_input(tv, ti):
     with pytest.raises(LoopGainError):
         middlebrook(tv, ti)
+
+
+def test_margin_ignores_a_whole_turn_in_the_lowest_decade():
+    # a smooth extra turn of phase below 1 Hz, as numerical noise at 100 dB of loop gain gives
+    turn = np.exp(2j * np.pi * np.clip(np.log10(FREQUENCY) + 1, 0, 1))
+    _, phase_margin = margin(FREQUENCY, two_pole(HAND_GAIN, 1e3, 1e6) * turn)
+    assert phase_margin == pytest.approx(HAND_MARGIN, abs=0.3)
