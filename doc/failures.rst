@@ -314,3 +314,9 @@ Trim register flop flipping in one mismatch sample
   same sample keeps its code, so the flip is a Newton solution at a loose tolerance, not a circuit
   fault. The regulation deck runs at reltol 1e-4, and the whole-loop decks print every 10 ns
   instead of 5 ns, which keeps the run times (the loop's figure moves by 0.002 dB).
+
+Phase margin of 436 degrees
+  At the ff 1.62 V 85 C crossing the stability bench gave the integrator's loop 436.47 degrees,
+  because the phase, unwrapped from 0.1 Hz where the loop has about 100 dB of gain, picked up a
+  whole turn in the lowest decades. The margin is now taken modulo 360 degrees, which reads
+  76.47 degrees there.
