@@ -44,7 +44,7 @@ loop, supply current (mA)   0.517               0.596           0.679           
 Failures found at the crossings
 -------------------------------
 
-Earlier runs of the same benches at these points found three faults, each mended and kept as a
+Earlier runs of vga_gain and of operating-point decks at these points found three faults, each mended and kept as a
 point of the gain-law work. At ff, 1.62 V and 85 C the gain law collapsed (window top 20.4 dB)
 because vcp and vcn hung a PTAT drop below vdd, the tap pairs were left with 0.03 V across them,
 and vga_amp's second stage sat at 0.12 V of tail with its output common mode at 1.15 to 1.22 V.
