@@ -42,9 +42,9 @@ cells has no junction areas).
 
 ## Results
 
-The figures come from the sign-off run `signoff run signoff/homagc.toml` of this tree
-(`build/signoff/homagc/spec/values.csv` and each bench's log under `build/signoff/homagc/spec/`),
-made on the commit that last changed this table. `vga_core` is the extracted layout (capacitance
+The figures come from the sign-off run `signoff run signoff/homagc.toml` in `.ci/run` on a clean
+clone of this tree (`build/signoff/homagc/spec/values.csv` and each bench's log under
+`build/signoff/homagc/spec/`). `vga_core` is the extracted layout (capacitance
 only) in every run; the other blocks are schematic, so `signoff` labels the figures "schematic".
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
@@ -56,12 +56,12 @@ only) in every run; the other blocks are schematic, so `signoff` labels the figu
 | gain_error | +-1 dB | -0.59/+0.60 dB | -0.72/+0.67 dB | -0.57/+0.60 dB | met |
 | noise, core extracted | 25 nV/rtHz | 18.4 | 17.1 | 19.5 | met (stretch 15 missed) |
 | bandwidth, core extracted | 10 MHz | 21.9 MHz | 20.2 MHz | 24.1 MHz | met |
-| regulation, 4/30/224 mVpp after trim | +-0.5 dB | +0.03 to +0.03 | +0.04 to +0.06 | -0.02 to -0.02 | met |
+| regulation, 4/30/224 mVpp after trim | +-0.5 dB | +0.02 to +0.04 dB | +0.04 to +0.05 dB | -0.02 to -0.01 dB | met |
 | regulation_mismatch, 8 samples at tt | +-0.5 dB | -0.13 to +0.16 dB | | | met |
 | output_offset (own row), 8 samples at tt | +-20 mV | -16.8 to +14.4 mV | | | met |
 | settling, 6 dB steps at 4, 30 and 112 mVpp | 20 us | 4.5 to 10.5 us | 5.0 to 12.0 us | 4.0 to 9.5 us | met |
-| acquisition_error (own row) | +-1.5 dB | +0.03 to +0.05 | +0.04 to +0.07 | -0.02 to -0.01 | met |
-| acquisition_time (own row) | 100 us | 19 to 39 us | 15.5 to 45.5 us | 27 to 35.5 us | met |
+| acquisition_error (own row) | +-1.5 dB | +0.03 to +0.05 dB | +0.04 to +0.06 dB | -0.03 to -0.01 dB | met |
+| acquisition_time (own row) | 100 us | 19 to 39.5 us | 15.5 to 45.5 us | 27 to 36 us | met |
 | amplifier_stability | 45 deg | 52.5 deg (vcm) | 56.7 deg (vcm) | 49.7 deg (vcm) | met |
 | integrator_dc_gain (own row) | 72 dB | 107.4 dB | 101.0 dB | 102.9 dB | met |
 | bias_startup | 10 us | 0 us | 0 us | 0 us | met |
@@ -78,13 +78,20 @@ The benches print more than the rows judge. vga_gain gives the gain at the windo
 slope, which stays above half its mean at the gains for 4 and 224 mVpp. vga_ac gives the noise
 contributors at maximum gain (at tt: tap pair 17.4, tap load 3.6, ladder and source 2.1, vga_amp
 4.2 nV/rtHz) and the servo's corner. The regulation bench gives the trim code, the settled vc at
-each level as the RSSI reading (1.197, 0.796 and 0.380 V at tt for 4, 30 and
+each level as the RSSI reading (1.197, 0.797 and 0.381 V at tt for 4, 30 and
 224 mVpp, 1.216, 0.825 and 0.414 V at ss_cold, 1.198, 0.791 and 0.375 V at ff_hot, a slope of about
 -23.3 mV/dB), the set-point's drift from 27 C and the spread between levels (within 0.06 dB).
 The stability bench gives each loop's phase margin and crossover at vc of 0.4, 0.85 and 1.3 V, and
 the detector bench the detector's sensitivity D (24.8 mV at tt), its balance and its common mode.
 `doc/crossings.rst` has the same benches at the crossings of the ranges, and `doc/failures.rst`
 every failure found on the way, with its cause and fix.
+
+Some margins are thin or some plan targets are not reached, though no row misses. The noise
+stretch of 15 nV/rtHz is missed (17.1 to 19.5 nV/rtHz). The vcm amplifier in bias has 49.7
+degrees at ff_hot. The vga_ctrl loop crosses over near 0.9 MHz, below the plan's 3 MHz for
+control-path poles. pb runs about 10 % low at ss_cold, where its regular-threshold diode needs
+1.43 V. The off tap pairs couple the input into the summing node, which lifts the gain at the
+window bottom by 0.6 to 1.0 dB at 2 MHz.
 
 ![Whole loop at tt](doc/loop_tt.png)
 
@@ -99,7 +106,10 @@ bench), and in the core's layout a tap pair's gates on the wrong tap (LVS) and t
 shunt drawn as one unit (the ladder row).
 
 One whole-loop transient of 40 us takes about 45 s on one thread, a regulation run (trim and three
-levels, 180 us) about 5 minutes and a settling run (350 us) about 6 minutes. TIMING_LINE
+levels, 180 us, at the tighter tolerance that the register needs) about 5 minutes and a settling
+run (350 us) about 6 minutes. On 8 cores the whole CI run (`.ci/run` on a clean clone with an empty
+HOME, the stock flow included) took 17 minutes, 989 s of it in `signoff run signoff/homagc.toml`
+and 8 s in `signoff run signoff/homagc_core.toml`.
 
 ## Sign-off
 
