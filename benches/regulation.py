@@ -9,11 +9,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from homagc.loop import BEAT_HZ  # noqa: E402
 from homagc.measure import mean_level, settled_amplitude  # noqa: E402
-from homagc.spice import SpiceError, run_deck  # noqa: E402
-from homagc.trim import SETPOINT_VPP, trim_code  # noqa: E402
+from homagc.spice import SpiceError, read_wrdata, run_deck  # noqa: E402
+from homagc.trim import NOMINAL_CODE, SETPOINT_VPP, STEP_DB, trim_code  # noqa: E402
 
-BEAT_HZ = 2e6
 TRIM_END = 40e-6
 
 # level (mVpp) and the end of its segment (s); regulation.sp holds the same schedule
@@ -27,17 +27,17 @@ AFTER_STEP = 20e-6
 LOAD_PULSE = "0 0 1.2u 0 1.202u 1 1.8u 1 1.802u 0"
 
 
-def load_wave(path, columns):
-    data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] != 2 * columns:
-        raise SystemExit(f"regulation: {path} does not hold {columns} wrdata vectors")
-    return data
+def load_wave(path, vectors):
+    try:
+        return read_wrdata(path, vectors)
+    except (OSError, SpiceError) as error:
+        raise SystemExit(f"regulation: {error}")
 
 
 def write_code(wave, script):
     """Called from inside the ngspice run: trim code from the code-8 record, as ngspice commands."""
-    data = load_wave(wave, 1)
-    amplitude = settled_amplitude(data[:, 0], data[:, 1], BEAT_HZ, TRIM_END, AVERAGE)
+    time, vout = load_wave(wave, 1)
+    amplitude = settled_amplitude(time, vout, BEAT_HZ, TRIM_END, AVERAGE)
     code = trim_code(float(amplitude))
     lines = ["*ng_script"]
     lines += [f"alter vtrim{bit} dc={(code >> bit) & 1}" for bit in range(4)]
@@ -99,8 +99,7 @@ def main():
         raise SystemExit(f"regulation: the register holds code {loaded}, the trim gave {code}")
 
     # the levels
-    data = load_wave(folder / "levels_wave.txt", 2)
-    time, vout, vc = data[:, 0], data[:, 1], data[:, 3]
+    time, vout, vc = load_wave(folder / "levels_wave.txt", 2)
     errors = {}
     for level, end in LEVELS:
         amplitude = settled_amplitude(time, vout, BEAT_HZ, end, AVERAGE)
@@ -118,7 +117,7 @@ def main():
 
     # regulation budget: drift of the trimmed set-point from 27 C, and the spread between levels
     # The trimmed level at 27 C is taken as the code-8 amplitude moved by the code's nominal steps.
-    trimmed_db = 20 * np.log10(float(amplitude_27c) / SETPOINT_VPP) + (code - 8) * 0.25
+    trimmed_db = 20 * np.log10(float(amplitude_27c) / SETPOINT_VPP) + (code - NOMINAL_CODE) * STEP_DB
     print(f"setpoint_drift_db = {errors[30] - trimmed_db:.3f}")
     print(f"level_spread_db = {max(errors.values()) - min(errors.values()):.3f}")
 

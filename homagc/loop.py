@@ -9,7 +9,6 @@ SETTLE_BAND_DB = 0.5
 REGULATED_DB = 1.5
 
 
-
 def regulated_time(ends, amplitude, start):
     """Settling time after start of a record that ends regulated, or None and the reason."""
     try:
