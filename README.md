@@ -108,8 +108,9 @@ shunt drawn as one unit (the ladder row).
 One whole-loop transient of 40 us takes about 45 s on one thread, a regulation run (trim and three
 levels, 180 us, at the tighter tolerance that the register needs) about 5 minutes and a settling
 run (350 us) about 6 minutes. On 8 cores the whole CI run (`.ci/run` on a clean clone with an empty
-HOME, the stock flow included) took 17 minutes, 989 s of it in `signoff run signoff/homagc.toml`
-and 8 s in `signoff run signoff/homagc_core.toml`.
+HOME, the stock flow included) took 16 to 17 minutes in two runs, the last with 969 s in
+`signoff run signoff/homagc.toml` and 11 s in `signoff run signoff/homagc_core.toml`; `make loop`
+as the first command on that clone worked.
 
 ## Sign-off
 
