@@ -70,5 +70,14 @@ echo "noise_nv = $&nv"
 
 * every device's contribution for vga_ac.py, which groups them by block
 print all > noise_contrib.txt
+
+* input-referred spectrum, each point over the differential gain of an AC run on the same points
+ac dec 10 1e3 1e8
+let gdiff = mag(v(outp)-v(outn))
+noise v(outp,outn) Vdp dec 10 1e3 1e8
+* The 1 MHz summary point above made noise1 alone, so this sweep's spectrum is noise2.
+setplot noise2
+let input_nv = onoise_spectrum/ac2.gdiff*1e9
+wrdata noise_spectrum.txt input_nv
 .endc
 .end

@@ -16,7 +16,7 @@ R5    serious   DC offset amplified by 39 dB saturates the output          offse
 R6    minor     detector ripple 0.15 dB peak-to-peak gain modulation       second pole at or below 1 MHz                  loop gain_mod_db: 0.010 dB at tt
 R7    minor     3.5 % bandwidth margin at ss_cold                          each pole at 31 MHz or more at typical         vga_ac at every corner with the core extracted
 R8    minor     window top 1 dB below tap 0                                tap 0 at +39 dB                                vga_gain prints the window ends; regulation at 4 mVpp
-R9    minor     local slope swings 0.2 to 1.5 times its mean               pole rule sized for 105 kHz                    settling at every corner; vga_gain prints the local slopes
+R9    minor     local slope swings 0.2 to 1.5 times its mean               pole rule sized for 105 kHz                    settling at every corner; vga_gain prints the local slopes; model prints f_u and phase margin at every level
 R10   minor     CPU count of CI incomplete                                 time the first whole-loop deck                 README timings; the run time of each bench in the CI log
 R11   minor     reset discards the production trim                         trim_load tied high follows the pins           logic bench (reset, then load); regulation loads its code
 R12   serious   integrator op-amp near triode at the detector output       input range and 72 dB of gain at every corner  stability: integrator_dc_gain row at the in-loop bias; loop, function
@@ -28,7 +28,7 @@ R17   serious   no run shows acquisition from power-up                     acqui
 R18   serious   gain changes step the output offset                        servo corner 60 kHz or more                    regulation: output_offset row on the mismatch samples; stability
 R19   minor     integrator bench biased away from its loop point           benches instantiate their drivers              stability and detector instantiate the blocks that drive them
 R20   minor     README's first command failed on a fresh clone             the command sets up what it uses               make loop on a clean clone
-R21   serious   loop budget used an ideal detector's scale                 f_u from the measured detector sensitivity     detector prints D; settling; the model is not built yet
+R21   serious   loop budget used an ideal detector's scale                 f_u from the measured detector sensitivity     detector prints D; settling; model fits D in the loop and prints f_u at every level
 R22   serious   flat thresholds with degenerated steering do not fit       the all-PTAT set                               vga_gain at every corner and at the crossings
 R23   serious   a 40 kHz servo leaves 25.7 mV after a step                 servo corner 60 kHz or more at ss_cold         vga_ac servo_corner_khz; regulation offset 20 us after a step
 R24   serious   regulation budget summed to 0.525 dB                       drift 0.15 dB, level spread 0.1 dB             regulation prints setpoint_drift_db and level_spread_db

@@ -320,3 +320,24 @@ Phase margin of 436 degrees
   because the phase, unwrapped from 0.1 Hz where the loop has about 100 dB of gain, picked up a
   whole turn in the lowest decades. The margin is now taken modulo 360 degrees, which reads
   76.47 degrees there.
+
+Drain-resistance default of the kit's xschem symbols
+  The kit's xschem MOS symbols set nrd and nrs to 0.29/W, where the hand-written netlists left the
+  models' own default of 0.14/W, and the drain and source resistances move with them. Every MOS in
+  the schematics states nrd and nrs as 0.14/W of its own width, and netgen finds the schematics'
+  netlists equal to the former hand-written ones, properties included.
+
+Silent missing symbol in xschem
+  xschem exits 0 when a symbol is missing and only writes a comment into the netlist. The
+  Makefile netlists into a scratch folder, rejects that comment and checks the .subckt line before
+  the netlist replaces the old one.
+
+Resistor pin order of the kit's xschem symbol
+  The kit's resistor symbol netlists its bottom pin first, so the first node of each resistor is
+  drawn at the bottom pin.
+
+Detector fit of a loop that had not settled
+  With the detector's filter capacitor ten times too large, the loop still rang when the fit
+  window opened, and a fit that assumed settled filter states put both poles at 63 kHz with a
+  residual of 0.93 mV. The two filter states at the start of the window are now fitted too, which
+  gave 30 kHz and a residual of 12 uV on the same record.

@@ -14,69 +14,7 @@ set tap_rows 2
 set track_pitch 0.8
 set column_pitch 0.9
 
-if {[info exists env(LAYOUT_OUT)]} {
-    set out_dir $env(LAYOUT_OUT)
-} else {
-    set out_dir build/layout
-}
-file mkdir $out_dir
-
-# Helpers
-proc snapped {v} {
-    return [format %.3f [expr {round($v / 0.005) * 0.005}]]
-}
-
-proc setbox {x1 y1 x2 y2} {
-    box values [snapped $x1]um [snapped $y1]um [snapped $x2]um [snapped $y2]um
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    setbox $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc via1 {x y {h 0.26}} {
-    setbox [expr {$x - 0.13}] [expr {$y - $h / 2}] [expr {$x + 0.13}] [expr {$y + $h / 2}]
-    sky130::via1_draw
-}
-
-proc via2 {x y {h 0.3}} {
-    setbox [expr {$x - 0.15}] [expr {$y - $h / 2}] [expr {$x + 0.15}] [expr {$y + $h / 2}]
-    sky130::via2_draw
-}
-
-proc place {cell x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [snapped $x]um [snapped $y]um
-}
-
-proc tag {name layer x1 y1 x2 y2 {port 0}} {
-    setbox $x1 $y1 $x2 $y2
-    label $name c $layer
-    if {$port} {
-        port make
-    }
-}
-
-# Substrate tap strip, horizontal or vertical, from li up to metal1
-# Contacts stop short of the ends by inset, so that strips can cross without merging their cuts.
-proc tap_strip {x1 y1 x2 y2 {inset 0.12}} {
-    if {$x2 - $x1 > $y2 - $y1} {
-        set cy [expr {($y1 + $y2) / 2}]
-        rect psc [expr {$x1 + $inset}] [expr {$cy - 0.085}] [expr {$x2 - $inset}] [expr {$cy + 0.085}]
-        rect mcon [expr {$x1 + $inset}] [expr {$cy - 0.085}] [expr {$x2 - $inset}] [expr {$cy + 0.085}]
-        rect psd $x1 [expr {$cy - 0.085}] $x2 [expr {$cy + 0.085}]
-        rect li [expr {$x1 + 0.04}] [expr {$cy - 0.085}] [expr {$x2 - 0.04}] [expr {$cy + 0.085}]
-        rect m1 [expr {$x1 + 0.06}] [expr {$cy - 0.2}] [expr {$x2 - 0.06}] [expr {$cy + 0.2}]
-    } else {
-        set cx [expr {($x1 + $x2) / 2}]
-        rect psc [expr {$cx - 0.085}] [expr {$y1 + $inset}] [expr {$cx + 0.085}] [expr {$y2 - $inset}]
-        rect mcon [expr {$cx - 0.085}] [expr {$y1 + $inset}] [expr {$cx + 0.085}] [expr {$y2 - $inset}]
-        rect psd [expr {$cx - 0.085}] $y1 [expr {$cx + 0.085}] $y2
-        rect li [expr {$cx - 0.085}] [expr {$y1 + 0.04}] [expr {$cx + 0.085}] [expr {$y2 - 0.04}]
-        rect m1 [expr {$cx - 0.2}] [expr {$y1 + 0.06}] [expr {$cx + 0.2}] [expr {$y2 - 0.06}]
-    }
-}
+source layout/common.tcl
 
 load vga_core -silent
 
