@@ -341,3 +341,18 @@ Detector fit of a loop that had not settled
   window opened, and a fit that assumed settled filter states put both poles at 63 kHz with a
   residual of 0.93 mV. The two filter states at the start of the window are now fitted too, which
   gave 30 kHz and a residual of 12 uV on the same record.
+
+Right-half-plane zero in the vcm amplifier
+  The vcm amplifier in bias had 49.7 to 56.7 degrees of phase margin, because with plain Miller
+  compensation the zero at the second stage's gm over the Miller capacitor and the output pole
+  sat a few times above the 12 to 16 MHz crossover. Doubling the capacitor gave 63.7 degrees at
+  tt and halved the crossover. A 12.9 kohm poly nulling resistor in series with the capacitor,
+  about 2.4/gm, moves the zero into the left half plane and gives 76 to 87 degrees at every
+  corner and crossing, with the crossover and the DC point unchanged.
+
+Layout and schematic of the set-point
+  The first drawn set-point failed LVS because the sink stage's source reached vss only through
+  the substrate, and DRC on ring-corner slivers, the switches' unused gate pads (metal1 area), a
+  via stack's metal3 landing and the latch-up distance of one PMOS. Each is mended in
+  layout/setpoint.tcl: the tap strips are joined by metal, strips overlap by their half-width, the
+  pads and landings are drawn to the minimum area, and n-taps flank that PMOS.

@@ -705,7 +705,7 @@ C {lab_pin.sym} 60 2972 0 1 {name=l258 lab=vss}
 N 40 3022 20 3022 {lab=vss}
 C {lab_pin.sym} 20 3022 0 0 {name=l259 lab=vss}
 T {0.1 V step} 0 3084 0 0 0.25 0.25 {layer=8}
-T {vcm amplifier, gain 1.25 from vpiv, two stages, miller compensated} 1820 2480 0 0 0.5 0.5 {}
+T {vcm amplifier, gain 1.25 from vpiv, two stages, miller compensated with a nulling resistor} 1820 2480 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1940 2600 0 0 {name=BT W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd='0.14/2' nrs='0.14/2' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1960 2570 1960 2550 {lab=btail}
 C {lab_pin.sym} 1960 2550 0 1 {name=l260 lab=btail}
@@ -777,11 +777,20 @@ N 2840 2800 2940 2800 {lab=vss}
 C {lab_pin.sym} 2940 2800 0 1 {name=l287 lab=vss}
 T {sink 10 uA} 2760 2862 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3260 2800 0 0 {name=BC W=15 L=15 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-N 3260 2770 3260 2750 {lab=bo}
-C {lab_pin.sym} 3260 2750 0 1 {name=l288 lab=bo}
+N 3260 2770 3260 2750 {lab=bz}
+C {lab_pin.sym} 3260 2750 0 1 {name=l288 lab=bz}
 N 3260 2830 3260 2850 {lab=vcm}
 C {lab_pin.sym} 3260 2850 0 1 {name=l289 lab=vcm}
 T {miller compensation} 3200 2862 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3700 2800 0 0 {name=BZ L=12 model=res_high_po_0p35 mult=1 spiceprefix=X}
+N 3700 2830 3700 2850 {lab=bo}
+C {lab_pin.sym} 3700 2850 0 1 {name=l305 lab=bo}
+N 3700 2770 3700 2750 {lab=bz}
+C {lab_pin.sym} 3700 2750 0 1 {name=l306 lab=bz}
+N 3680 2800 3660 2800 {lab=vss}
+C {lab_pin.sym} 3660 2800 0 0 {name=l307 lab=vss}
+T {nulling resistor, 12.9 kohm against 1/gm of 5.4 kohm in B5 at 27 C,
+puts the Miller zero in the left half plane near the output pole} 3640 2862 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1940 3000 0 0 {name=F1 L=20 model=res_high_po_0p35 mult=1 spiceprefix=X}
 N 1940 3030 1940 3050 {lab=vcm}
 C {lab_pin.sym} 1940 3050 0 1 {name=l290 lab=vcm}
