@@ -13,6 +13,11 @@ from homagc.loopgain import LoopGainError, margin, middlebrook, worst  # noqa: E
 from homagc.spice import SpiceError, run_deck  # noqa: E402
 
 CONTROL = [("low", 0.4), ("mid", 0.85), ("high", 1.3)]
+
+# A drawn cell is simulated from its extraction, whose devices are numbered afresh and split into
+# fingers. Its loop is broken at every MOS gate on the node, which in the set-point's buffer is the
+# input device alone, in the schematic and in the layout.
+EVERY_GATE = "every MOS gate on the node"
 SWEEP = "dec 20 0.1 10g"
 
 # single-ended breaks: loop, cell, instance path, devices, gate node
@@ -20,7 +25,7 @@ LOOPS = [
     ("bandgap", "bias", "xdut.xbias", ["XPA", "XPB"], "pg"),
     ("vcm", "bias", "xdut.xbias", ["XB1"], "bfb"),
     ("ptat", "bias", "xdut.xbias", ["XQPA", "XQPB"], "qg"),
-    ("buffer", "setpoint", "xdut.xsetpoint", ["XB2"], "vref"),
+    ("buffer", "setpoint", "xdut.xsetpoint", EVERY_GATE, "vref"),
     ("ctrl", "vga_ctrl", "xdut.xvga.xctrl", ["XM1"], "sum"),
     ("ctrl_cm", "vga_ctrl", "xdut.xvga.xctrl", ["XSP", "XSN"], "cg"),
     ("integ", "integ", "xdut.xinteg", ["XM2"], "nm"),
@@ -54,7 +59,10 @@ def fail(message):
 
 
 def break_gates(netlist, breaks):
-    """The netlist with each (cell, device) in breaks moved from its gate node to NODE_brk."""
+    """The netlist with each (cell, device) in breaks moved from its gate node to NODE_brk.
+
+    A device of EVERY_GATE stands for every MOS of the cell whose gate is on that node.
+    """
     found = set()
     cell = None
     lines = []
@@ -65,6 +73,7 @@ def break_gates(netlist, breaks):
         elif tokens and tokens[0].lower().startswith(".ends"):
             cell = None
         key = (cell, tokens[0]) if tokens else None
+        every = (cell, EVERY_GATE)
         if key in breaks:
             if key in found:
                 fail(f"device {key[1]} appears twice in {key[0]}")
@@ -73,6 +82,10 @@ def break_gates(netlist, breaks):
             tokens[2] = breaks[key] + "_brk"
             line = " ".join(tokens)
             found.add(key)
+        elif every in breaks and len(tokens) > 5 and tokens[2] == breaks[every] and "fet_" in tokens[5]:
+            tokens[2] = breaks[every] + "_brk"
+            line = " ".join(tokens)
+            found.add(every)
         lines.append(line)
     missing = set(breaks) - found
     if missing:
@@ -153,7 +166,10 @@ def read_point(path):
 
 
 def simulate(folder):
-    breaks = {(cell, device): node for _, cell, _, devices, node in LOOPS for device in devices}
+    breaks = {}
+    for _, cell, _, devices, node in LOOPS:
+        for device in [devices] if devices == EVERY_GATE else devices:
+            breaks[(cell, device)] = node
     breaks.update({(SERVO[1], device): node for device, node in SERVO[3].items()})
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     (folder / "cells_broken.spice").write_text(break_gates(netlist, breaks))

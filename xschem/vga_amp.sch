@@ -432,26 +432,6 @@ C {lab_pin.sym} 500 1590 0 1 {name=l156 lab=san}
 N 480 1640 460 1640 {lab=vss}
 C {lab_pin.sym} 460 1640 0 0 {name=l157 lab=vss}
 T {476 kohm across the sources} 440 1702 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 940 1640 0 0 {name=S1tp W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd='0.14/2' nrs='0.14/2' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-N 960 1610 960 1590 {lab=sap}
-C {lab_pin.sym} 960 1590 0 1 {name=l158 lab=sap}
-N 920 1640 900 1640 {lab=np}
-C {lab_pin.sym} 900 1640 0 0 {name=l159 lab=np}
-N 960 1670 960 1690 {lab=vss}
-C {lab_pin.sym} 960 1690 0 1 {name=l160 lab=vss}
-N 960 1640 1060 1640 {lab=vss}
-C {lab_pin.sym} 1060 1640 0 1 {name=l161 lab=vss}
-T {tail 2.5 uA} 880 1702 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 1640 0 0 {name=S1tn W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd='0.14/2' nrs='0.14/2' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-N 1400 1610 1400 1590 {lab=san}
-C {lab_pin.sym} 1400 1590 0 1 {name=l162 lab=san}
-N 1360 1640 1340 1640 {lab=np}
-C {lab_pin.sym} 1340 1640 0 0 {name=l163 lab=np}
-N 1400 1670 1400 1690 {lab=vss}
-C {lab_pin.sym} 1400 1690 0 1 {name=l164 lab=vss}
-N 1400 1640 1500 1640 {lab=vss}
-C {lab_pin.sym} 1500 1640 0 1 {name=l165 lab=vss}
-T {tail 2.5 uA} 1320 1702 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 1840 0 0 {name=SLd W=32 L=8 nf=4 ad=4.64 as=4.64 pd=66.32 ps=66.32 nrd='0.14/32' nrs='0.14/32' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 80 1870 80 1890 {lab=da}
 C {lab_pin.sym} 80 1890 0 1 {name=l166 lab=da}
@@ -608,3 +588,79 @@ C {lab_pin.sym} 4720 1712 0 1 {name=l221 lab=vss}
 N 4720 1662 4820 1662 {lab=vss}
 C {lab_pin.sym} 4820 1662 0 1 {name=l222 lab=vss}
 T {unit 10 uA} 4640 1724 0 0 0.25 0.25 {layer=8}
+T {offset servo tails, each a stack of four for matching} -60 6940 0 0 0.5 0.5 {}
+T {Four W=8 L=8 in series give the unit tail's W/L of 2/8 with sixteen times its area. The tail current mismatch flows through the 476 kohm across the sources, and at the unit size it set the output offset at about 12 mV sigma.} -60 6974 0 0 0.3 0.3 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 940 7100 0 0 {name=S1tpa W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+N 960 7070 960 7050 {lab=sap}
+C {lab_pin.sym} 960 7050 0 1 {name=ls1 lab=sap}
+N 920 7100 900 7100 {lab=np}
+C {lab_pin.sym} 900 7100 0 0 {name=ls2 lab=np}
+N 960 7130 960 7150 {lab=s1tp1}
+C {lab_pin.sym} 960 7150 0 1 {name=ls3 lab=s1tp1}
+N 960 7100 1020 7100 {lab=vss}
+C {lab_pin.sym} 1020 7100 0 1 {name=ls4 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 7100 0 0 {name=S1tpb W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1180 7070 1180 7050 {lab=s1tp1}
+C {lab_pin.sym} 1180 7050 0 1 {name=ls5 lab=s1tp1}
+N 1140 7100 1120 7100 {lab=np}
+C {lab_pin.sym} 1120 7100 0 0 {name=ls6 lab=np}
+N 1180 7130 1180 7150 {lab=s1tp2}
+C {lab_pin.sym} 1180 7150 0 1 {name=ls7 lab=s1tp2}
+N 1180 7100 1240 7100 {lab=vss}
+C {lab_pin.sym} 1240 7100 0 1 {name=ls8 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 7100 0 0 {name=S1tpc W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1400 7070 1400 7050 {lab=s1tp2}
+C {lab_pin.sym} 1400 7050 0 1 {name=ls9 lab=s1tp2}
+N 1360 7100 1340 7100 {lab=np}
+C {lab_pin.sym} 1340 7100 0 0 {name=ls10 lab=np}
+N 1400 7130 1400 7150 {lab=s1tp3}
+C {lab_pin.sym} 1400 7150 0 1 {name=ls11 lab=s1tp3}
+N 1400 7100 1460 7100 {lab=vss}
+C {lab_pin.sym} 1460 7100 0 1 {name=ls12 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 7100 0 0 {name=S1tpd W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1620 7070 1620 7050 {lab=s1tp3}
+C {lab_pin.sym} 1620 7050 0 1 {name=ls13 lab=s1tp3}
+N 1580 7100 1560 7100 {lab=np}
+C {lab_pin.sym} 1560 7100 0 0 {name=ls14 lab=np}
+N 1620 7130 1620 7150 {lab=vss}
+C {lab_pin.sym} 1620 7150 0 1 {name=ls15 lab=vss}
+N 1620 7100 1680 7100 {lab=vss}
+C {lab_pin.sym} 1680 7100 0 1 {name=ls16 lab=vss}
+T {tail 2.5 uA, stack of four} 880 7162 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 7100 0 0 {name=S1tna W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1840 7070 1840 7050 {lab=san}
+C {lab_pin.sym} 1840 7050 0 1 {name=ls17 lab=san}
+N 1800 7100 1780 7100 {lab=np}
+C {lab_pin.sym} 1780 7100 0 0 {name=ls18 lab=np}
+N 1840 7130 1840 7150 {lab=s1tn1}
+C {lab_pin.sym} 1840 7150 0 1 {name=ls19 lab=s1tn1}
+N 1840 7100 1900 7100 {lab=vss}
+C {lab_pin.sym} 1900 7100 0 1 {name=ls20 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2040 7100 0 0 {name=S1tnb W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2060 7070 2060 7050 {lab=s1tn1}
+C {lab_pin.sym} 2060 7050 0 1 {name=ls21 lab=s1tn1}
+N 2020 7100 2000 7100 {lab=np}
+C {lab_pin.sym} 2000 7100 0 0 {name=ls22 lab=np}
+N 2060 7130 2060 7150 {lab=s1tn2}
+C {lab_pin.sym} 2060 7150 0 1 {name=ls23 lab=s1tn2}
+N 2060 7100 2120 7100 {lab=vss}
+C {lab_pin.sym} 2120 7100 0 1 {name=ls24 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2260 7100 0 0 {name=S1tnc W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2280 7070 2280 7050 {lab=s1tn2}
+C {lab_pin.sym} 2280 7050 0 1 {name=ls25 lab=s1tn2}
+N 2240 7100 2220 7100 {lab=np}
+C {lab_pin.sym} 2220 7100 0 0 {name=ls26 lab=np}
+N 2280 7130 2280 7150 {lab=s1tn3}
+C {lab_pin.sym} 2280 7150 0 1 {name=ls27 lab=s1tn3}
+N 2280 7100 2340 7100 {lab=vss}
+C {lab_pin.sym} 2340 7100 0 1 {name=ls28 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2480 7100 0 0 {name=S1tnd W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2500 7070 2500 7050 {lab=s1tn3}
+C {lab_pin.sym} 2500 7050 0 1 {name=ls29 lab=s1tn3}
+N 2460 7100 2440 7100 {lab=np}
+C {lab_pin.sym} 2440 7100 0 0 {name=ls30 lab=np}
+N 2500 7130 2500 7150 {lab=vss}
+C {lab_pin.sym} 2500 7150 0 1 {name=ls31 lab=vss}
+N 2500 7100 2560 7100 {lab=vss}
+C {lab_pin.sym} 2560 7100 0 1 {name=ls32 lab=vss}
+T {tail 2.5 uA, stack of four} 1760 7162 0 0 0.25 0.25 {layer=8}
