@@ -96,6 +96,7 @@ layout-png: layout
 # Datasheet plots and generated tables from finished sign-off runs
 DATASHEET_RUN := build/signoff/homagc
 DATASHEET_CORE_RUN := build/signoff/homagc_core
+DATASHEET_SETPOINT_RUN := build/signoff/homagc_setpoint
 DATASHEET_PLOT_OPTIONS :=
 
 .PHONY: datasheet
@@ -103,7 +104,8 @@ DATASHEET_PLOT_OPTIONS :=
 datasheet: $(VENV_READY)
 	PYTHONPATH=. $(PYTHON) scripts/datasheet_plots.py $(DATASHEET_RUN) doc $(DATASHEET_PLOT_OPTIONS)
 	PYTHONPATH=. $(PYTHON) scripts/datasheet_rows.py --run signoff/homagc.toml $(DATASHEET_RUN) \
-	  --run signoff/homagc_core.toml $(DATASHEET_CORE_RUN) --output doc/datasheet_rows.rst
+	  --run signoff/homagc_core.toml $(DATASHEET_CORE_RUN) \
+	  --run signoff/homagc_setpoint.toml $(DATASHEET_SETPOINT_RUN) --output doc/datasheet_rows.rst
 	$(PYTHON) scripts/datasheet_tables.py $(DATASHEET_RUN) doc/datasheet_rssi.rst doc/datasheet_model.rst
 
 # Verilog-A loop model, compiled for ngspice

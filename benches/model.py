@@ -9,6 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from homagc import model  # noqa: E402
+from homagc.loop import settling_steps  # noqa: E402
 from homagc.loopgain import LoopGainError, margin  # noqa: E402
 from homagc.trim import SETPOINT_VPP, STEP_DB, NOMINAL_CODE, TrimError, trim_code  # noqa: E402
 
@@ -81,6 +82,20 @@ def main():
         print(f"vc_{label}_v = {result[2]:.4f}")
     print(f"fu_lowest_khz = {min(fu_all) / 1e3:.2f}")
     print(f"fu_highest_khz = {max(fu_all) / 1e3:.2f}")
+
+    # the settling bench's steps on the model, for comparison with the transistors
+    # A loop with too little margin may not settle in a window; that is printed, and the phase
+    # margin rows judge it.
+    try:
+        results = model.run_steps(folder, cards)
+    except model.ModelError as error:
+        fail(str(error))
+    for (_, _, before, after), (seconds, reason) in zip(settling_steps(), results):
+        name = f"{before * 1e3:g}_to_{after * 1e3:g}mvpp"
+        if reason:
+            print(f"model step {name}: no settling time, {reason}")
+        else:
+            print(f"settling_{name}_us = {seconds * 1e6:.2f}")
 
 
 if __name__ == "__main__":

@@ -7,19 +7,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from homagc.loop import BEAT_HZ, SETPOINT_VPP, regulated_time  # noqa: E402
+from homagc.loop import BEAT_HZ, regulated_time, settling_steps  # noqa: E402
 from homagc.measure import amplitude_per_cycle  # noqa: E402
 from homagc.spice import SpiceError, read_wrdata  # noqa: E402
 
-# step time, window end (s), levels before and after (mVpp); the deck's vamp schedule
-STEPS = [
-    (50e-6, 90e-6, 4, 8),
-    (90e-6, 130e-6, 8, 4),
-    (160e-6, 200e-6, 30, 60),
-    (200e-6, 240e-6, 60, 30),
-    (270e-6, 310e-6, 112, 224),
-    (310e-6, 350e-6, 224, 112),
-]
 
 
 def main():
@@ -30,8 +21,8 @@ def main():
     ends, amplitude = amplitude_per_cycle(time, vout, BEAT_HZ)
 
     failed = []
-    for start, end, before, after in STEPS:
-        name = f"{before}_to_{after}"
+    for start, end, before, after in settling_steps():
+        name = f"{before * 1e3:g}_to_{after * 1e3:g}"
         window = (ends > start) & (ends <= end)
         ahead = (ends > start - 5e-6) & (ends <= start)
 
@@ -42,7 +33,7 @@ def main():
         print(f"final_{name}_mvpp = {final * 1e3:.1f}")
         seconds, reason = regulated_time(ends[window], amplitude[window], start)
         if reason:
-            print(f"step {before} to {after} mVpp: {reason} (window {(end - start) * 1e6:.0f} us)")
+            print(f"step {before * 1e3:g} to {after * 1e3:g} mVpp: {reason} (window {(end - start) * 1e6:.0f} us)")
             failed.append(name)
             continue
         print(f"time_{name}_us = {seconds * 1e6:.2f}")

@@ -3,7 +3,7 @@ HOMAGC settling after 6 dB input steps, 4 to 8, 30 to 60 and 112 to 224 mVpp, up
 .include $ROOT/spice/homagc.spice
 .include $ROOT/benches/fixture.spice
 
-* Steps fall on zero crossings of the 2 MHz input. settling.py holds the same schedule.
+* Steps fall on zero crossings of the 2 MHz input. homagc/loop.py holds the same schedule.
 vamp amp 0 pwl(0 4m
 + 50u 4m 50.002u 8m
 + 90u 8m 90.002u 4m

@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize, signal
 
-from homagc.loop import BEAT_HZ
+from homagc.loop import BEAT_HZ, SETTLE_BAND_DB, SETTLING_SCHEDULE, SETTLING_STOP, settling_steps
+from homagc.measure import MeasureError, settling_time
 from homagc.trim import SETPOINT_VPP
 from homagc.spice import SpiceError, read_wrdata, run_deck
 
@@ -24,7 +25,7 @@ LAW_POINTS = 41
 LADDER_DB = [0.0, -8.36, -16.72, -25.11, -33.62, -43.17]
 
 # identification run: settle, a step up, a step back, each segment this long
-STEP_DB = 2.0
+IDENT_STEP_DB = 2.0
 SEGMENT = 15e-6
 LEVEL_VPP = 0.030
 
@@ -138,10 +139,10 @@ def simulate_vga(folder):
 
 
 def simulate_loop(folder, preset):
-    """Whole macro at 30 mVpp with a STEP_DB step up and back, transistors."""
+    """Whole macro at 30 mVpp with an IDENT_STEP_DB step up and back, transistors."""
     folder = Path(folder)
     (folder / "ident_wave.txt").unlink(missing_ok=True)
-    high = LEVEL_VPP * 10 ** (STEP_DB / 20)
+    high = LEVEL_VPP * 10 ** (IDENT_STEP_DB / 20)
     body = LOOP_BODY.format(level=LEVEL_VPP, high=f"{high:.6g}", t1=f"{SEGMENT:g}",
                             t1e=f"{SEGMENT + 2e-9:g}", t2=f"{2 * SEGMENT:g}",
                             t2e=f"{2 * SEGMENT + 2e-9:g}", stop=f"{3 * SEGMENT:g}",
@@ -434,6 +435,50 @@ def run_model(folder, cards, levels, name):
         returned = data[:, 1] + 1j * data[:, 2]
         injected = data[:, 4] + 1j * data[:, 5]
         results.append((level,) + points[index] + (data[:, 0], -returned / injected))
+    return results
+
+
+STEPS_BODY = """
+.include {loop}
+vin ain 0 pwl({points})
+xloop ain aout rssi homagc_loop
+
+.control
+pre_osdi {osdi}
+set num_threads=1
+tran 10n {stop}
+wrdata model_steps.txt v(aout)
+.endc
+"""
+
+
+def run_steps(folder, cards):
+    """Settling time (s) of the closed model loop after each judged step of the settling bench.
+
+    Each step gives (seconds, None), or (None, the reason) where the model has not settled in the
+    step's window.
+    """
+    check_osdi()
+    folder = Path(folder)
+    (folder / "model_steps_cards.spice").write_text(cards)
+    (folder / "model_steps.txt").unlink(missing_ok=True)
+    points = [f"0 {SETTLING_SCHEDULE[0][1]:g}"]
+    for (time, level), (_, before) in zip(SETTLING_SCHEDULE[1:], SETTLING_SCHEDULE):
+        points += [f"{time:.9g} {before:g}", f"{time + 2e-9:.9g} {level:g}"]
+    body = STEPS_BODY.format(loop=LOOP, points=" ".join(points), osdi=OSDI, stop=f"{SETTLING_STOP:g}")
+    try:
+        run_deck(folder, "model_steps", "HOMAGC loop model, 6 dB steps", [folder / "model_steps_cards.spice"],
+                 [body])
+        time, amplitude = read_wrdata(folder / "model_steps.txt", 1)
+    except (SpiceError, OSError) as error:
+        raise ModelError(str(error)) from None
+    results = []
+    for start, end, _, _ in settling_steps():
+        inside = (time >= start) & (time <= end)
+        try:
+            results.append((settling_time(time[inside], amplitude[inside], SETTLE_BAND_DB, start + 2e-9), None))
+        except MeasureError as error:
+            results.append((None, str(error)))
     return results
 
 

@@ -126,3 +126,21 @@ def test_model_cards_scale_only_the_set_point():
     assert f"aref={0.25 * 10 ** (0.25 / 20):.9g}" in cards
     assert "sens=0.0157" in cards
     assert math.isclose(float(cards.split("theta1=")[1].split()[0]), 1.2)
+
+
+def test_settling_schedule_matches_the_deck():
+    import re
+
+    from homagc.loop import SETTLING_SCHEDULE, settling_steps
+
+    deck = (model.ROOT / "benches/settling.sp").read_text()
+    pwl = deck[deck.index("pwl(") + 4:deck.index(")", deck.index("pwl("))].replace("+", " ")
+    values = [float(value[:-1]) * (1e-6 if value.endswith("u") else 1e-3)
+              for value in re.findall(r"[\d.]+[um]", pwl)]
+    points = list(zip(values[1::2], values[2::2]))
+    levels = [values[0]] + [level for _, level in points[1::2]]
+    times = [0] + [time for time, _ in points[0::2]]
+    assert levels == pytest.approx([level for _, level in SETTLING_SCHEDULE])
+    assert times == pytest.approx([time for time, _ in SETTLING_SCHEDULE])
+    assert settling_steps()[0] == pytest.approx((50e-6, 90e-6, 0.004, 0.008))
+    assert settling_steps()[-1] == pytest.approx((310e-6, 350e-6, 0.224, 0.112))
