@@ -57,3 +57,14 @@ is now taken modulo 360 degrees (76.47 degrees there); that bench was not run ag
 crossings after the change.
 
 The noise stretch of 15 nV/rtHz is missed at every crossing, as at the sign-off corners.
+
+Changes since that run
+----------------------
+
+Three changes came after the run above, and ``make crossings`` was not run again in full. The
+vcm amplifier got a nulling resistor, after which the stability bench at ff_hot_low_supply and
+ss_cold_rc_low (``signoff sim`` of that bench alone, with the new bias schematic) gave the vcm
+loop 75.8 and 77.4 degrees, against 50.3 and 52.6 above, with every other loop unchanged. The
+offset servo's sense tails in vga_amp became stacks of four devices, and the set-point is now
+simulated from its drawn layout. Neither was run at the crossings, so the table above does not
+cover them.

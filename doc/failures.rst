@@ -356,3 +356,17 @@ Layout and schematic of the set-point
   via stack's metal3 landing and the latch-up distance of one PMOS. Each is mended in
   layout/setpoint.tcl: the tap strips are joined by metal, strips overlap by their half-width, the
   pads and landings are drawn to the minimum area, and n-taps flank that PMOS.
+
+Loop break in an extracted cell
+  With the set-point simulated from its layout, the stability bench stopped because the buffer's
+  input device XB2 was not in the netlist. The extraction numbers devices afresh and splits them
+  into fingers. The buffer's loop is now broken at every MOS gate on vref, which is the input
+  device alone in both views.
+
+Output offset on other mismatch draws
+  With the set-point extracted, the devices are drawn in another order, so each mismatch sample
+  is another circuit, and sample 8 of the regulation bench read -20.65 mV of output offset
+  against the 20 mV row. vga_ac over eight samples put the offset at 11.6 mV sigma. It came from
+  the offset servo's two sense tails, W=2 L=8 each, whose current mismatch flows through the
+  476 kohm across the sense pair's sources. Each tail is now a stack of four W=8 L=8 devices,
+  the same W/L with sixteen times the area, and the same eight-sample run gives 4.0 to 7.4 mV sigma.
