@@ -1,0 +1,234 @@
+HOMAGC datasheet
+================
+
+HOMAGC is a baseband automatic gain control macro for SKY130 FMCW radar receivers. It takes the
+beat signal, 4 to 224 mVpp differential, and delivers 250 mVpp differential to the ADC, with a
+control voltage that doubles as a logarithmic RSSI. It draws 0.58 mA from 1.8 V at the typical
+corner and is trimmed once, at 27 C, through a 4-bit set-point code.
+
+Every figure on this page names the bench that made it and says whether it comes from the
+schematic, from the extracted layout of a drawn block or from the Verilog-A model. The figures,
+plots and generated tables are from ``.ci/run`` on a clean clone of this tree, that is from
+``signoff run`` of ``signoff/homagc.toml``, ``signoff/homagc_core.toml`` and
+``signoff/homagc_setpoint.toml``, remade from those run folders by ``make datasheet``. In the
+whole-macro runs ``vga_core`` and ``setpoint`` are their extracted layouts (capacitance only) and
+every other block is its schematic, so ``signoff`` labels those figures "schematic".
+
+How it works
+------------
+
+The input drives a differential ladder attenuator of five sections, 8.36 dB each with the
+golden-ratio input resistance, the last one R-0.5R. Its six taps (0 to -43.17 dB) each feed a
+weak-inversion NMOS transconductor pair, and the pairs' drains are summed in one cascoded load.
+A fixed-gain amplifier (vga_amp) follows, with a common-mode loop and an offset servo. Its gain is
+set by resistor ratios and by gm·R products whose tails are PTAT currents over the loads' own
+poly, so the absolute gain does not move with temperature or process.
+
+The control voltage vc picks the taps. vga_ctrl turns vc, against a poly-referenced pivot, into a
+differential voltage with a PTAT gain, and vga_interp compares it with five thresholds on a
+PTAT-fed poly string. Its five weak-inversion steering pairs form a cascade: each steers part of
+what it receives to its tap and passes the rest on. The tap currents are therefore differences of
+tanh functions of vc, and the gain in dB is close to a straight line in vc. Because the steering
+width and the threshold spacing are both PTAT, the law keeps its shape over temperature.
+
+The detector is AC-coupled from the output. A min-follower rectifier on both output phases gives
+the mean absolute value, and a replica rectifier on the set-point voltage gives the reference.
+Two filter poles (about 330 and 790 kHz with the integrator as load, model fit at tt) remove the
+ripple at twice the beat frequency. The integrator is a folded-cascode op-amp (101 to 111 dB of
+DC gain in the loop) with a series zero that cancels the detector's first pole, and its output is
+vc. The set-point is the bandgap voltage through a 16-tap log-spaced poly string, 0.25 dB per
+tap, selected one-hot by trim_logic. The bias cell is a Banba bandgap on the kit's pnp (0.90 V),
+with poly-referenced flat currents, a PTAT unit, vcm and the pivot.
+
+The loop regulates where the detector's output equals the replica's, so the output amplitude is
+set by the set-point alone and the input level appears as vc.
+
+Pins
+----
+
+=============  =========  ===============================================================================
+Pin            Direction  Function
+=============  =========  ===============================================================================
+vdd, vss       supply     1.62 to 1.98 V
+inp, inn       in         beat signal, 4 to 224 mVpp differential, DC-coupled at the common mode vcm
+vcm            out        common-mode reference for the input driver (about 1.0 V)
+outp, outn     out        250 mVpp differential to the ADC, common mode about 0.9 V, up to 1 pF per side
+rssi           out        the control voltage vc, falling 23 mV per dB of input, up to 1 pF
+trim0..trim3   in         set-point code, 0.25 dB per code, code 8 nominal
+trim_load      in         trim0..trim3 are captured on each rising clk while trim_load is high
+clk            in         clock of the trim register
+rst_n          in         asynchronous reset, low active, loads code 8
+=============  =========  ===============================================================================
+
+Operating conditions
+--------------------
+
+=======================  ==============================================================
+Condition                Range
+=======================  ==============================================================
+Supply                   1.62 to 1.98 V
+Temperature              -40 to 85 C
+Input level              4 to 224 mVpp differential (35 dB)
+Beat frequency           2 MHz in every judged run
+Input source             100 ohm per side, following vcm
+Output load              1 pF per side (the ADC), plus the detector inside the macro
+RSSI load                up to 1 pF
+=======================  ==============================================================
+
+The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot
+(ff, 1.98 V, 85 C, low R and C). The other crossings of these ranges were run once outside CI and
+are in ``doc/crossings.rst``.
+
+Control window and gain law
+---------------------------
+
+The window is 0.3 to 1.3 V at every corner, and higher vc means higher gain. From the vga_gain
+bench of the sign-off run, the gain at 2 MHz spans 42.8 dB at tt, 43.7 dB at ss_cold and 42.2 dB
+at ff_hot, about 43 dB/V, and stays within -0.72 to +0.67 dB of its best-fit line. The window top
+gives at least 38.6 dB and the bottom at most -2.5 dB at every corner, against the 35.9 and
+0.95 dB that 4 and 224 mVpp need.
+
+.. image:: gain_vs_vc.png
+
+The model bench fits the law of the steering cascade to 41 points of the same sweep. With
+thresholds theta_k and a common width w, tap k gets the share
+
+    s_k = 1 / (1 + exp(-(vc - theta_k) / w)),   share_0 = s_1,   share_k = s_(k+1) · (1 - s_1) ... (1 - s_k)
+
+and the gain is 20 log10 of the sum of the shares times each tap's gain. At tt the fit gives
+thresholds of 1.219, 1.051, 0.833, 0.665 and 0.421 V, a width of 52 mV and tap gains of 40.5,
+31.3, 23.0, 14.7, 6.3 and -4.7 dB, within 0.01 dB of the transistors at every point (model run of
+the sign-off, at every corner in its log).
+
+RSSI
+----
+
+vc is the RSSI. The table gives the line of vc against input level at each corner, from the
+regulation bench's settled vc after trim (schematic) and from the model's sweep at code 8. The
+conformance is the largest distance of a point from the line, in dB of input.
+
+.. include:: datasheet_rssi.rst
+
+The slope follows the gain law, so it is about -23 mV/dB at every corner. The local slope of the
+law varies between the taps, from about 31 to 53 dB/V at tt in the model, and that is what the
+conformance shows.
+
+Regulation and trim
+-------------------
+
+The regulated amplitude is set by the set-point, 250 mVpp at code 8 by design, and each code moves
+it by 0.25 dB (code 0 is -2.0 dB and code 15 is +1.75 dB). Untrimmed, the regulated output at
+30 mVpp is within +-0.05 dB of 250 mVpp at the three corners, and on the eight mismatch samples
+the untrimmed amplitude ranges from 213 to 258 mVpp, mostly from the bandgap's spread.
+
+The production trim is ``homagc/trim.py``:
+
+1. Apply 30 mVpp at 2 MHz at 27 C and 1.8 V, with code 8 (after reset, or loaded).
+2. Measure the regulated amplitude A at the output.
+3. Set code = clamp(round(8 + 20 log10(250 mVpp / A) / 0.25), 0, 15).
+4. Drive the code on trim0..trim3, hold trim_load high across one rising edge of clk, and lower it.
+   The register keeps the code until rst_n is asserted, and the code is held at every corner.
+
+The regulation bench runs exactly this inside one ngspice session, loading the code through
+trim_load and clk with real edges, then runs 4, 30 and 224 mVpp at the corner's temperature and
+supply. The result after trim is within +0.02 to +0.05 dB at tt and ss_cold and -0.03 to -0.02 dB
+at ff_hot, and within -0.03 to +0.39 dB on the eight mismatch samples. The worst sample needed
+code 14, and on it the regulated output moves by about 0.30 dB per code above code 8 instead of
+0.25 dB, which a trim from one measured amplitude cannot see. The output offset after trim is
+within -13.7 to +10.7 mV on the same samples, settled and 20 us after each level step. The model carries the full
+sweep from 4 to 224 mVpp in 1 dB steps, trimmed on its own amplitude at 30 mVpp, and stays flat
+across it.
+
+.. image:: regulation.png
+
+Loop dynamics and the model
+---------------------------
+
+The loop model (``model/homagc_loop.va``, compiled by OpenVAF and run in ngspice) works on the
+signal's envelope, with amplitudes in volts peak-to-peak as node voltages. It has three blocks.
+
+- homagc_vga: aout = ain · gain(vcf), with the cascade law above, and vcf the control voltage
+  after the control path's second-order response.
+- homagc_det: the mean absolute value aout/pi against the replica's aref/pi, scaled by the
+  sensitivity and filtered by two real poles.
+- homagc_integ: vc = -(1 + s·tau_zero) / (s·tau_int) · (e - offset), leaking at the op-amp's
+  DC gain. vc is the RSSI output.
+
+The model bench characterises the blocks on transistors at each corner in the same run and fits
+the parameters: the gain law to the vga_gain-style sweep, the control path to its AC response
+from vc to the steering pairs, the detector and the integrator to a whole-loop run at 30 mVpp
+with 2 dB steps up and back (each block's input and output recorded in the loop and averaged over
+one beat period), and the op-amp's gain to its loop gain at the settled vc. The detector's
+sensitivity is the loaded one, at the integrator's input, which is why it is smaller than the
+unloaded 24.8 mV that the detector bench gives at tt (``signoff sim`` of that bench, which no row
+uses).
+
+.. include:: datasheet_model.rst
+
+The loop's unity-gain frequency follows the local slope of the gain law, between about 40 and
+80 kHz over the input range and the corners, so the 23 kHz that a 20 us settling needs holds at
+every level. The phase margin is 82 to 86 degrees at every level and corner, because the
+integrator's zero cancels the detector's first pole and the other poles lie at 0.64 MHz and above.
+The agreement bench compares the model's settled vc with the whole macro on transistors at 4, 30
+and 224 mVpp at each corner. The difference, in dB of gain through the local slope, is within
+-0.16 to +0.30 dB (the rows table has each figure). The model also runs the settling bench's
+steps, and settles in 4.4 to 9.7 us where the transistors take 4 to 12 us.
+
+A 6 dB step settles to within 0.5 dB in 4 to 12 us at every corner (settling bench, schematic).
+The plot shows the step from 30 to 60 mVpp.
+
+.. image:: settling.png
+
+Start-up and acquisition
+------------------------
+
+The bandgap and the PTAT unit are within 5 % of their final values by the time the supply has
+finished its ramp, for ramps of 1 and 20 us, at every corner (startup bench). After power-up with
+4 or 224 mVpp already present, the loop reaches 250 mVpp within 0.5 dB in 15 to 46 us, and 224
+mVpp arriving while vc sits at its top limit after a pause is acquired in the same time (acquisition
+bench, all three runs at every corner). None of the loops latches, and the final error is within
+-0.03 to +0.06 dB.
+
+Noise and bandwidth
+-------------------
+
+At maximum gain the input-referred noise at 1 MHz is 18.4 nV/rtHz at tt, 17.1 at ss_cold and
+19.5 at ff_hot, with both drawn blocks extracted. At tt the tap pair gives 17.4 nV/rtHz of it, the tap
+load 3.6, the ladder and the source 2.1 and vga_amp 4.2. The stretch of 15 nV/rtHz is not met.
+Below the offset servo's corner (70 to 120 kHz) the gain falls, so the input-referred noise
+rises there. The -3 dB bandwidth at maximum gain is 22.1 MHz at tt, 20.3 MHz at ss_cold and
+24.7 MHz at ff_hot.
+
+.. image:: noise.png
+
+Every row by corner
+-------------------
+
+.. include:: datasheet_rows.rst
+
+Layout
+------
+
+Two blocks are drawn in Magic by Tcl scripts, and every whole-circuit run simulates them from
+their extracted layout (capacitance only). The ladder and the six tap pairs (``vga_core``,
+``layout/vga_core.tcl``, 5422 um2) have the tap pairs in common-centroid ABBA rows and the ladder
+in unit resistors with dummies. The extracted core gives 43.167 dB from the input to tap 5
+against 43.17 dB by design. The set-point (``setpoint``, ``layout/setpoint.tcl``, 9996 um2) has
+its fifteen 0.25 dB segments side by side with a dummy at each end, each tap dropping straight
+onto its switch, and its buffer beside the string. The extracted string steps by 0.248 to
+0.264 dB per code over the three corners. Each block has its own configuration of kind analog
+(``signoff/homagc_core.toml``, ``signoff/homagc_setpoint.toml``) with zero DRC errors, an LVS
+match against its schematic, and its row on the extracted block.
+
+.. image:: vga_core_layout.png
+
+.. image:: setpoint_layout.png
+
+Known limits
+------------
+
+The noise stretch of 15 nV/rtHz is missed (17.1 to 19.5 nV/rtHz). One mismatch sample ends
+0.39 dB off after trim, for the reason given under regulation. The off tap pairs couple the
+input into the summing node, which lifts the gain at the window bottom by 0.6 to 1.0 dB at 2 MHz.
+The model works on the signal's envelope. It leaves out the ripple at twice the beat frequency,
+the output offset and the servo, and the static mismatch, which the transistor rows carry.

@@ -16,17 +16,17 @@ ADC for inputs from 4 to 224 mVpp (35 dB), and its control voltage is brought ou
 ## Status
 
 Every block is transistors and kit resistors and capacitors, and the ladder and tap pairs
-(`vga_core`) are drawn in Magic and simulated extracted. Every row of the specification is met
-at tt, ss_cold and ff_hot and, where it has samples, on the eight mismatch samples: the rows
-judged on transistors, and the three rows of the Verilog-A loop model (phase margin across the
-gain range, the full regulation sweep, and the model's agreement with the transistors). The
-noise stretch of 15 nV/rtHz is missed. `doc/datasheet.rst` is the datasheet.
+(`vga_core`) and the set-point (`setpoint`) are drawn in Magic and simulated extracted. Every
+row of the specification is met at tt, ss_cold and ff_hot and, where it has samples, on the
+eight mismatch samples. That holds for the rows judged on transistors and for the three rows of
+the Verilog-A loop model (phase margin across the gain range, the full regulation sweep, and the
+model's agreement with the transistors). The noise stretch of 15 nV/rtHz is missed. `doc/datasheet.rst` is the datasheet.
 
 The eight analog leaf cells are xschem schematics in `xschem/` (a symbol and a schematic each,
 with the reason for each size beside the device), netlisted by `make xschem` into
 `build/xschem/`. The levels above them (`vga`, `homagc`) are hand-written SPICE in `spice/`, and
-the benches are in `benches/`. `layout/vga_core.tcl` draws the core, and `model/` holds the loop
-model. `trim_logic` is SystemVerilog, synthesised by Yosys to sky130_fd_sc_hd cells with its
+the benches are in `benches/`. `layout/vga_core.tcl` and `layout/setpoint.tcl` draw the two
+blocks, and `model/` holds the loop model. `trim_logic` is SystemVerilog, synthesised by Yosys to sky130_fd_sc_hd cells with its
 register's clock gated by the kit's dlclkp_1 and buffered by a clkbuf_2. In the whole-circuit
 runs it acts as that netlist, with each kit cell extracted from its drawn layout by `signoff` (the
 kit's SPICE of its cells has no junction areas).
@@ -117,12 +117,14 @@ circuit). In the logic: an off-by-one reset code (the logic bench). In the layou
 gates on the wrong tap (LVS) and the last ladder shunt drawn as one unit (the ladder row) in the
 core, and a set-point segment in the wrong poly in the schematic but not in the drawn cell (LVS).
 
-One whole-loop transient of 40 us takes about 45 s on one thread, a regulation run (trim and three
-levels, 180 us, at the tighter tolerance that the register needs) about 5 minutes and a settling
-run (350 us) about 6 minutes. On 8 cores the whole CI run (`.ci/run` on a clean clone with an empty
-HOME, the stock flow included) took 16 to 17 minutes in two runs, the last with 969 s in
-`signoff run signoff/homagc.toml` and 11 s in `signoff run signoff/homagc_core.toml`; `make loop`
-as the first command on that clone worked.
+One whole-loop transient of 40 us takes about 75 s on one thread, a regulation run (trim and three
+levels, 180 us, at the tighter tolerance that the register needs) about 6 to 7 minutes, a settling
+run (350 us) about 7 minutes, the model bench about 2 minutes and the agreement bench about
+6 minutes. On 8 cores the whole CI run (`.ci/run` on a clean clone with an empty HOME, the stock
+flow included) took 28.9 minutes, with 1683 s in `signoff run signoff/homagc.toml` (1399 s of
+benches and 283 s of faults) and 11 s and 8 s for the two drawn blocks, so it is close to its
+30-minute aim. `make loop` as the first command on that clone worked. `signoff run --release` on
+each configuration of that clone ends in SIGNOFF PASS.
 
 ## Sign-off
 
@@ -159,9 +161,9 @@ From a fresh clone, with the sky130A kit under `$PDK_ROOT` and the stock flow un
 
 | Command | What it does |
 |---|---|
-| `make loop` | sets up the Python packages, draws the core, runs the whole loop at the typical corner, prints the regulated amplitude and writes `build/loop_tt.png` |
+| `make loop` | sets up the Python packages, netlists the leaves, draws the blocks, runs the whole loop at the typical corner, prints the regulated amplitude and writes `build/loop_tt.png` |
 | `make test` | runs the pytest tests of the measurement, trim, loop-gain, noise, model-fit, datasheet and ngspice-run code |
-| `make layout` | draws the core with Magic into `build/layout/vga_core.gds` (`make layout-png` redraws the PNG) |
+| `make layout` | draws the core and the set-point with Magic into `build/layout/` (`make layout-png` redraws the PNGs) |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (`doc/crossings.rst`) |
 | `make xschem` | netlists the leaf schematics into `build/xschem/` |
 | `make model` | compiles the Verilog-A loop model with OpenVAF into `build/model/homagc_loop.osdi` |
