@@ -121,8 +121,8 @@ One whole-loop transient of 40 us takes about 75 s on one thread, a regulation r
 levels, 180 us, at the tighter tolerance that the register needs) about 6 to 7 minutes, a settling
 run (350 us) about 7 minutes, the model bench about 2 minutes and the agreement bench about
 6 minutes. On 8 cores the whole CI run (`.ci/run` on a clean clone with an empty HOME, the stock
-flow included) took 28.9 minutes, with 1683 s in `signoff run signoff/homagc.toml` (1399 s of
-benches and 283 s of faults) and 11 s and 8 s for the two drawn blocks, so it is close to its
+flow included) took 28.9 and 29.0 minutes in two runs, the last with 1696 s in
+`signoff run signoff/homagc.toml` and 10 s and 7 s for the two drawn blocks, so it is close to its
 30-minute aim. `make loop` as the first command on that clone worked. `signoff run --release` on
 each configuration of that clone ends in SIGNOFF PASS.
 
