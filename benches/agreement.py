@@ -20,7 +20,7 @@ AVERAGE = 2e-6
 DRIFT_LIMIT = 3e-3
 
 LEVELS_BODY = """
-vamp amp 0 pwl(0 4m 40u 4m 40.002u 30m 90u 30m 90.002u 224m)
+vamp amp 0 pwl({points})
 
 * start at the model's control voltage for 4 mVpp
 .ic v(rssi)={preset}
@@ -28,10 +28,18 @@ vamp amp 0 pwl(0 4m 40u 4m 40.002u 30m 90u 30m 90.002u 224m)
 .control
 set num_threads=1
 save v(rssi)
-tran 10n 140u
+tran 10n {stop}
 wrdata levels_vc.txt v(rssi)
 .endc
 """
+
+
+def schedule():
+    """vamp's points: each level held to the end of its segment, then a 2 ns edge to the next."""
+    points = [f"0 {LEVELS[0][0]:g}"]
+    for (level, end), (following, _) in zip(LEVELS, LEVELS[1:]):
+        points += [f"{end:g} {level:g}", f"{end + 2e-9:g} {following:g}"]
+    return " ".join(points)
 
 
 def fail(message):
@@ -44,7 +52,7 @@ def transistor_vc(folder, preset):
                                           ROOT / "benches/fixture.spice"]
     try:
         run_deck(folder, "agreement_levels", "HOMAGC settled vc at 4, 30 and 224 mVpp", includes,
-                 [LEVELS_BODY.format(preset=f"{preset:.4f}")])
+                 [LEVELS_BODY.format(points=schedule(), stop=f"{LEVELS[-1][1]:g}", preset=f"{preset:.4f}")])
         time, vc = read_wrdata(folder / "levels_vc.txt", 1)
     except (SpiceError, OSError) as error:
         fail(str(error))

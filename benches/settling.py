@@ -12,7 +12,6 @@ from homagc.measure import amplitude_per_cycle  # noqa: E402
 from homagc.spice import SpiceError, read_wrdata  # noqa: E402
 
 
-
 def main():
     try:
         time, vout, vc = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "settling_wave.txt", 2)

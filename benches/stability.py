@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from homagc.loopgain import LoopGainError, margin, middlebrook, worst  # noqa: E402
 from homagc.spice import SpiceError, run_deck  # noqa: E402
+from homagc.spice import read_complex as spice_complex  # noqa: E402
 
 CONTROL = [("low", 0.4), ("mid", 0.85), ("high", 1.3)]
 
@@ -146,13 +147,10 @@ def control():
 
 def read_complex(path, columns):
     """wrdata of complex vectors: frequency, real, imaginary for each vector."""
-    if not path.exists():
-        fail(f"{path.name} was not written")
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 3 * columns or data.shape[0] < 100:
-        fail(f"{path.name} holds {data.shape}, expected {3 * columns} columns")
-    frequency = data[:, 0]
-    return frequency, [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(columns)]
+    try:
+        return spice_complex(path, columns, least=100)
+    except SpiceError as error:
+        fail(str(error))
 
 
 def read_point(path):

@@ -10,7 +10,7 @@ from scipy import optimize, signal
 from homagc.loop import BEAT_HZ, SETTLE_BAND_DB, SETTLING_SCHEDULE, SETTLING_STOP, settling_steps
 from homagc.measure import MeasureError, settling_time
 from homagc.trim import SETPOINT_VPP
-from homagc.spice import SpiceError, read_wrdata, run_deck
+from homagc.spice import SpiceError, read_complex, read_wrdata, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ROOT / "build/model/homagc_loop.osdi"
@@ -133,9 +133,10 @@ def simulate_vga(folder):
     try:
         run_deck(folder, "model_vga", "VGA gain law and control path for the loop model",
                  header_includes() + [ROOT / "spice/vga.spice"], [body])
+        frequency, (control,) = read_complex(folder / "ctrl_ac.txt", 1, least=50)
     except SpiceError as error:
         raise ModelError(str(error)) from None
-    return read_law(folder / "law.txt"), read_complex(folder / "ctrl_ac.txt")
+    return read_law(folder / "law.txt"), (frequency, control)
 
 
 def simulate_loop(folder, preset):
@@ -171,17 +172,6 @@ def read_law(path):
     return data[:, 0], data[:, 1]
 
 
-def read_complex(path):
-    """Frequency and complex value of a one-vector AC wrdata file."""
-    path = Path(path)
-    if not path.exists():
-        raise ModelError(f"{path.name} was not written")
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 3 or data.shape[0] < 50:
-        raise ModelError(f"{path.name} holds {data.shape}, expected three columns")
-    return data[:, 0], data[:, 1] + 1j * data[:, 2]
-
-
 # --------------------------------------------------------------------------------------------
 # the integrator's op-amp gain at its in-loop bias
 
@@ -215,12 +205,10 @@ def simulate_integrator_gain(folder, vc):
     try:
         run_deck(folder, "model_integ", "Integrator op-amp gain for the loop model", includes,
                  [stability.FIXTURE, GAIN_BODY.format(vc=f"{vc:.4f}")])
-        data = np.loadtxt(folder / "integ_gain.txt", ndmin=2)
+        _, vectors = read_complex(folder / "integ_gain.txt", 3)
+        rssi, plus, minus = (vector[0] for vector in vectors)
     except (SpiceError, OSError, SystemExit) as error:
         raise ModelError(str(error)) from None
-    if data.shape[1] != 9:
-        raise ModelError("integ_gain.txt does not hold three complex vectors")
-    rssi, plus, minus = (data[0, 1 + 3 * k] + 1j * data[0, 2 + 3 * k] for k in range(3))
     if abs(minus - plus) == 0:
         raise ModelError("the op-amp's input difference is zero")
     return float(abs(rssi / (minus - plus)))
@@ -429,12 +417,11 @@ def run_model(folder, cards, levels, name):
         raise ModelError(f"the model printed {len(points)} of {len(levels)} operating points")
     results = []
     for index, level in enumerate(levels):
-        data = np.loadtxt(folder / f"{name}_ac{index}.txt", ndmin=2)
-        if data.shape[1] != 6 or data.shape[0] < 100:
-            raise ModelError(f"{name}_ac{index}.txt does not hold two complex vectors")
-        returned = data[:, 1] + 1j * data[:, 2]
-        injected = data[:, 4] + 1j * data[:, 5]
-        results.append((level,) + points[index] + (data[:, 0], -returned / injected))
+        try:
+            frequency, (returned, injected) = read_complex(folder / f"{name}_ac{index}.txt", 2, least=100)
+        except SpiceError as error:
+            raise ModelError(str(error)) from None
+        results.append((level,) + points[index] + (frequency, -returned / injected))
     return results
 
 

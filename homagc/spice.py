@@ -40,3 +40,15 @@ def read_wrdata(path, vectors):
     if data.shape[1] != 2 * vectors or data.shape[0] < 2:
         raise SpiceError(f"{path} does not hold {vectors} wrdata vectors")
     return (data[:, 0],) + tuple(data[:, 2 * index + 1] for index in range(vectors))
+
+
+def read_complex(path, vectors, least=2):
+    """Frequency and each complex vector of an AC wrdata file with exactly that many vectors."""
+    path = Path(path)
+    if not path.exists():
+        raise SpiceError(f"{path.name} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 3 * vectors or data.shape[0] < least:
+        raise SpiceError(f"{path.name} holds {data.shape}, expected {3 * vectors} columns")
+    frequency = data[:, 0]
+    return frequency, [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(vectors)]

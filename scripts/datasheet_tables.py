@@ -36,16 +36,11 @@ def line_fit(level_mvpp, vc):
 def transistor_points(folder):
     """The settled vc at 4, 30 and 224 mVpp from the regulation bench's command log."""
     path = Path(folder) / "command.log"
-    if not path.exists():
-        raise TableError(f"{path} is missing")
-    text = path.read_text()
-    values = []
-    for level in LEVELS_MVPP:
-        match = re.search(rf"^rssi_{level}mvpp_v = (\S+)$", text, re.MULTILINE)
-        if not match:
-            raise TableError(f"{path} has no rssi_{level}mvpp_v")
-        values.append(float(match.group(1)))
-    return LEVELS_MVPP, values
+    figures = read_figures(path)
+    try:
+        return LEVELS_MVPP, [figures[f"rssi_{level}mvpp_v"] for level in LEVELS_MVPP]
+    except KeyError as missing:
+        raise TableError(f"{path} has no {missing.args[0]}") from None
 
 
 def model_points(folder):

@@ -1,6 +1,6 @@
 import pytest
 
-from homagc.spice import SpiceError, read_wrdata, run_deck
+from homagc.spice import SpiceError, read_complex, read_wrdata, run_deck
 
 
 def test_deck_runs_and_returns_its_log(tmp_path):
@@ -39,3 +39,23 @@ def test_wrdata_with_the_wrong_vector_count_fails(tmp_path):
     path.write_text("")
     with pytest.raises(SpiceError):
         read_wrdata(path, 2)
+
+
+def test_read_complex_splits_each_vector(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text("1e3 1 2 1e3 3 -4\n1e4 5 6 1e4 -7 8\n")
+    frequency, (first, second) = read_complex(path, 2)
+    assert list(frequency) == [1e3, 1e4]
+    assert list(first) == [1 + 2j, 5 + 6j]
+    assert list(second) == [3 - 4j, -7 + 8j]
+
+
+def test_read_complex_refuses_a_wrong_count_or_a_short_file(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text("1e3 1 2 1e3 3 -4\n1e4 5 6 1e4 -7 8\n")
+    with pytest.raises(SpiceError):
+        read_complex(path, 1)
+    with pytest.raises(SpiceError):
+        read_complex(path, 2, least=3)
+    with pytest.raises(SpiceError):
+        read_complex(tmp_path / "missing.txt", 2)
