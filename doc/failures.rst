@@ -370,3 +370,10 @@ Output offset on other mismatch draws
   the offset servo's two sense tails, W=2 L=8 each, whose current mismatch flows through the
   476 kohm across the sense pair's sources. Each tail is now a stack of four W=8 L=8 devices,
   the same W/L with sixteen times the area, and the same eight-sample run gives 4.0 to 7.4 mV sigma.
+
+Model bench crashing on its planted fault
+  With the detector's filter capacitor ten times too large, the model bench stopped with an
+  error because the model's own step response did not settle in one of its windows, so the
+  fault check counted a crash instead of a missed phase margin. The settling of the model is a
+  printed figure that no row judges; a step that does not settle is now printed with its reason,
+  and the phase margin rows catch the fault.
