@@ -38,17 +38,19 @@ let ym = mean(gain)
 let slope = mean((vcs-xm)*(gain-ym))/mean((vcs-xm)*(vcs-xm))
 let fit = ym + slope*(vcs-xm)
 let dev = gain - fit
-let range = slope*(vcs[npts-1]-vcs[0])
+let span = slope*(vcs[npts-1]-vcs[0])
 let errlo = vecmin(dev)
 let errhi = vecmax(dev)
 print vcs gain dev
-echo "range_db = $&range"
 echo "error_db = $&errlo"
 echo "error_db = $&errhi"
+echo "line_span_db = $&span"
 
-* window ends and local slope between neighbouring points
+* measured span, window ends and local slope between neighbouring points
 let top = gain[npts-1]
 let bottom = gain[0]
+let range = top - bottom
+echo "range_db = $&range"
 let step = vcs[1]-vcs[0]
 let slopes = vector(npts-1)
 let k = 0
@@ -64,9 +66,16 @@ echo "slope_min_db_per_v = $&smin"
 echo "slope_max_db_per_v = $&smax"
 echo "slope_mean_db_per_v = $&slope"
 
-* local slope at the gains that 4 and 224 mVpp need
+* local slope at the gains that 4 and 224 mVpp need, and the smallest over the steps between them
+* Every step whose gains overlap 0.95 to 35.9 dB counts, since the loop can sit anywhere in it.
+let suse = 1e3
 let k = 0
 while k < npts-1
+  if (gain[k+1] gt 0.95) & (gain[k] lt 35.9)
+    if slopes[k] lt suse
+      let suse = slopes[k]
+    end
+  end
   if (gain[k] le 35.9) & (gain[k+1] gt 35.9)
     let s4 = slopes[k]
     echo "slope_4mvpp_db_per_v = $&s4"
@@ -77,5 +86,6 @@ while k < npts-1
   end
   let k = k + 1
 end
+echo "slope_use_min_db_per_v = $&suse"
 .endc
 .end
