@@ -33,13 +33,40 @@ def run_deck(folder, name, title, includes, body=()):
 
 
 def read_wrdata(path, vectors):
-    """Time and each vector of an ngspice wrdata file that holds exactly that many vectors."""
+    """Time and each vector of an ngspice wrdata file that holds exactly that many vectors.
+
+    wrdata prints six significant digits, so where the time step collapses near an edge two
+    points can carry the same printed time. Such points are merged into one with their mean
+    value; a time that really runs backwards is an error.
+    """
     if Path(path).stat().st_size == 0:
         raise SpiceError(f"{path} is empty")
-    data = np.loadtxt(path, ndmin=2)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SpiceError(f"{path} is not a wrdata record: {error}") from None
     if data.shape[1] != 2 * vectors or data.shape[0] < 2:
         raise SpiceError(f"{path} does not hold {vectors} wrdata vectors")
-    return (data[:, 0],) + tuple(data[:, 2 * index + 1] for index in range(vectors))
+    if not np.all(np.isfinite(data)):
+        raise SpiceError(f"{path} holds a non-finite value")
+    time = data[:, 0]
+    for index in range(1, vectors):
+        if not np.array_equal(data[:, 2 * index], time):
+            raise SpiceError(f"{path}: vector {index + 1} has its own time scale")
+    backwards = np.nonzero(np.diff(time) < 0)[0]
+    if backwards.size:
+        at = backwards[0]
+        raise SpiceError(f"{path}: time runs backwards from {time[at]:g} to {time[at + 1]:g} s")
+
+    # merge runs of equal printed times
+    values = data[:, 1::2]
+    start = np.concatenate(([True], np.diff(time) > 0))
+    groups = np.cumsum(start) - 1
+    counts = np.bincount(groups)
+    merged = np.stack([np.bincount(groups, weights=column) / counts for column in values.T], axis=1)
+    if merged.shape[0] < 2:
+        raise SpiceError(f"{path} holds fewer than two distinct times")
+    return (time[start],) + tuple(merged[:, index] for index in range(vectors))
 
 
 def read_complex(path, vectors, least=2):

@@ -9,6 +9,7 @@ import numpy as np
 
 from homagc.loop import BEAT_HZ, SETPOINT_VPP
 from homagc.measure import amplitude_per_cycle
+from homagc.spice import SpiceError, read_wrdata
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLORS = {"tt": "C0", "ss_cold": "C2", "ff_hot": "C3"}
@@ -213,12 +214,12 @@ def plot_regulation(run, out, with_model):
 # one settling step
 def read_settling(path):
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
+        time, vout, vc = read_wrdata(path, 2)
+    except (OSError, SpiceError) as error:
         raise PlotError(f"{path}: {error}") from None
-    if data.shape[1] != 4 or data[-1, 0] < STEP_S + STEP_SPAN_S[1]:
+    if time[-1] < STEP_S + STEP_SPAN_S[1]:
         raise PlotError(f"{path} does not hold vout and vc to {(STEP_S + STEP_SPAN_S[1]) * 1e6:.0f} us")
-    return data[:, 0], data[:, 1], data[:, 3]
+    return time, vout, vc
 
 
 def plot_settling(run, out):

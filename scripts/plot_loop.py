@@ -6,15 +6,16 @@ from pathlib import Path
 import numpy as np
 
 from homagc.measure import amplitude_per_cycle
+from homagc.spice import SpiceError, read_wrdata
 
 BEAT_HZ = 2e6
 
 
 def main(wave_path, png_path):
-    data = np.loadtxt(wave_path)
-    if data.ndim != 2 or data.shape[1] != 4:
-        sys.exit(f"plot_loop: {wave_path} does not hold two wrdata vectors")
-    time, vout, vc = data[:, 0], data[:, 1], data[:, 3]
+    try:
+        time, vout, vc = read_wrdata(wave_path, 2)
+    except (OSError, SpiceError) as error:
+        sys.exit(f"plot_loop: {error}")
     ends, amplitude = amplitude_per_cycle(time, vout, BEAT_HZ)
     print(f"regulated amplitude = {amplitude[-1] * 1e3:.1f} mVpp "
           f"({20 * np.log10(amplitude[-1] / 0.25):+.2f} dB against 250 mVpp), vc = {vc[-1]:.3f} V")
