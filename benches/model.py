@@ -18,10 +18,15 @@ def fail(message):
     raise SystemExit(f"model: {message}")
 
 
+# The model's loop integrates, with the op-amp's finite gain putting its pole near 1 Hz, so its
+# phase at the sweep's 10 Hz is close to -90 degrees.
+LOW_PHASE = -90
+
+
 def crossing(result):
     level, aout, vc, frequency, gain = result
     try:
-        return margin(frequency, gain)
+        return margin(frequency, gain, LOW_PHASE)
     except LoopGainError as error:
         fail(f"loop gain at {level * 1e3:.2f} mVpp: {error}")
 

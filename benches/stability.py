@@ -10,6 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from homagc.loopgain import LoopGainError, margin, middlebrook, worst  # noqa: E402
+from homagc.breaks import EVERY_GATE, HELD_FIXTURE, BreakError, break_gates  # noqa: E402
 from homagc.spice import SpiceError, run_deck  # noqa: E402
 from homagc.spice import read_complex as spice_complex  # noqa: E402
 
@@ -18,7 +19,6 @@ CONTROL = [("low", 0.4), ("mid", 0.85), ("high", 1.3)]
 # A drawn cell is simulated from its extraction, whose devices are numbered afresh and split into
 # fingers. Its loop is broken at every MOS gate on the node, which in the set-point's buffer is the
 # input device alone, in the schematic and in the layout.
-EVERY_GATE = "every MOS gate on the node"
 SWEEP = "dec 20 0.1 10g"
 
 # single-ended breaks: loop, cell, instance path, devices, gate node
@@ -36,62 +36,15 @@ LOOPS = [
 # differential break of the offset servo: both correction-pair gates
 SERVO = ("servo", "vga_amp", "xdut.xvga.xamp", {"XS2p": "x", "XS2n": "dr"})
 
-FIXTURE = """
-* no input; the fixture's pins at DC hold rst_n low
-* A DC operating point cannot tell which state a latch holds (with rst_n high, tt gave code 0),
-* so reset stays asserted and the register sits at the nominal code 8.
-vamp amp 0 0
+# Phase of each loop gain at the sweep's lowest frequency, where the margin's unwrapping is
+# anchored: every loop has gain at DC, except the integrator's, which the DC servo below holds
+# at vc and so turns into a high-pass (+90 deg at 0.1 Hz).
+LOW_PHASE = {"integ": 90}
 
-* held control voltage
-* With no input the AGC loop would rail vc. A DC-only servo pulls current from the integrator's
-* summing node, as a detector error would through Rint; its 1e9 s low-pass leaves under 1e-5 of
-* loop gain at the sweep's 0.1 Hz. The current is bounded at 1 uA so that a target the
-* integrator cannot reach leaves it at its limit instead of driving nm volts away.
-vtarget target 0 0.85
-ecopy copy 0 rssi 0 1
-rlow copy low 1e9
-clow low 0 1
-bhold xdut.xinteg.nm 0 i = 1u*tanh(100*v(target, low))
-"""
 
 
 def fail(message):
     raise SystemExit(f"stability: {message}")
-
-
-def break_gates(netlist, breaks):
-    """The netlist with each (cell, device) in breaks moved from its gate node to NODE_brk.
-
-    A device of EVERY_GATE stands for every MOS of the cell whose gate is on that node.
-    """
-    found = set()
-    cell = None
-    lines = []
-    for line in netlist.splitlines():
-        tokens = line.split()
-        if tokens and tokens[0].lower() == ".subckt":
-            cell = tokens[1]
-        elif tokens and tokens[0].lower().startswith(".ends"):
-            cell = None
-        key = (cell, tokens[0]) if tokens else None
-        every = (cell, EVERY_GATE)
-        if key in breaks:
-            if key in found:
-                fail(f"device {key[1]} appears twice in {key[0]}")
-            if len(tokens) < 5 or tokens[2] != breaks[key]:
-                fail(f"{key[1]} in {key[0]} does not have its gate on {breaks[key]}: {line}")
-            tokens[2] = breaks[key] + "_brk"
-            line = " ".join(tokens)
-            found.add(key)
-        elif every in breaks and len(tokens) > 5 and tokens[2] == breaks[every] and "fet_" in tokens[5]:
-            tokens[2] = breaks[every] + "_brk"
-            line = " ".join(tokens)
-            found.add(every)
-        lines.append(line)
-    missing = set(breaks) - found
-    if missing:
-        fail(f"devices not found in the netlist: {sorted(missing)}")
-    return "\n".join(lines) + "\n"
 
 
 def probes():
@@ -170,7 +123,10 @@ def simulate(folder):
             breaks[(cell, device)] = node
     breaks.update({(SERVO[1], device): node for device, node in SERVO[3].items()})
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    (folder / "cells_broken.spice").write_text(break_gates(netlist, breaks))
+    try:
+        (folder / "cells_broken.spice").write_text(break_gates(netlist, breaks))
+    except BreakError as error:
+        fail(str(error))
     for stale in list(folder.glob("v_*.txt")) + list(folder.glob("i_*.txt")) + list(folder.glob("op_*.txt")):
         stale.unlink()
 
@@ -178,7 +134,7 @@ def simulate(folder):
                 ROOT / "spice/vga.spice", ROOT / "spice/homagc.spice", ROOT / "benches/fixture.spice"]
     try:
         run_deck(folder, "stability", "HOMAGC loop gains at the in-loop operating point", includes,
-                 [FIXTURE, probes(), control()])
+                 [HELD_FIXTURE, probes(), control()])
     except SpiceError as error:
         fail(str(error))
 
@@ -230,7 +186,7 @@ def main():
         for name, *_ in LOOPS + [SERVO]:
             try:
                 frequency, gain = loop_gain(folder, name, label)
-                crossover, phase_margin = margin(frequency, gain)
+                crossover, phase_margin = margin(frequency, gain, LOW_PHASE.get(name, 0))
             except LoopGainError as error:
                 problems.append(f"{name} at vc {reached[label]:.3f} V: {error}")
                 continue

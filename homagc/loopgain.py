@@ -31,12 +31,20 @@ def middlebrook(tv, ti):
     return (tv * ti - 1) / denominator
 
 
-def margin(frequency, gain):
-    """Crossover frequency and phase margin (deg) at the last point where |T| falls through 1.
+# how far the lowest point of a sweep may lie from the phase that the loop is known to have there
+ANCHOR_TOLERANCE_DEG = 60
 
-    The phase is unwrapped from the lowest frequency and the margin is taken modulo 360 degrees,
-    into (-180, 180], because a loop with 100 dB of gain can gain a whole turn in the numerical
-    noise of the lowest decades. Between two points the crossing is interpolated in log f.
+
+def margin(frequency, gain, low_phase):
+    """Worst phase margin (deg) over every point where |T| crosses 1, and its crossover frequency.
+
+    The phase is unwrapped from the lowest frequency, where it is anchored at low_phase, the
+    phase that the loop is known to have there (0 for a loop with gain at DC, -90 for an
+    integrating one, +90 for one held by a DC servo). A sweep that starts more than
+    ANCHOR_TOLERANCE_DEG from it has the wrong sign or starts too high, and fails. The margin
+    at a crossing is 180 degrees plus the unwrapped phase there, so a crossover at -400 degrees
+    reads -220, and every crossing counts, rising or falling, since a loop can ring at any of
+    them. Between two points the crossing is interpolated in log f.
     """
     gain = _complex("gain", gain)
     frequency = np.asarray(frequency, dtype=float)
@@ -53,19 +61,27 @@ def margin(frequency, gain):
     # the sweep must end below unity, or a crossing may lie beyond it
     if magnitude[-1] >= 1:
         raise LoopGainError(f"|T| is {magnitude[-1]:.3g} at the top of the sweep")
-    falling = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
-    if falling.size == 0:
-        raise LoopGainError("|T| never falls through 1")
-    index = falling[-1]
+    crossings = np.nonzero((magnitude[:-1] > 1) != (magnitude[1:] > 1))[0]
+    if crossings.size == 0:
+        raise LoopGainError("|T| never crosses 1")
 
-    # interpolation in log f
+    # unwrapped phase on the turn of the anchor
     phase = np.degrees(np.unwrap(np.angle(gain)))
-    x = np.log(frequency[index:index + 2])
-    y = np.log(magnitude[index:index + 2])
-    fraction = -y[0] / (y[1] - y[0])
-    crossover = float(np.exp(x[0] + fraction * (x[1] - x[0])))
-    phase_at = phase[index] + fraction * (phase[index + 1] - phase[index])
-    return crossover, float(180 - (-phase_at % 360))
+    phase += 360 * np.round((low_phase - phase[0]) / 360)
+    if abs(phase[0] - low_phase) > ANCHOR_TOLERANCE_DEG:
+        raise LoopGainError(f"phase is {phase[0]:.1f} deg at {frequency[0]:.3g} Hz, "
+                            f"not near the loop's {low_phase:g} deg")
+
+    results = []
+    for index in crossings:
+        x = np.log(frequency[index:index + 2])
+        y = np.log(magnitude[index:index + 2])
+        fraction = -y[0] / (y[1] - y[0])
+        crossover = float(np.exp(x[0] + fraction * (x[1] - x[0])))
+        phase_at = phase[index] + fraction * (phase[index + 1] - phase[index])
+        results.append((float(180 + phase_at), crossover))
+    phase_margin, crossover = min(results)
+    return crossover, phase_margin
 
 
 def worst(results):

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize, signal
 
+from homagc.breaks import HELD_FIXTURE, BreakError, break_gates
 from homagc.loop import BEAT_HZ, SETTLE_BAND_DB, SETTLING_SCHEDULE, SETTLING_STOP, settling_steps
 from homagc.measure import MeasureError, settling_time
 from homagc.trim import SETPOINT_VPP
@@ -193,21 +194,19 @@ wrdata integ_gain.txt v(rssi) v(xdut.xinteg.np) v(xdut.xinteg.nm_brk)
 
 def simulate_integrator_gain(folder, vc):
     """DC gain of the integrator's op-amp at vc, whole macro held at its operating point."""
-    from benches import stability
-
     folder = Path(folder)
     (folder / "integ_gain.txt").unlink(missing_ok=True)
-    netlist = Path(header_includes()[1]).read_text()
-    (folder / "cells_integ_broken.spice").write_text(
-        stability.break_gates(netlist, {("integ", "XM2"): "nm"}))
     includes = [header_includes()[0], folder / "cells_integ_broken.spice", ROOT / "spice/vga.spice",
                 ROOT / "spice/homagc.spice", ROOT / "benches/fixture.spice"]
     try:
+        netlist = Path(header_includes()[1]).read_text()
+        (folder / "cells_integ_broken.spice").write_text(
+            break_gates(netlist, {("integ", "XM2"): "nm"}))
         run_deck(folder, "model_integ", "Integrator op-amp gain for the loop model", includes,
-                 [stability.FIXTURE, GAIN_BODY.format(vc=f"{vc:.4f}")])
+                 [HELD_FIXTURE, GAIN_BODY.format(vc=f"{vc:.4f}")])
         _, vectors = read_complex(folder / "integ_gain.txt", 3)
         rssi, plus, minus = (vector[0] for vector in vectors)
-    except (SpiceError, OSError, SystemExit) as error:
+    except (SpiceError, OSError, BreakError) as error:
         raise ModelError(str(error)) from None
     if abs(minus - plus) == 0:
         raise ModelError("the op-amp's input difference is zero")

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Regulated amplitude and control voltage of a whole-loop run, printed and plotted."""
 import sys
-from pathlib import Path
 
 import numpy as np
 

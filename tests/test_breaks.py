@@ -1,6 +1,6 @@
 import pytest
 
-from benches import stability
+from homagc.breaks import EVERY_GATE, BreakError, break_gates
 
 SCHEMATIC = """.subckt setpoint vdd vss vbg
 XB1 o1 vbg btail vss sky130_fd_pr__nfet_01v8 L=4 W=16
@@ -19,13 +19,13 @@ X11 o1 vbg btail vss sky130_fd_pr__nfet_01v8 w=8 l=4
 
 
 def test_a_named_device_is_broken_at_its_gate():
-    broken = stability.break_gates(SCHEMATIC, {("setpoint", "XB2"): "vref"})
+    broken = break_gates(SCHEMATIC, {("setpoint", "XB2"): "vref"})
     assert "XB2 d2 vref_brk btail vss" in broken
     assert "XRT t15 vref vss" in broken
 
 
 def test_every_gate_breaks_each_finger_and_no_resistor():
-    broken = stability.break_gates(EXTRACTED, {("setpoint", stability.EVERY_GATE): "vref"})
+    broken = break_gates(EXTRACTED, {("setpoint", EVERY_GATE): "vref"})
     assert "X3 btail vref_brk d2 vss" in broken
     assert "X9 d2 vref_brk btail vss" in broken
     assert "X10 t15 vref vss" in broken
@@ -33,7 +33,7 @@ def test_every_gate_breaks_each_finger_and_no_resistor():
 
 
 def test_a_missing_device_fails():
-    with pytest.raises(SystemExit):
-        stability.break_gates(EXTRACTED, {("setpoint", "XB2"): "vref"})
-    with pytest.raises(SystemExit):
-        stability.break_gates(EXTRACTED, {("setpoint", stability.EVERY_GATE): "nothing"})
+    with pytest.raises(BreakError):
+        break_gates(EXTRACTED, {("setpoint", "XB2"): "vref"})
+    with pytest.raises(BreakError):
+        break_gates(EXTRACTED, {("setpoint", EVERY_GATE): "nothing"})
