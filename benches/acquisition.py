@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from homagc.loop import BEAT_HZ, SETPOINT_VPP, regulated_time  # noqa: E402
+from homagc.loop import BEAT_HZ, DRIFT_BOUND_DB, SETPOINT_VPP, regulated_time, unsettled  # noqa: E402
 from homagc.measure import amplitude_per_cycle  # noqa: E402
 from homagc.spice import SpiceError, read_wrdata  # noqa: E402
 
@@ -21,6 +21,7 @@ RUNS = [
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
+    print(f"drift_bound_db = {DRIFT_BOUND_DB:.4f}")
     failed = []
     for name, event in RUNS:
         try:
@@ -30,6 +31,13 @@ def main():
         ends, amplitude = amplitude_per_cycle(time, vout, BEAT_HZ)
         after = ends > event
 
+        drift, reason = unsettled(ends, amplitude, ends[-1])
+        if drift is not None:
+            print(f"drift_end_{name}_db = {drift:.3f}")
+        if reason:
+            print(f"run {name}: the end of the record {reason}")
+            failed.append(name)
+            continue
         final = amplitude[after][-1]
         print(f"final_error_{name}_db = {20 * np.log10(final / SETPOINT_VPP):.3f}")
         print(f"final_error_db = {20 * np.log10(final / SETPOINT_VPP):.3f}")

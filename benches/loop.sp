@@ -15,17 +15,14 @@ tran 10n 40u
 let vout = v(outp)-v(outn)
 let vc_wave = v(rssi)
 wrdata loop_wave.txt vout vc_wave
-meas tran vpp pp vout from=38u to=40u
 meas tran offset avg vout from=38u to=40u
 meas tran idd avg i(vsupply) from=38u to=40u
 meas tran ripple pp v(rssi) from=38u to=40u
 meas tran vc avg v(rssi) from=38u to=40u
-let out_error = 20*log10(vpp/0.25)
 let idd_ma = -idd*1000
 let offset_mv = offset*1000
 let ripple_mv = ripple*1000
 let gain_mod = ripple*42
-echo "out_error_db = $&out_error"
 echo "idd_ma = $&idd_ma"
 echo "offset_mv = $&offset_mv"
 echo "vc_ripple_mv = $&ripple_mv"

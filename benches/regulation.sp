@@ -12,16 +12,32 @@ save v(outp) v(outn) v(rssi) v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3)
 + v(xdut.sel5) v(xdut.sel6) v(xdut.sel7) v(xdut.sel8) v(xdut.sel9) v(xdut.sel10) v(xdut.sel11)
 + v(xdut.sel12) v(xdut.sel13) v(xdut.sel14) v(xdut.sel15)
 
-* production trim: 30 mVpp, code 8, 27 C and 1.8 V
+* production trim: 30 mVpp at 27 C and 1.8 V, first at code 8, then with each code that it loads
+* until it stops; trim.sh reads each record and writes code.cmd, which loads the next code and
+* sets trim_again.
 * reltol is tightened because at the default a register flop of one mismatch sample settled into
 * its other state with no clock edge, a Newton solution rather than a circuit fault.
 option temp=27 reltol=1e-4
 alter vsupply dc=1.8
 tran 10n 40u
 let vout = v(outp)-v(outn)
-wrdata trim_wave.txt vout
-shell sh trim.sh
+wrdata trim_wave0.txt vout
+shell sh trim.sh 0
 source code.cmd
+if trim_again
+  tran 10n 40u
+  let vout = v(outp)-v(outn)
+  wrdata trim_wave1.txt vout
+  shell sh trim.sh 1
+  source code.cmd
+end
+if trim_again
+  tran 10n 40u
+  let vout = v(outp)-v(outn)
+  wrdata trim_wave2.txt vout
+  shell sh trim.sh 2
+  source code.cmd
+end
 
 * the corner's temperature and supply, the code loaded at 1.5 us, then 4, 30 and 224 mVpp
 * option has no effect inside a sourced script, so corner.cmd only sets the variable.

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from homagc.loop import BEAT_HZ, regulated_time, settling_steps  # noqa: E402
+from homagc.loop import BEAT_HZ, DRIFT_BOUND_DB, regulated_time, settling_steps, unsettled  # noqa: E402
 from homagc.measure import amplitude_per_cycle  # noqa: E402
 from homagc.spice import SpiceError, read_wrdata  # noqa: E402
 
@@ -19,16 +19,21 @@ def main():
         sys.exit(f"settling: {error}")
     ends, amplitude = amplitude_per_cycle(time, vout, BEAT_HZ)
 
+    print(f"drift_bound_db = {DRIFT_BOUND_DB:.4f}")
     failed = []
     for start, end, before, after in settling_steps():
         name = f"{before * 1e3:g}_to_{after * 1e3:g}"
         window = (ends > start) & (ends <= end)
-        ahead = (ends > start - 5e-6) & (ends <= start)
 
         # the level before the step must have settled, or the time means little
-        drift = 20 * np.log10(amplitude[ahead].max() / amplitude[ahead].min())
+        drift, reason = unsettled(ends, amplitude, start)
+        if drift is not None:
+            print(f"drift_before_{name}_db = {drift:.3f}")
+        if reason:
+            print(f"step {before * 1e3:g} to {after * 1e3:g} mVpp: the level before it {reason}")
+            failed.append(name)
+            continue
         final = amplitude[window][-1]
-        print(f"drift_before_{name}_db = {drift:.3f}")
         print(f"final_{name}_mvpp = {final * 1e3:.1f}")
         seconds, reason = regulated_time(ends[window], amplitude[window], start)
         if reason:

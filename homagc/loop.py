@@ -1,9 +1,30 @@
 """Beat frequency and bounds that the whole-loop benches judge their records against."""
-from homagc.measure import MeasureError, regulated_settling_time
+import math
+
+from homagc.measure import MeasureError, drift_db, regulated_settling_time
 from homagc.trim import SETPOINT_VPP
 
 BEAT_HZ = 2e6
 SETTLE_BAND_DB = 0.5
+
+# The slowest loop that the settling row allows has f_u = 23 kHz, a time constant of 6.9 us.
+# Still settling with that time constant, a record moves e - 1 times its remaining error over
+# one time constant, so a drift below this bound leaves it within 0.05 dB of where it is going,
+# the static error that the set-point budget allows.
+LOOP_TAU = 1 / (2 * math.pi * 23e3)
+DRIFT_BOUND_DB = 0.05 * (math.e - 1)
+
+
+def unsettled(ends, amplitude, end):
+    """Drift (dB) over the loop time constant before end, and why it is not settled, or None."""
+    try:
+        drift = drift_db(ends, amplitude, end, LOOP_TAU)
+    except MeasureError as error:
+        return None, str(error)
+    if drift > DRIFT_BOUND_DB:
+        return drift, (f"drifts {drift:.3f} dB over the {LOOP_TAU * 1e6:.1f} us before "
+                       f"{end * 1e6:.1f} us, more than {DRIFT_BOUND_DB:.3f} dB: not settled")
+    return drift, None
 
 # the function row's untrimmed bound; a record that ends outside it has not regulated
 REGULATED_DB = 1.5

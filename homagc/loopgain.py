@@ -72,6 +72,13 @@ def margin(frequency, gain, low_phase):
         raise LoopGainError(f"phase is {phase[0]:.1f} deg at {frequency[0]:.3g} Hz, "
                             f"not near the loop's {low_phase:g} deg")
 
+    # No lead in these loops turns the phase half a turn above its low-frequency value; a sweep
+    # that does has picked up a turn in its numerical noise, and its margin means nothing.
+    if phase.max() > low_phase + 180:
+        at = frequency[np.argmax(phase)]
+        raise LoopGainError(f"phase climbs to {phase.max():.1f} deg at {at:.3g} Hz, half a turn "
+                            f"above the loop's {low_phase:g} deg")
+
     results = []
     for index in crossings:
         x = np.log(frequency[index:index + 2])

@@ -50,6 +50,24 @@ def settled_amplitude(time, value, frequency, end, span):
     return amplitudes[inside].mean()
 
 
+def drift_db(ends, amplitudes, end, span):
+    """Spread in dB of the per-period amplitudes that end within span before end.
+
+    A record still moving, or ringing, over the span shows it here, whatever its phase.
+    """
+    ends, amplitudes = _checked(ends, amplitudes)
+    if span <= 0:
+        raise MeasureError("span must be positive")
+    if end - span < ends[0] - 1e-12 or end > ends[-1] + 1e-12:
+        raise MeasureError("the span lies outside the record")
+    inside = (ends > end - span - 1e-12) & (ends <= end + 1e-12)
+    if inside.sum() < 2:
+        raise MeasureError("fewer than two whole periods in the span")
+    if np.any(amplitudes[inside] <= 0):
+        raise MeasureError("amplitude must be positive")
+    return 20 * np.log10(amplitudes[inside].max() / amplitudes[inside].min())
+
+
 def mean_level(time, value, end, span):
     """Time-weighted mean of value over the span before end, for the DC level under a signal.
 

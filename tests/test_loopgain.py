@@ -155,6 +155,14 @@ def test_margin_keeps_a_whole_turn_that_the_phase_takes():
     assert phase_margin == pytest.approx(HAND_MARGIN - 360, abs=0.3)
 
 
+def test_a_turn_gained_in_the_lowest_decade_fails():
+    # numerical noise at 100 dB of loop gain once added a whole turn there, which read as a
+    # margin of 436 degrees unwrapped and 76 folded; neither is a margin
+    turn = np.exp(2j * np.pi * np.clip(np.log10(FREQUENCY) + 1, 0, 1))
+    with pytest.raises(LoopGainError, match="climbs"):
+        margin(FREQUENCY, two_pole(HAND_GAIN, 1e3, 1e6) * turn, 0)
+
+
 def test_an_integrating_loop_is_anchored_at_minus_90():
     # an integrator with its pole at 0.5 Hz and a second pole at f_u: the margin is 45 deg
     s = 1j * FREQUENCY

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from homagc.measure import (MeasureError, amplitude_per_cycle, gain_line, mean_level,
+from homagc.measure import (MeasureError, amplitude_per_cycle, drift_db, gain_line, mean_level,
                             regulated_settling_time, settled_amplitude, settling_time)
 
 
@@ -154,3 +154,32 @@ def test_mean_level_refuses_a_span_outside_the_record():
         mean_level(time, np.zeros_like(time), 12e-6, 2e-6)
     with pytest.raises(MeasureError):
         mean_level(time, np.zeros_like(time), 1e-6, 2e-6)
+
+
+def test_drift_of_a_known_exponential():
+    # per-period amplitude 0.25 (1 + 0.1 exp(-t/5 us)); over the last 7 us before 40 us the
+    # spread is the ratio of its values at 33 and 40 us
+    ends = np.arange(1, 81) * 0.5e-6
+    amplitude = 0.25 * (1 + 0.1 * np.exp(-ends / 5e-6))
+    expected = 20 * np.log10((1 + 0.1 * np.exp(-33 / 5)) / (1 + 0.1 * np.exp(-40 / 5)))
+    assert drift_db(ends, amplitude, 40e-6, 7e-6) == pytest.approx(expected, rel=1e-6)
+    assert drift_db(ends, amplitude, 20e-6, 7e-6) > 2 * expected
+
+
+def test_drift_sees_a_limit_cycle_at_any_phase():
+    ends = np.arange(1, 201) * 0.5e-6
+    for phase in np.linspace(0, 2 * np.pi, 9):
+        amplitude = 0.25 * 10 ** (0.5 * np.sin(2 * np.pi * ends / 14e-6 + phase) / 20)
+        assert drift_db(ends, amplitude, 100e-6, 7e-6) > 0.5
+
+
+def test_flat_record_has_no_drift():
+    ends = np.arange(1, 81) * 0.5e-6
+    assert drift_db(ends, np.full(80, 0.25), 40e-6, 7e-6) == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("end, span", [(45e-6, 7e-6), (5e-6, 7e-6), (40e-6, 0.0), (40e-6, 0.4e-6)])
+def test_drift_outside_the_record_or_too_short_fails(end, span):
+    ends = np.arange(1, 81) * 0.5e-6
+    with pytest.raises(MeasureError):
+        drift_db(ends, np.full(80, 0.25), end, span)
