@@ -41,15 +41,18 @@ def next_code(history):
     """Code to load after the measurements so far, and whether to measure with it again.
 
     history holds (code loaded, regulated amplitude) in the order measured, the first at code 8.
-    The first code comes from the code-8 amplitude; each later measurement may step it by one,
-    at most CLOSING_STEPS times, and a step that would leave 0 to 15 is not taken.
+    The first code comes from the code-8 amplitude (and is measured unless it is 8); each later
+    measurement may step it by one, at most CLOSING_STEPS times, and a step that would leave 0 to
+    15 is not taken.
     """
     if not history or history[0][0] != NOMINAL_CODE:
         raise TrimError(f"the trim starts with a measurement at code {NOMINAL_CODE}")
     if len(history) > CLOSING_STEPS + 1:
         raise TrimError(f"{len(history)} measurements, at most {CLOSING_STEPS + 1} are taken")
     if len(history) == 1:
-        return trim_code(history[0][1]), True
+        # code 8 again needs no second look: the measurement at code 8 stands for it
+        code = trim_code(history[0][1])
+        return code, code != NOMINAL_CODE
 
     code, amplitude = history[-1]
     if code not in range(CODES):

@@ -76,7 +76,7 @@ def test_closed_trim_steps_up_as_well():
 def test_closed_trim_keeps_a_code_within_half_a_step():
     measure = part(0.1, 0.25)
     code, history = closed_trim(measure)
-    assert [step for step, _ in history] == [8, 8]
+    assert [step for step, _ in history] == [8]
     assert code == 8
     measure = part(-0.6, 0.25)
     code, history = closed_trim(measure)
