@@ -13,12 +13,13 @@ LAYERS = [
     (68, 20, 0x2F5FD0, 9, "met1"),
     (69, 20, 0xC040B0, 13, "met2"),
     (70, 20, 0x20A0A0, 5, "met3"),
+    (71, 20, 0xE07020, 13, "met4"),
     (69, 44, 0x000000, 0, "via2"),
 ]
 TEXT_LAYERS = [(69, 5), (70, 5), (68, 5)]
 
 
-def main(gds, png, width=520, height=1780):
+def main(gds, png, width=720, height=1750):
     view = lay.LayoutView(True)
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")

@@ -1,6 +1,6 @@
 # Sizes, as in the schematic of vga_core
-set res_w 0.69
-set res_l 2
+set res_w 5.73
+set res_l 24.6
 set tap0_w 96
 set tap0_l 0.94
 set tap0_nf 16
@@ -18,103 +18,131 @@ source layout/common.tcl
 
 load vga_core -silent
 
-# Ladder of unit resistors in one row, a dummy at each end
-# Each entry is a unit with its top and bottom net. The negative line is the mirror image.
+# Ladder of unit resistors in one column left of the tap pairs, lying on their side
+# Each entry is a unit with its far and near net, from the top end to the middle. The negative line
+# below the middle is the mirror image. A unit with both ends on vss is a dummy.
 set half_ladder {
+    {vss vss}
     {tp1 inp} {tp1 tp2} {tp3 tp2} {tp3 tp4} {tp5 tp4}
     {tp1 sh1} {sh2 tp2} {tp3 sh3} {sh4 tp4} {tp5 vcm} {tp5 vcm}
 }
-set units [expr {2 * [llength $half_ladder] + 2}]
-set res_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 \
-    w $res_w l $res_l nx $units guard 0]
-place $res_cell 0 0
+set units [expr {2 * [llength $half_ladder]}]
 set res_pitch [expr {$res_w + 0.48}]
-set res_top [expr {$res_l / 2.0 + 2.05}]
 set res_pad [expr {$res_l / 2.0 + 0.1}]
+set res_end [expr {$res_l / 2.0 + 2.05}]
+set head_x [expr {$res_l / 2.0 + 1.0}]
+set ladder_edge [expr {$units / 2.0 * $res_pitch - 0.24}]
 
 proc mirror {net} {
     return [string map {tp tn inp inn} $net]
 }
 
-set terminals [dict create]
-for {set i 0} {$i < [llength $half_ladder]} {incr i} {
-    lassign [lindex $half_ladder $i] top bottom
-    set x [expr {($i + 1 - ($units - 1) / 2.0) * $res_pitch}]
-    dict lappend terminals $top [list top $x]
-    dict lappend terminals $bottom [list bottom $x]
-    dict lappend terminals [mirror $top] [list top [expr {-$x}]]
-    dict lappend terminals [mirror $bottom] [list bottom [expr {-$x}]]
-}
-
-# Drain and gate columns on metal3
-# The taps on the top tracks drop outside the ladder, clear of the resistor bodies.
+# Gate columns on metal3 between the ladder and the tap pairs
 set strip_x [expr {($tap0_nf / $tap0_rows + 1) * ($tap0_l + 0.29) + 0.8}]
 set sp_x [expr {-$strip_x - 0.3}]
-set outer_x [expr {-($units / 2.0) * $res_pitch - 1.5}]
-set column_x [dict create \
-    inp [expr {$sp_x - $column_pitch}] \
-    tp2 [expr {$sp_x - 2 * $column_pitch}] \
-    tp4 [expr {$sp_x - 3 * $column_pitch}] \
-    tp1 $outer_x \
-    tp3 [expr {$outer_x - $column_pitch}] \
-    tp5 [expr {$outer_x - 2 * $column_pitch}]]
-if {[dict get $column_x tp4] - $column_pitch < $outer_x} {
-    error "the inner columns reach the outer ones"
+set gate_nets {inp inn tp1 tn1 tp2 tn2 tp3 tn3 tp4 tn4 tp5 tn5}
+set column_x [dict create]
+set x [expr {$sp_x - [llength $gate_nets] * $column_pitch}]
+foreach net $gate_nets {
+    dict set column_x $net $x
+    set x [expr {$x + $column_pitch}]
 }
-foreach net [dict keys $column_x] {
-    dict set column_x [mirror $net] [expr {-[dict get $column_x $net]}]
+set near_vss_x [expr {[dict get $column_x inp] - $column_pitch}]
+set res_x [expr {$near_vss_x - 3 * $track_pitch - 0.7 - $res_end}]
+
+set column_y [dict create]
+set res_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 \
+    w $res_w l $res_l nx $units guard 0]
+place $res_cell $res_x 0 90
+
+# Tracks on metal2 beside the ladder, mirrored nets sharing a track
+# The taps on the far tracks turn round the ends of the column, clear of the resistor bodies.
+set far_tracks {{tp5 tn5} {tp3 sh4 tn3} {tp1 sh2 tn1}}
+set near_tracks {{vcm} {sh3} {sh1}}
+set track_x [dict create]
+for {set t 0} {$t < 3} {incr t} {
+    foreach net [lindex $far_tracks $t] {
+        dict set track_x $net [expr {$res_x - $res_end - 0.7 - $t * $track_pitch}]
+    }
+    foreach net [lindex $near_tracks $t] {
+        dict set track_x $net [expr {$res_x + $res_end + 0.7 + $t * $track_pitch}]
+    }
 }
-set ring_x [expr {-$outer_x + 2 * $column_pitch + 1.5}]
+set ring_left [expr {$res_x - $res_end - 0.7 - 2 * $track_pitch - 1.5}]
+set ring_right [expr {-$sp_x + 1.5}]
+set ring_top [expr {$ladder_edge + 0.7 + 2 * $track_pitch + 1.0}]
+set ring_bottom [expr {-$ring_top}]
 
-# Dummies shorted to the substrate ring
-foreach side {-1 1} {
-    set x [expr {$side * ($units - 1) / 2.0 * $res_pitch}]
-    set xo [expr {$x + $side * 0.9}]
-    rect m1 [expr {min($x, $xo) - 0.15}] [expr {$res_pad}] [expr {max($x, $xo) + 0.15}] [expr {$res_pad + 1.5}]
-    rect m1 [expr {min($x, $xo) - 0.15}] [expr {-$res_pad - 1.5}] [expr {max($x, $xo) + 0.15}] [expr {-$res_pad}]
-    rect m1 [expr {$xo - 0.15}] [expr {-$res_pad - 1.5}] [expr {$xo + 0.15}] [expr {$res_pad + 1.5}]
-    rect m1 [expr {min($xo, $side * $ring_x)}] -0.2 [expr {max($xo, $side * $ring_x)}] 0.2
+set track_ys [dict create]
+for {set j 0} {$j < $units} {incr j} {
+    set y [expr {(($units - 1) / 2.0 - $j) * $res_pitch}]
+    if {$j < $units / 2} {
+        lassign [lindex $half_ladder $j] far near
+    } else {
+        lassign [lindex $half_ladder [expr {$units - 1 - $j}]] far near
+        set far [mirror $far]
+        set near [mirror $near]
+    }
+
+    # Far end to its track, or to the ring
+    set x1 [expr {$res_x - $res_pad}]
+    if {$far eq "vss"} {
+        hwire m1 $x1 $ring_left $y 0.3
+    } else {
+        set xt [dict get $track_x $far]
+        hwire m1 $x1 [expr {$xt - 0.15}] $y 0.3
+        via1 $xt $y
+        dict lappend track_ys $far $y
+    }
+
+    # Near end to its track or the tap strip, or up to metal4 and across to its gate column
+    # The metal3 of the via stack alone is below the area rule, so it gets a pad.
+    set x1 [expr {$res_x + $res_pad}]
+    if {$near eq "vss"} {
+        hwire m1 $x1 $near_vss_x $y 0.3
+    } elseif {[dict exists $column_x $near]} {
+        set xh [expr {$res_x + $head_x}]
+        set xc [dict get $column_x $near]
+        stack $xh $y
+        via3 $xh $y
+        vwire m3 $xh [expr {$y - 0.4}] [expr {$y + 0.4}]
+        hwire m4 [expr {$xh - 0.2}] [expr {$xc + 0.2}] $y
+        via3 $xc $y
+        dict lappend column_y $near $y
+    } else {
+        set xt [dict get $track_x $near]
+        hwire m1 $x1 [expr {$xt + 0.15}] $y 0.3
+        via1 $xt $y
+        dict lappend track_ys $near $y
+    }
 }
 
-# Channel tracks above and below the row, mirrored nets sharing a track
-set top_tracks {{tp5 tn5} {tp3 sh4 tn3} {tp1 sh2 tn1}}
-set bottom_tracks {{inp vcm inn} {tp2 tn2} {tp4 tn4} {sh1} {sh3}}
-
-set track_y [dict create]
-foreach side {top bottom} tracks [list $top_tracks $bottom_tracks] sign {1 -1} {
-    for {set t 0} {$t < [llength $tracks]} {incr t} {
-        set y [expr {$sign * ($res_top + 0.7 + $t * $track_pitch)}]
-        foreach net [lindex $tracks $t] {
-            dict set track_y $net $y
-            set xs {}
-            foreach terminal [dict get $terminals $net] {
-                lassign $terminal where x
-                if {$where ne $side} {
-                    error "$net has a terminal on the $where side"
-                }
-                lappend xs $x
-                set pad_y [expr {$sign * $res_pad}]
-                rect m1 [expr {$x - 0.15}] [expr {min($pad_y, $y)}] [expr {$x + 0.15}] [expr {max($pad_y, $y)}]
-                via1 $x $y
-            }
-            if {[dict exists $column_x $net]} {
-                set cx [dict get $column_x $net]
-                lappend xs $cx
-                via2 $cx $y
-            }
-            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
-            set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
-            rect m2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-            if {[regexp {^(inp|inn|vcm)$} $net]} {
-                tag $net m2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}] 1
-            } else {
-                tag $net m2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-            }
+# Far taps round the ends, each a level further out than the track inside it
+for {set t 0} {$t < 3} {incr t} {
+    set level [expr {$ladder_edge + 0.7 + $t * $track_pitch}]
+    foreach net [lindex $far_tracks $t] {
+        if {[dict exists $column_x $net]} {
+            set y [expr {[string match tp* $net] ? $level : -$level}]
+            set xt [dict get $track_x $net]
+            set xc [dict get $column_x $net]
+            dict lappend track_ys $net $y
+            hwire m2 [expr {$xt - 0.2}] [expr {$xc + 0.2}] $y
+            via2 $xc $y
+            dict lappend column_y $net $y
         }
     }
 }
-set ladder_top [expr {$res_top + 0.7 + ([llength $top_tracks] - 1) * $track_pitch + 0.2}]
-set ladder_bottom [expr {-$res_top - 0.7 - ([llength $bottom_tracks] - 1) * $track_pitch - 0.2}]
+dict for {net ys} $track_ys {
+    set x [dict get $track_x $net]
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    vwire m2 $x $y1 $y2
+    if {$net eq "vcm"} {
+        tag vcm m2 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2 1
+    } else {
+        tag $net m2 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    }
+}
 
 # Tap pairs, one band each, rows alternating ABBA and BAAB
 # A fingers take the positive tap from the rail above their row, B fingers the negative one from the
@@ -131,8 +159,19 @@ proc row_pattern {n row} {
 }
 
 set tap_gates {{inp inn} {tp1 tn1} {tp2 tn2} {tp3 tn3} {tp4 tn4} {tp5 tn5}}
-set band_top [expr {$ladder_bottom - 1.9}]
-set tap_rows_y [list [expr {$ladder_bottom - 1.0}]]
+
+# Bands stacked down the middle of the ladder's height
+set bands_height -1.2
+foreach k {0 1 2 3 4 5} {
+    if {$k == 0} {
+        set h [expr {double($tap0_w) / $tap0_nf}]; set rows $tap0_rows
+    } else {
+        set h [expr {double($tap_w) / $tap_nf}]; set rows $tap_rows
+    }
+    set bands_height [expr {$bands_height + 3.2 + $h + ($rows - 1) * ($h + 2.2)}]
+}
+set band_top [expr {$bands_height / 2.0}]
+set tap_rows_y [list [expr {$band_top + 0.9}]]
 set sp_rows {}
 set sn_rows {}
 for {set k 0} {$k <= 5} {incr k} {
@@ -212,23 +251,21 @@ for {set k 0} {$k <= 5} {incr k} {
         lappend sn_rows $sn_y
     }
 
-    # Gate rails, A above each row to the left column, B below each row to the right one
+    # Gate rails, A above each row and B below it, both to their columns
     foreach yc $row_ys {
         set ya [expr {$yc + $h / 2.0 + 0.51}]
         set yb [expr {$yc - $h / 2.0 - 0.51}]
         rect m2 [expr {$xa - 0.2}] [expr {$ya - 0.4}] $half [expr {$ya + 0.4}]
-        rect m2 [expr {-$half}] [expr {$yb - 0.4}] [expr {$xb + 0.2}] [expr {$yb + 0.4}]
+        rect m2 [expr {$xb - 0.2}] [expr {$yb - 0.4}] $half [expr {$yb + 0.4}]
         via2 $xa $ya
         via2 $xb $yb
         lappend rail_a_ys $ya
         lappend rail_b_ys $yb
     }
 
-    # Gate columns down from the ladder tracks, tail strap up the middle
-    set ya [dict get $track_y $gate_p]
-    set yb [dict get $track_y $gate_n]
-    rect m3 [expr {$xa - 0.2}] [expr {[tcl::mathfunc::min {*}$rail_a_ys] - 0.2}] [expr {$xa + 0.2}] [expr {$ya + 0.2}]
-    rect m3 [expr {$xb - 0.2}] [expr {[tcl::mathfunc::min {*}$rail_b_ys] - 0.2}] [expr {$xb + 0.2}] [expr {$yb + 0.2}]
+    # Tail strap up the middle
+    dict lappend column_y $gate_p {*}$rail_a_ys
+    dict lappend column_y $gate_n {*}$rail_b_ys
     set y1 [expr {[tcl::mathfunc::min {*}$ik_ys] - 0.3}]
     set y2 [expr {[tcl::mathfunc::max {*}$ik_ys] + 0.3}]
     rect m3 -0.25 $y1 0.25 $y2
@@ -249,24 +286,32 @@ set y2 [expr {[tcl::mathfunc::max {*}$sn_rows] + 0.3}]
 rect m3 [expr {-$sp_x - 0.2}] $y1 [expr {-$sp_x + 0.2}] $y2
 tag sn m3 [expr {-$sp_x - 0.2}] $y1 [expr {-$sp_x + 0.2}] $y2 1
 
-# Substrate ring, rows between the bands, and strips beside the bands
+# Gate columns, each from the ladder to its rails
+dict for {net ys} $column_y {
+    set x [dict get $column_x $net]
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    vwire m3 $x $y1 $y2
+    tag $net m3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2 [regexp {^(inp|inn)$} $net]
+}
+
+# Substrate ring, a strip between the ladder and the columns, rows between the bands, and strips
+# beside the bands
 # The strips keep every n-diffusion within the latch-up distance of a tap.
-set ring_top [expr {$ladder_top + 1.0}]
-set ring_bottom [lindex $tap_rows_y end]
-tap_strip [expr {-$ring_x - 0.2}] [expr {$ring_top - 0.2}] [expr {$ring_x + 0.2}] [expr {$ring_top + 0.2}]
-tap_strip [expr {-$ring_x - 0.2}] [expr {$ring_bottom - 0.2}] [expr {$ring_x + 0.2}] [expr {$ring_bottom + 0.2}]
-foreach x [list [expr {-$ring_x}] $ring_x] {
+tap_strip [expr {$ring_left - 0.2}] [expr {$ring_top - 0.2}] [expr {$ring_right + 0.2}] [expr {$ring_top + 0.2}]
+tap_strip [expr {$ring_left - 0.2}] [expr {$ring_bottom - 0.2}] [expr {$ring_right + 0.2}] [expr {$ring_bottom + 0.2}]
+foreach x [list $ring_left $near_vss_x $ring_right] {
     tap_strip [expr {$x - 0.2}] [expr {$ring_bottom - 0.2}] [expr {$x + 0.2}] [expr {$ring_top + 0.2}] 0.6
 }
-foreach y [lrange $tap_rows_y 0 end-1] {
-    tap_strip [expr {-$ring_x}] [expr {$y - 0.2}] $ring_x [expr {$y + 0.2}] 0.6
+foreach y $tap_rows_y {
+    tap_strip $near_vss_x [expr {$y - 0.2}] $ring_right [expr {$y + 0.2}] 0.6
 }
 foreach y1 [lrange $tap_rows_y 0 end-1] y2 [lrange $tap_rows_y 1 end] {
     foreach x [list [expr {-$strip_x}] $strip_x] {
         tap_strip [expr {$x - 0.2}] $y2 [expr {$x + 0.2}] $y1 0.6
     }
 }
-tag vss m1 [expr {-$ring_x - 0.2}] [expr {$ring_top - 0.2}] [expr {$ring_x + 0.2}] [expr {$ring_top + 0.2}] 1
+tag vss m1 [expr {$ring_left - 0.2}] [expr {$ring_top - 0.2}] [expr {$ring_right + 0.2}] [expr {$ring_top + 0.2}] 1
 
 select top cell
 gds write $out_dir/vga_core.gds

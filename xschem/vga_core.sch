@@ -21,36 +21,39 @@ C {iopin.sym} -360 320 0 0 {name=p9 lab=i5}
 C {iopin.sym} -360 360 0 0 {name=p10 lab=sp}
 C {iopin.sym} -360 400 0 0 {name=p11 lab=sn}
 C {iopin.sym} -360 440 0 0 {name=p12 lab=vss}
+T {Every ladder unit is res_high_po_5p73 of L = 24.6 um, 1.47 kohm, sized for matching.
+Its sigma is 0.19 %: the body gives 0.17 % (2.06 %um / sqrt(W L)) and the heads,
+4 % of R at 6.3 %um^0.5 / sqrt(W), give 0.1 %. Tap 5 then moves about 0.02 dB sigma.} -60 -160 0 0 0.3 0.3 {layer=8}
 T {ladder positive line, series R} -60 0 0 0 0.5 0.5 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 60 120 0 0 {name=RP1 L=2 model=res_high_po_0p69 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 60 120 0 0 {name=RP1 L=24.6 model=res_high_po_5p73 mult=1 spiceprefix=X}
 N 60 150 60 170 {lab=inp}
 C {lab_pin.sym} 60 170 0 1 {name=l1 lab=inp}
 N 60 90 60 70 {lab=tp1}
 C {lab_pin.sym} 60 70 0 1 {name=l2 lab=tp1}
 N 40 120 20 120 {lab=vss}
 C {lab_pin.sym} 20 120 0 0 {name=l3 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 500 120 0 0 {name=RP2 L=2 model=res_high_po_0p69 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 500 120 0 0 {name=RP2 L=24.6 model=res_high_po_5p73 mult=1 spiceprefix=X}
 N 500 150 500 170 {lab=tp1}
 C {lab_pin.sym} 500 170 0 1 {name=l4 lab=tp1}
 N 500 90 500 70 {lab=tp2}
 C {lab_pin.sym} 500 70 0 1 {name=l5 lab=tp2}
 N 480 120 460 120 {lab=vss}
 C {lab_pin.sym} 460 120 0 0 {name=l6 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 940 120 0 0 {name=RP3 L=2 model=res_high_po_0p69 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 940 120 0 0 {name=RP3 L=24.6 model=res_high_po_5p73 mult=1 spiceprefix=X}
 N 940 150 940 170 {lab=tp2}
 C {lab_pin.sym} 940 170 0 1 {name=l7 lab=tp2}
 N 940 90 940 70 {lab=tp3}
 C {lab_pin.sym} 940 70 0 1 {name=l8 lab=tp3}
 N 920 120 900 120 {lab=vss}
 C {lab_pin.sym} 900 120 0 0 {name=l9 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1380 120 0 0 {name=RP4 L=2 model=res_high_po_0p69 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1380 120 0 0 {name=RP4 L=24.6 model=res_high_po_5p73 mult=1 spiceprefix=X}
 N 1380 150 1380 170 {lab=tp3}
 C {lab_pin.sym} 1380 170 0 1 {name=l10 lab=tp3}
 N 1380 90 1380 70 {lab=tp4}
 C {lab_pin.sym} 1380 70 0 1 {name=l11 lab=tp4}
 N 1360 120 1340 120 {lab=vss}
 C {lab_pin.sym} 1340 120 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 60 320 0 0 {name=RP5 L=2 model=res_high_po_0p69 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 60 320 0 0 {name=RP5 L=24.6 model=res_high_po_5p73 mult=1 spiceprefix=X}
 N 60 350 60 370 {lab=tp4}
 C {lab_pin.sym} 60 370 0 1 {name=l13 lab=tp4}
 N 60 290 60 270 {lab=tp5}
@@ -58,35 +61,35 @@ C {lab_pin.sym} 60 270 0 1 {name=l14 lab=tp5}
 N 40 320 20 320 {lab=vss}
 C {lab_pin.sym} 20 320 0 0 {name=l15 lab=vss}
 T {ladder negative line, series R} 1820 0 0 0 0.5 0.5 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1940 120 0 0 {name=RN1 L=2 model=res_high_po_0p69 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1940 120 0 0 {name=RN1 L=24.6 model=res_high_po_5p73 mult=1 spiceprefix=X}
 N 1940 150 1940 170 {lab=inn}
 C {lab_pin.sym} 1940 170 0 1 {name=l16 lab=inn}
 N 1940 90 1940 70 {lab=tn1}
 C {lab_pin.sym} 1940 70 0 1 {name=l17 lab=tn1}
 N 1920 120 1900 120 {lab=vss}
 C {lab_pin.sym} 1900 120 0 0 {name=l18 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2380 120 0 0 {name=RN2 L=2 model=res_high_po_0p69 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2380 120 0 0 {name=RN2 L=24.6 model=res_high_po_5p73 mult=1 spiceprefix=X}
 N 2380 150 2380 170 {lab=tn1}
 C {lab_pin.sym} 2380 170 0 1 {name=l19 lab=tn1}
 N 2380 90 2380 70 {lab=tn2}
 C {lab_pin.sym} 2380 70 0 1 {name=l20 lab=tn2}
 N 2360 120 2340 120 {lab=vss}
 C {lab_pin.sym} 2340 120 0 0 {name=l21 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2820 120 0 0 {name=RN3 L=2 model=res_high_po_0p69 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2820 120 0 0 {name=RN3 L=24.6 model=res_high_po_5p73 mult=1 spiceprefix=X}
 N 2820 150 2820 170 {lab=tn2}
 C {lab_pin.sym} 2820 170 0 1 {name=l22 lab=tn2}
 N 2820 90 2820 70 {lab=tn3}
 C {lab_pin.sym} 2820 70 0 1 {name=l23 lab=tn3}
 N 2800 120 2780 120 {lab=vss}
 C {lab_pin.sym} 2780 120 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 3260 120 0 0 {name=RN4 L=2 model=res_high_po_0p69 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 3260 120 0 0 {name=RN4 L=24.6 model=res_high_po_5p73 mult=1 spiceprefix=X}
 N 3260 150 3260 170 {lab=tn3}
 C {lab_pin.sym} 3260 170 0 1 {name=l25 lab=tn3}
 N 3260 90 3260 70 {lab=tn4}
 C {lab_pin.sym} 3260 70 0 1 {name=l26 lab=tn4}
 N 3240 120 3220 120 {lab=vss}
 C {lab_pin.sym} 3220 120 0 0 {name=l27 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1940 320 0 0 {name=RN5 L=2 model=res_high_po_0p69 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1940 320 0 0 {name=RN5 L=24.6 model=res_high_po_5p73 mult=1 spiceprefix=X}
 N 1940 350 1940 370 {lab=tn4}
 C {lab_pin.sym} 1940 370 0 1 {name=l28 lab=tn4}
 N 1940 290 1940 270 {lab=tn5}
@@ -94,56 +97,56 @@ C {lab_pin.sym} 1940 270 0 1 {name=l29 lab=tn5}
 N 1920 320 1900 320 {lab=vss}
 C {lab_pin.sym} 1900 320 0 0 {name=l30 lab=vss}
 T {shunts, 2R across the lines at taps 1 to 4} 3700 0 0 0 0.5 0.5 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 3820 120 0 0 {name=RS1A L=2 model=res_high_po_0p69 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 3820 120 0 0 {name=RS1A L=24.6 model=res_high_po_5p73 mult=1 spiceprefix=X}
 N 3820 150 3820 170 {lab=tp1}
 C {lab_pin.sym} 3820 170 0 1 {name=l31 lab=tp1}
 N 3820 90 3820 70 {lab=sh1}
 C {lab_pin.sym} 3820 70 0 1 {name=l32 lab=sh1}
 N 3800 120 3780 120 {lab=vss}
 C {lab_pin.sym} 3780 120 0 0 {name=l33 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 4260 120 0 0 {name=RS1B L=2 model=res_high_po_0p69 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 4260 120 0 0 {name=RS1B L=24.6 model=res_high_po_5p73 mult=1 spiceprefix=X}
 N 4260 150 4260 170 {lab=sh1}
 C {lab_pin.sym} 4260 170 0 1 {name=l34 lab=sh1}
 N 4260 90 4260 70 {lab=tn1}
 C {lab_pin.sym} 4260 70 0 1 {name=l35 lab=tn1}
 N 4240 120 4220 120 {lab=vss}
 C {lab_pin.sym} 4220 120 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 4700 120 0 0 {name=RS2A L=2 model=res_high_po_0p69 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 4700 120 0 0 {name=RS2A L=24.6 model=res_high_po_5p73 mult=1 spiceprefix=X}
 N 4700 150 4700 170 {lab=tp2}
 C {lab_pin.sym} 4700 170 0 1 {name=l37 lab=tp2}
 N 4700 90 4700 70 {lab=sh2}
 C {lab_pin.sym} 4700 70 0 1 {name=l38 lab=sh2}
 N 4680 120 4660 120 {lab=vss}
 C {lab_pin.sym} 4660 120 0 0 {name=l39 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 5140 120 0 0 {name=RS2B L=2 model=res_high_po_0p69 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 5140 120 0 0 {name=RS2B L=24.6 model=res_high_po_5p73 mult=1 spiceprefix=X}
 N 5140 150 5140 170 {lab=sh2}
 C {lab_pin.sym} 5140 170 0 1 {name=l40 lab=sh2}
 N 5140 90 5140 70 {lab=tn2}
 C {lab_pin.sym} 5140 70 0 1 {name=l41 lab=tn2}
 N 5120 120 5100 120 {lab=vss}
 C {lab_pin.sym} 5100 120 0 0 {name=l42 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 3820 320 0 0 {name=RS3A L=2 model=res_high_po_0p69 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 3820 320 0 0 {name=RS3A L=24.6 model=res_high_po_5p73 mult=1 spiceprefix=X}
 N 3820 350 3820 370 {lab=tp3}
 C {lab_pin.sym} 3820 370 0 1 {name=l43 lab=tp3}
 N 3820 290 3820 270 {lab=sh3}
 C {lab_pin.sym} 3820 270 0 1 {name=l44 lab=sh3}
 N 3800 320 3780 320 {lab=vss}
 C {lab_pin.sym} 3780 320 0 0 {name=l45 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 4260 320 0 0 {name=RS3B L=2 model=res_high_po_0p69 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 4260 320 0 0 {name=RS3B L=24.6 model=res_high_po_5p73 mult=1 spiceprefix=X}
 N 4260 350 4260 370 {lab=sh3}
 C {lab_pin.sym} 4260 370 0 1 {name=l46 lab=sh3}
 N 4260 290 4260 270 {lab=tn3}
 C {lab_pin.sym} 4260 270 0 1 {name=l47 lab=tn3}
 N 4240 320 4220 320 {lab=vss}
 C {lab_pin.sym} 4220 320 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 4700 320 0 0 {name=RS4A L=2 model=res_high_po_0p69 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 4700 320 0 0 {name=RS4A L=24.6 model=res_high_po_5p73 mult=1 spiceprefix=X}
 N 4700 350 4700 370 {lab=tp4}
 C {lab_pin.sym} 4700 370 0 1 {name=l49 lab=tp4}
 N 4700 290 4700 270 {lab=sh4}
 C {lab_pin.sym} 4700 270 0 1 {name=l50 lab=sh4}
 N 4680 320 4660 320 {lab=vss}
 C {lab_pin.sym} 4660 320 0 0 {name=l51 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 5140 320 0 0 {name=RS4B L=2 model=res_high_po_0p69 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 5140 320 0 0 {name=RS4B L=24.6 model=res_high_po_5p73 mult=1 spiceprefix=X}
 N 5140 350 5140 370 {lab=sh4}
 C {lab_pin.sym} 5140 370 0 1 {name=l52 lab=sh4}
 N 5140 290 5140 270 {lab=tn4}
@@ -151,28 +154,28 @@ C {lab_pin.sym} 5140 270 0 1 {name=l53 lab=tn4}
 N 5120 320 5100 320 {lab=vss}
 C {lab_pin.sym} 5100 320 0 0 {name=l54 lab=vss}
 T {last shunt 0.5R per side, centre at vcm} -60 560 0 0 0.5 0.5 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 60 680 0 0 {name=RT5A L=2 model=res_high_po_0p69 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 60 680 0 0 {name=RT5A L=24.6 model=res_high_po_5p73 mult=1 spiceprefix=X}
 N 60 710 60 730 {lab=tp5}
 C {lab_pin.sym} 60 730 0 1 {name=l55 lab=tp5}
 N 60 650 60 630 {lab=vcm}
 C {lab_pin.sym} 60 630 0 1 {name=l56 lab=vcm}
 N 40 680 20 680 {lab=vss}
 C {lab_pin.sym} 20 680 0 0 {name=l57 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 500 680 0 0 {name=RT5B L=2 model=res_high_po_0p69 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 500 680 0 0 {name=RT5B L=24.6 model=res_high_po_5p73 mult=1 spiceprefix=X}
 N 500 710 500 730 {lab=tp5}
 C {lab_pin.sym} 500 730 0 1 {name=l58 lab=tp5}
 N 500 650 500 630 {lab=vcm}
 C {lab_pin.sym} 500 630 0 1 {name=l59 lab=vcm}
 N 480 680 460 680 {lab=vss}
 C {lab_pin.sym} 460 680 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 940 680 0 0 {name=RT5C L=2 model=res_high_po_0p69 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 940 680 0 0 {name=RT5C L=24.6 model=res_high_po_5p73 mult=1 spiceprefix=X}
 N 940 710 940 730 {lab=tn5}
 C {lab_pin.sym} 940 730 0 1 {name=l61 lab=tn5}
 N 940 650 940 630 {lab=vcm}
 C {lab_pin.sym} 940 630 0 1 {name=l62 lab=vcm}
 N 920 680 900 680 {lab=vss}
 C {lab_pin.sym} 900 680 0 0 {name=l63 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1380 680 0 0 {name=RT5D L=2 model=res_high_po_0p69 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1380 680 0 0 {name=RT5D L=24.6 model=res_high_po_5p73 mult=1 spiceprefix=X}
 N 1380 710 1380 730 {lab=tn5}
 C {lab_pin.sym} 1380 730 0 1 {name=l64 lab=tn5}
 N 1380 650 1380 630 {lab=vcm}
