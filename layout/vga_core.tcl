@@ -50,7 +50,6 @@ foreach net $gate_nets {
 set near_vss_x [expr {[dict get $column_x inp] - $column_pitch}]
 set res_x [expr {$near_vss_x - 3 * $track_pitch - 0.7 - $res_end}]
 
-set column_y [dict create]
 set res_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 \
     w $res_w l $res_l nx $units guard 0]
 place $res_cell $res_x 0 90
@@ -74,6 +73,7 @@ set ring_top [expr {$ladder_edge + 0.7 + 2 * $track_pitch + 1.0}]
 set ring_bottom [expr {-$ring_top}]
 
 set track_ys [dict create]
+set column_y [dict create]
 for {set j 0} {$j < $units} {incr j} {
     set y [expr {(($units - 1) / 2.0 - $j) * $res_pitch}]
     if {$j < $units / 2} {
@@ -137,11 +137,7 @@ dict for {net ys} $track_ys {
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
     set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
     vwire m2 $x $y1 $y2
-    if {$net eq "vcm"} {
-        tag vcm m2 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2 1
-    } else {
-        tag $net m2 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
-    }
+    tag $net m2 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2 [expr {$net eq "vcm"}]
 }
 
 # Tap pairs, one band each, rows alternating ABBA and BAAB
