@@ -22,7 +22,7 @@ C {iopin.sym} -360 360 0 0 {name=p10 lab=sp}
 C {iopin.sym} -360 400 0 0 {name=p11 lab=sn}
 C {iopin.sym} -360 440 0 0 {name=p12 lab=vss}
 T {Every ladder unit is res_high_po_5p73 of L = 24.6 um, 1.47 kohm, sized for matching.
-Its sigma is 0.19 %: the body gives 0.17 % (2.06 %um / sqrt(W L)) and the heads,
+Its sigma is about 0.2 %: the body gives 0.17 % (2.06 %um / sqrt(W L)) and the heads,
 4 % of R at 6.3 %um^0.5 / sqrt(W), give 0.1 %. Tap 5 then moves about 0.02 dB sigma.} -60 -160 0 0 0.3 0.3 {layer=8}
 T {ladder positive line, series R} -60 0 0 0 0.5 0.5 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 60 120 0 0 {name=RP1 L=24.6 model=res_high_po_5p73 mult=1 spiceprefix=X}
