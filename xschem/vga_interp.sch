@@ -166,8 +166,8 @@ N 3280 350 3280 370 {lab=vss}
 C {lab_pin.sym} 3280 370 0 1 {name=l58 lab=vss}
 N 3280 320 3380 320 {lab=vss}
 C {lab_pin.sym} 3380 320 0 1 {name=l59 lab=vss}
-T {replica tail, five units in series, a fifth of the PTAT unit} 3700 0 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 120 0 0 {name=ST1 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd='0.14/2' nrs='0.14/2' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {replica tail, five 1.5-unit devices in series, 0.3 of the PTAT unit} 3700 0 0 0 0.5 0.5 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3820 120 0 0 {name=ST1 W=3 L=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd='0.14/3' nrs='0.14/3' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 3840 90 3840 70 {lab=s1}
 C {lab_pin.sym} 3840 70 0 1 {name=l60 lab=s1}
 N 3800 120 3780 120 {lab=np}
@@ -176,8 +176,8 @@ N 3840 150 3840 170 {lab=st1}
 C {lab_pin.sym} 3840 170 0 1 {name=l62 lab=st1}
 N 3840 120 3940 120 {lab=vss}
 C {lab_pin.sym} 3940 120 0 1 {name=l63 lab=vss}
-T {replica 2 uA PTAT} 3760 182 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 4260 120 0 0 {name=ST2 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd='0.14/2' nrs='0.14/2' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {replica 2.7 uA PTAT} 3760 182 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 4260 120 0 0 {name=ST2 W=3 L=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd='0.14/3' nrs='0.14/3' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 4280 90 4280 70 {lab=st1}
 C {lab_pin.sym} 4280 70 0 1 {name=l64 lab=st1}
 N 4240 120 4220 120 {lab=np}
@@ -186,7 +186,7 @@ N 4280 150 4280 170 {lab=st2}
 C {lab_pin.sym} 4280 170 0 1 {name=l66 lab=st2}
 N 4280 120 4380 120 {lab=vss}
 C {lab_pin.sym} 4380 120 0 1 {name=l67 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4700 120 0 0 {name=ST3 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd='0.14/2' nrs='0.14/2' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4700 120 0 0 {name=ST3 W=3 L=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd='0.14/3' nrs='0.14/3' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 4720 90 4720 70 {lab=st2}
 C {lab_pin.sym} 4720 70 0 1 {name=l68 lab=st2}
 N 4680 120 4660 120 {lab=np}
@@ -195,7 +195,7 @@ N 4720 150 4720 170 {lab=st3}
 C {lab_pin.sym} 4720 170 0 1 {name=l70 lab=st3}
 N 4720 120 4820 120 {lab=vss}
 C {lab_pin.sym} 4820 120 0 1 {name=l71 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5140 120 0 0 {name=ST4 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd='0.14/2' nrs='0.14/2' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5140 120 0 0 {name=ST4 W=3 L=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd='0.14/3' nrs='0.14/3' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 5160 90 5160 70 {lab=st3}
 C {lab_pin.sym} 5160 70 0 1 {name=l72 lab=st3}
 N 5120 120 5100 120 {lab=np}
@@ -204,7 +204,7 @@ N 5160 150 5160 170 {lab=st4}
 C {lab_pin.sym} 5160 170 0 1 {name=l74 lab=st4}
 N 5160 120 5260 120 {lab=vss}
 C {lab_pin.sym} 5260 120 0 1 {name=l75 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 320 0 0 {name=ST5 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd='0.14/2' nrs='0.14/2' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3820 320 0 0 {name=ST5 W=3 L=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd='0.14/3' nrs='0.14/3' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 3840 290 3840 270 {lab=st4}
 C {lab_pin.sym} 3840 270 0 1 {name=l76 lab=st4}
 N 3800 320 3780 320 {lab=np}
@@ -214,7 +214,7 @@ C {lab_pin.sym} 3840 370 0 1 {name=l78 lab=vss}
 N 3840 320 3940 320 {lab=vss}
 C {lab_pin.sym} 3940 320 0 1 {name=l79 lab=vss}
 T {stage 1} -60 782 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8.sym} 60 902 0 0 {name=A1 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2 nrd='0.14/20' nrs='0.14/20' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 60 902 0 0 {name=A1 W=32 L=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd='0.14/32' nrs='0.14/32' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 80 872 80 852 {lab=p0}
 C {lab_pin.sym} 80 852 0 1 {name=l80 lab=p0}
 N 40 902 20 902 {lab=g1}
@@ -223,8 +223,8 @@ N 80 932 80 952 {lab=s1}
 C {lab_pin.sym} 80 952 0 1 {name=l82 lab=s1}
 N 80 902 180 902 {lab=vss}
 C {lab_pin.sym} 180 902 0 1 {name=l83 lab=vss}
-T {weak inversion} 0 964 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 500 902 0 0 {name=B1 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2 nrd='0.14/20' nrs='0.14/20' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {weak inversion, 16 um2, offset 1.2 mV} 0 964 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 500 902 0 0 {name=B1 W=32 L=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd='0.14/32' nrs='0.14/32' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 520 872 520 852 {lab=r1}
 C {lab_pin.sym} 520 852 0 1 {name=l84 lab=r1}
 N 480 902 460 902 {lab=vcn}
@@ -233,8 +233,8 @@ N 520 932 520 952 {lab=s1}
 C {lab_pin.sym} 520 952 0 1 {name=l86 lab=s1}
 N 520 902 620 902 {lab=vss}
 C {lab_pin.sym} 620 902 0 1 {name=l87 lab=vss}
-T {weak inversion} 440 964 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 902 0 0 {name=RD1 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {weak inversion, 16 um2, offset 1.2 mV} 440 964 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 902 0 0 {name=RD1 W=8 L=10 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 960 932 960 952 {lab=r1}
 C {lab_pin.sym} 960 952 0 1 {name=l88 lab=r1}
 N 920 902 900 902 {lab=r1}
@@ -243,8 +243,8 @@ N 960 872 960 852 {lab=vdd}
 C {lab_pin.sym} 960 852 0 1 {name=l90 lab=vdd}
 N 960 902 1060 902 {lab=vdd}
 C {lab_pin.sym} 1060 902 0 1 {name=l91 lab=vdd}
-T {residual diode, lvt for headroom at 1.62 V} 880 964 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 902 0 0 {name=RC1 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {residual diode, Vov 0.27 V at ss} 880 964 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 902 0 0 {name=RC1 W=8 L=10 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 1400 932 1400 952 {lab=e1}
 C {lab_pin.sym} 1400 952 0 1 {name=l92 lab=e1}
 N 1360 902 1340 902 {lab=r1}
@@ -253,8 +253,8 @@ N 1400 872 1400 852 {lab=vdd}
 C {lab_pin.sym} 1400 852 0 1 {name=l94 lab=vdd}
 N 1400 902 1500 902 {lab=vdd}
 C {lab_pin.sym} 1500 902 0 1 {name=l95 lab=vdd}
-T {residual copy} 1320 964 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 60 1102 0 0 {name=ED1 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {residual copy, 0.9 % sigma} 1320 964 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 60 1102 0 0 {name=ED1 W=2.9 L=16 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38 nrd='0.14/2.9' nrs='0.14/2.9' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 80 1072 80 1052 {lab=e1}
 C {lab_pin.sym} 80 1052 0 1 {name=l96 lab=e1}
 N 40 1102 20 1102 {lab=e1}
@@ -263,8 +263,8 @@ N 80 1132 80 1152 {lab=vss}
 C {lab_pin.sym} 80 1152 0 1 {name=l98 lab=vss}
 N 80 1102 180 1102 {lab=vss}
 C {lab_pin.sym} 180 1102 0 1 {name=l99 lab=vss}
-T {residual sink diode} 0 1164 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1102 0 0 {name=EC1 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {residual sink diode, Vov 0.26 V at ss} 0 1164 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1102 0 0 {name=EC1 W=2.9 L=16 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38 nrd='0.14/2.9' nrs='0.14/2.9' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 520 1072 520 1052 {lab=s2}
 C {lab_pin.sym} 520 1052 0 1 {name=l100 lab=s2}
 N 480 1102 460 1102 {lab=e1}
@@ -273,9 +273,9 @@ N 520 1132 520 1152 {lab=vss}
 C {lab_pin.sym} 520 1152 0 1 {name=l102 lab=vss}
 N 520 1102 620 1102 {lab=vss}
 C {lab_pin.sym} 620 1102 0 1 {name=l103 lab=vss}
-T {next tail} 440 1164 0 0 0.25 0.25 {layer=8}
+T {next tail, 0.4 % sigma} 440 1164 0 0 0.25 0.25 {layer=8}
 T {stage 2} 1820 782 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1940 902 0 0 {name=A2 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2 nrd='0.14/20' nrs='0.14/20' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1940 902 0 0 {name=A2 W=32 L=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd='0.14/32' nrs='0.14/32' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1960 872 1960 852 {lab=p1}
 C {lab_pin.sym} 1960 852 0 1 {name=l104 lab=p1}
 N 1920 902 1900 902 {lab=g2}
@@ -284,8 +284,8 @@ N 1960 932 1960 952 {lab=s2}
 C {lab_pin.sym} 1960 952 0 1 {name=l106 lab=s2}
 N 1960 902 2060 902 {lab=vss}
 C {lab_pin.sym} 2060 902 0 1 {name=l107 lab=vss}
-T {weak inversion} 1880 964 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 2380 902 0 0 {name=B2 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2 nrd='0.14/20' nrs='0.14/20' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {weak inversion, 16 um2, offset 1.2 mV} 1880 964 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 902 0 0 {name=B2 W=32 L=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd='0.14/32' nrs='0.14/32' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 2400 872 2400 852 {lab=r2}
 C {lab_pin.sym} 2400 852 0 1 {name=l108 lab=r2}
 N 2360 902 2340 902 {lab=h2}
@@ -294,8 +294,8 @@ N 2400 932 2400 952 {lab=s2}
 C {lab_pin.sym} 2400 952 0 1 {name=l110 lab=s2}
 N 2400 902 2500 902 {lab=vss}
 C {lab_pin.sym} 2500 902 0 1 {name=l111 lab=vss}
-T {weak inversion} 2320 964 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2820 902 0 0 {name=RD2 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {weak inversion, 16 um2, offset 1.2 mV} 2320 964 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2820 902 0 0 {name=RD2 W=8 L=10 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 2840 932 2840 952 {lab=r2}
 C {lab_pin.sym} 2840 952 0 1 {name=l112 lab=r2}
 N 2800 902 2780 902 {lab=r2}
@@ -304,8 +304,8 @@ N 2840 872 2840 852 {lab=vdd}
 C {lab_pin.sym} 2840 852 0 1 {name=l114 lab=vdd}
 N 2840 902 2940 902 {lab=vdd}
 C {lab_pin.sym} 2940 902 0 1 {name=l115 lab=vdd}
-T {residual diode, lvt for headroom at 1.62 V} 2760 964 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3260 902 0 0 {name=RC2 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {residual diode, Vov 0.27 V at ss} 2760 964 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3260 902 0 0 {name=RC2 W=8 L=10 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 3280 932 3280 952 {lab=e2}
 C {lab_pin.sym} 3280 952 0 1 {name=l116 lab=e2}
 N 3240 902 3220 902 {lab=r2}
@@ -314,8 +314,8 @@ N 3280 872 3280 852 {lab=vdd}
 C {lab_pin.sym} 3280 852 0 1 {name=l118 lab=vdd}
 N 3280 902 3380 902 {lab=vdd}
 C {lab_pin.sym} 3380 902 0 1 {name=l119 lab=vdd}
-T {residual copy} 3200 964 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 1940 1102 0 0 {name=ED2 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {residual copy, 0.9 % sigma} 3200 964 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 1940 1102 0 0 {name=ED2 W=2.9 L=16 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38 nrd='0.14/2.9' nrs='0.14/2.9' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1960 1072 1960 1052 {lab=e2}
 C {lab_pin.sym} 1960 1052 0 1 {name=l120 lab=e2}
 N 1920 1102 1900 1102 {lab=e2}
@@ -324,8 +324,8 @@ N 1960 1132 1960 1152 {lab=vss}
 C {lab_pin.sym} 1960 1152 0 1 {name=l122 lab=vss}
 N 1960 1102 2060 1102 {lab=vss}
 C {lab_pin.sym} 2060 1102 0 1 {name=l123 lab=vss}
-T {residual sink diode} 1880 1164 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 2380 1102 0 0 {name=EC2 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {residual sink diode, Vov 0.26 V at ss} 1880 1164 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 1102 0 0 {name=EC2 W=2.9 L=16 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38 nrd='0.14/2.9' nrs='0.14/2.9' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 2400 1072 2400 1052 {lab=s3}
 C {lab_pin.sym} 2400 1052 0 1 {name=l124 lab=s3}
 N 2360 1102 2340 1102 {lab=e2}
@@ -334,9 +334,9 @@ N 2400 1132 2400 1152 {lab=vss}
 C {lab_pin.sym} 2400 1152 0 1 {name=l126 lab=vss}
 N 2400 1102 2500 1102 {lab=vss}
 C {lab_pin.sym} 2500 1102 0 1 {name=l127 lab=vss}
-T {next tail} 2320 1164 0 0 0.25 0.25 {layer=8}
+T {next tail, 0.4 % sigma} 2320 1164 0 0 0.25 0.25 {layer=8}
 T {stage 3} 3700 782 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 902 0 0 {name=A3 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2 nrd='0.14/20' nrs='0.14/20' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3820 902 0 0 {name=A3 W=32 L=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd='0.14/32' nrs='0.14/32' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 3840 872 3840 852 {lab=p2}
 C {lab_pin.sym} 3840 852 0 1 {name=l128 lab=p2}
 N 3800 902 3780 902 {lab=g3}
@@ -345,8 +345,8 @@ N 3840 932 3840 952 {lab=s3}
 C {lab_pin.sym} 3840 952 0 1 {name=l130 lab=s3}
 N 3840 902 3940 902 {lab=vss}
 C {lab_pin.sym} 3940 902 0 1 {name=l131 lab=vss}
-T {weak inversion} 3760 964 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 4260 902 0 0 {name=B3 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2 nrd='0.14/20' nrs='0.14/20' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {weak inversion, 16 um2, offset 1.2 mV} 3760 964 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 4260 902 0 0 {name=B3 W=32 L=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd='0.14/32' nrs='0.14/32' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 4280 872 4280 852 {lab=r3}
 C {lab_pin.sym} 4280 852 0 1 {name=l132 lab=r3}
 N 4240 902 4220 902 {lab=h3}
@@ -355,8 +355,8 @@ N 4280 932 4280 952 {lab=s3}
 C {lab_pin.sym} 4280 952 0 1 {name=l134 lab=s3}
 N 4280 902 4380 902 {lab=vss}
 C {lab_pin.sym} 4380 902 0 1 {name=l135 lab=vss}
-T {weak inversion} 4200 964 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4700 902 0 0 {name=RD3 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {weak inversion, 16 um2, offset 1.2 mV} 4200 964 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4700 902 0 0 {name=RD3 W=8 L=10 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 4720 932 4720 952 {lab=r3}
 C {lab_pin.sym} 4720 952 0 1 {name=l136 lab=r3}
 N 4680 902 4660 902 {lab=r3}
@@ -365,8 +365,8 @@ N 4720 872 4720 852 {lab=vdd}
 C {lab_pin.sym} 4720 852 0 1 {name=l138 lab=vdd}
 N 4720 902 4820 902 {lab=vdd}
 C {lab_pin.sym} 4820 902 0 1 {name=l139 lab=vdd}
-T {residual diode, lvt for headroom at 1.62 V} 4640 964 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5140 902 0 0 {name=RC3 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {residual diode, Vov 0.27 V at ss} 4640 964 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5140 902 0 0 {name=RC3 W=8 L=10 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 5160 932 5160 952 {lab=e3}
 C {lab_pin.sym} 5160 952 0 1 {name=l140 lab=e3}
 N 5120 902 5100 902 {lab=r3}
@@ -375,8 +375,8 @@ N 5160 872 5160 852 {lab=vdd}
 C {lab_pin.sym} 5160 852 0 1 {name=l142 lab=vdd}
 N 5160 902 5260 902 {lab=vdd}
 C {lab_pin.sym} 5260 902 0 1 {name=l143 lab=vdd}
-T {residual copy} 5080 964 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 1102 0 0 {name=ED3 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {residual copy, 0.9 % sigma} 5080 964 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 3820 1102 0 0 {name=ED3 W=2.9 L=16 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38 nrd='0.14/2.9' nrs='0.14/2.9' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 3840 1072 3840 1052 {lab=e3}
 C {lab_pin.sym} 3840 1052 0 1 {name=l144 lab=e3}
 N 3800 1102 3780 1102 {lab=e3}
@@ -385,8 +385,8 @@ N 3840 1132 3840 1152 {lab=vss}
 C {lab_pin.sym} 3840 1152 0 1 {name=l146 lab=vss}
 N 3840 1102 3940 1102 {lab=vss}
 C {lab_pin.sym} 3940 1102 0 1 {name=l147 lab=vss}
-T {residual sink diode} 3760 1164 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 4260 1102 0 0 {name=EC3 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {residual sink diode, Vov 0.26 V at ss} 3760 1164 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 4260 1102 0 0 {name=EC3 W=2.9 L=16 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38 nrd='0.14/2.9' nrs='0.14/2.9' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 4280 1072 4280 1052 {lab=s4}
 C {lab_pin.sym} 4280 1052 0 1 {name=l148 lab=s4}
 N 4240 1102 4220 1102 {lab=e3}
@@ -395,9 +395,9 @@ N 4280 1132 4280 1152 {lab=vss}
 C {lab_pin.sym} 4280 1152 0 1 {name=l150 lab=vss}
 N 4280 1102 4380 1102 {lab=vss}
 C {lab_pin.sym} 4380 1102 0 1 {name=l151 lab=vss}
-T {next tail} 4200 1164 0 0 0.25 0.25 {layer=8}
+T {next tail, 0.4 % sigma} 4200 1164 0 0 0.25 0.25 {layer=8}
 T {stage 4} -60 1342 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8.sym} 60 1462 0 0 {name=A4 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2 nrd='0.14/20' nrs='0.14/20' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 60 1462 0 0 {name=A4 W=32 L=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd='0.14/32' nrs='0.14/32' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 80 1432 80 1412 {lab=p3}
 C {lab_pin.sym} 80 1412 0 1 {name=l152 lab=p3}
 N 40 1462 20 1462 {lab=g4}
@@ -406,8 +406,8 @@ N 80 1492 80 1512 {lab=s4}
 C {lab_pin.sym} 80 1512 0 1 {name=l154 lab=s4}
 N 80 1462 180 1462 {lab=vss}
 C {lab_pin.sym} 180 1462 0 1 {name=l155 lab=vss}
-T {weak inversion} 0 1524 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1462 0 0 {name=B4 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2 nrd='0.14/20' nrs='0.14/20' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {weak inversion, 16 um2, offset 1.2 mV} 0 1524 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1462 0 0 {name=B4 W=32 L=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd='0.14/32' nrs='0.14/32' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 520 1432 520 1412 {lab=r4}
 C {lab_pin.sym} 520 1412 0 1 {name=l156 lab=r4}
 N 480 1462 460 1462 {lab=h4}
@@ -416,8 +416,8 @@ N 520 1492 520 1512 {lab=s4}
 C {lab_pin.sym} 520 1512 0 1 {name=l158 lab=s4}
 N 520 1462 620 1462 {lab=vss}
 C {lab_pin.sym} 620 1462 0 1 {name=l159 lab=vss}
-T {weak inversion} 440 1524 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 1462 0 0 {name=RD4 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {weak inversion, 16 um2, offset 1.2 mV} 440 1524 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 1462 0 0 {name=RD4 W=8 L=10 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 960 1492 960 1512 {lab=r4}
 C {lab_pin.sym} 960 1512 0 1 {name=l160 lab=r4}
 N 920 1462 900 1462 {lab=r4}
@@ -426,8 +426,8 @@ N 960 1432 960 1412 {lab=vdd}
 C {lab_pin.sym} 960 1412 0 1 {name=l162 lab=vdd}
 N 960 1462 1060 1462 {lab=vdd}
 C {lab_pin.sym} 1060 1462 0 1 {name=l163 lab=vdd}
-T {residual diode, lvt for headroom at 1.62 V} 880 1524 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 1462 0 0 {name=RC4 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {residual diode, Vov 0.27 V at ss} 880 1524 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 1462 0 0 {name=RC4 W=8 L=10 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 1400 1492 1400 1512 {lab=e4}
 C {lab_pin.sym} 1400 1512 0 1 {name=l164 lab=e4}
 N 1360 1462 1340 1462 {lab=r4}
@@ -436,8 +436,8 @@ N 1400 1432 1400 1412 {lab=vdd}
 C {lab_pin.sym} 1400 1412 0 1 {name=l166 lab=vdd}
 N 1400 1462 1500 1462 {lab=vdd}
 C {lab_pin.sym} 1500 1462 0 1 {name=l167 lab=vdd}
-T {residual copy} 1320 1524 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 60 1662 0 0 {name=ED4 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {residual copy, 0.9 % sigma} 1320 1524 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 60 1662 0 0 {name=ED4 W=2.9 L=16 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38 nrd='0.14/2.9' nrs='0.14/2.9' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 80 1632 80 1612 {lab=e4}
 C {lab_pin.sym} 80 1612 0 1 {name=l168 lab=e4}
 N 40 1662 20 1662 {lab=e4}
@@ -446,8 +446,8 @@ N 80 1692 80 1712 {lab=vss}
 C {lab_pin.sym} 80 1712 0 1 {name=l170 lab=vss}
 N 80 1662 180 1662 {lab=vss}
 C {lab_pin.sym} 180 1662 0 1 {name=l171 lab=vss}
-T {residual sink diode} 0 1724 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1662 0 0 {name=EC4 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {residual sink diode, Vov 0.26 V at ss} 0 1724 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1662 0 0 {name=EC4 W=2.9 L=16 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38 nrd='0.14/2.9' nrs='0.14/2.9' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 520 1632 520 1612 {lab=s5}
 C {lab_pin.sym} 520 1612 0 1 {name=l172 lab=s5}
 N 480 1662 460 1662 {lab=e4}
@@ -456,9 +456,9 @@ N 520 1692 520 1712 {lab=vss}
 C {lab_pin.sym} 520 1712 0 1 {name=l174 lab=vss}
 N 520 1662 620 1662 {lab=vss}
 C {lab_pin.sym} 620 1662 0 1 {name=l175 lab=vss}
-T {next tail} 440 1724 0 0 0.25 0.25 {layer=8}
+T {next tail, 0.4 % sigma} 440 1724 0 0 0.25 0.25 {layer=8}
 T {stage 5} 1820 1342 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1940 1462 0 0 {name=A5 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2 nrd='0.14/20' nrs='0.14/20' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1940 1462 0 0 {name=A5 W=32 L=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd='0.14/32' nrs='0.14/32' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1960 1432 1960 1412 {lab=p4}
 C {lab_pin.sym} 1960 1412 0 1 {name=l176 lab=p4}
 N 1920 1462 1900 1462 {lab=g5}
@@ -467,8 +467,8 @@ N 1960 1492 1960 1512 {lab=s5}
 C {lab_pin.sym} 1960 1512 0 1 {name=l178 lab=s5}
 N 1960 1462 2060 1462 {lab=vss}
 C {lab_pin.sym} 2060 1462 0 1 {name=l179 lab=vss}
-T {weak inversion} 1880 1524 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 2380 1462 0 0 {name=B5 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=25.2 ps=25.2 nrd='0.14/20' nrs='0.14/20' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {weak inversion, 16 um2, offset 1.2 mV} 1880 1524 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 1462 0 0 {name=B5 W=32 L=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd='0.14/32' nrs='0.14/32' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 2400 1432 2400 1412 {lab=p5}
 C {lab_pin.sym} 2400 1412 0 1 {name=l180 lab=p5}
 N 2360 1462 2340 1462 {lab=h5}
@@ -477,9 +477,9 @@ N 2400 1492 2400 1512 {lab=s5}
 C {lab_pin.sym} 2400 1512 0 1 {name=l182 lab=s5}
 N 2400 1462 2500 1462 {lab=vss}
 C {lab_pin.sym} 2500 1462 0 1 {name=l183 lab=vss}
-T {weak inversion} 2320 1524 0 0 0.25 0.25 {layer=8}
-T {tap 0 tail, thirteen times the replica} 2820 1342 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2940 1462 0 0 {name=PD0 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {weak inversion, 16 um2, offset 1.2 mV} 2320 1524 0 0 0.25 0.25 {layer=8}
+T {tap 0 tail, 8.7 times the replica} 2820 1342 0 0 0.5 0.5 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2940 1462 0 0 {name=PD0 W=6 L=10 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd='0.14/6' nrs='0.14/6' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 2960 1492 2960 1512 {lab=p0}
 C {lab_pin.sym} 2960 1512 0 1 {name=l184 lab=p0}
 N 2920 1462 2900 1462 {lab=p0}
@@ -488,8 +488,8 @@ N 2960 1432 2960 1412 {lab=vdd}
 C {lab_pin.sym} 2960 1412 0 1 {name=l186 lab=vdd}
 N 2960 1462 3060 1462 {lab=vdd}
 C {lab_pin.sym} 3060 1462 0 1 {name=l187 lab=vdd}
-T {tap diode, lvt for headroom at 1.62 V} 2880 1524 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3380 1462 0 0 {name=PC0 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {tap diode, lvt for headroom, Vov 0.27 V at ss} 2880 1524 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3380 1462 0 0 {name=PC0 W=6 L=10 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd='0.14/6' nrs='0.14/6' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 3400 1492 3400 1512 {lab=d0}
 C {lab_pin.sym} 3400 1512 0 1 {name=l188 lab=d0}
 N 3360 1462 3340 1462 {lab=p0}
@@ -498,8 +498,8 @@ N 3400 1432 3400 1412 {lab=vdd}
 C {lab_pin.sym} 3400 1412 0 1 {name=l190 lab=vdd}
 N 3400 1462 3500 1462 {lab=vdd}
 C {lab_pin.sym} 3500 1462 0 1 {name=l191 lab=vdd}
-T {tap copy} 3320 1524 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 1462 0 0 {name=ND0 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd='0.14/4' nrs='0.14/4' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {tap copy, 0.9 % sigma} 3320 1524 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 3820 1462 0 0 {name=ND0 W=1.4 L=8 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 nrd='0.14/1.4' nrs='0.14/1.4' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 3840 1432 3840 1412 {lab=d0}
 C {lab_pin.sym} 3840 1412 0 1 {name=l192 lab=d0}
 N 3800 1462 3780 1462 {lab=d0}
@@ -508,8 +508,8 @@ N 3840 1492 3840 1512 {lab=vss}
 C {lab_pin.sym} 3840 1512 0 1 {name=l194 lab=vss}
 N 3840 1462 3940 1462 {lab=vss}
 C {lab_pin.sym} 3940 1462 0 1 {name=l195 lab=vss}
-T {tap sink diode} 3760 1524 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 4260 1462 0 0 {name=NT0 W=52 L=2 nf=13 ad=7.54 as=8.12 pd=63.16 ps=67.48 nrd='0.14/52' nrs='0.14/52' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {tap sink diode, sized to its peak current} 3760 1524 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 4260 1462 0 0 {name=NT0 W=12.13 L=8 nf=8 ad=1.7589 as=2.1986 pd=14.45 ps=18.0625 nrd='0.14/12.13' nrs='0.14/12.13' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 4280 1432 4280 1412 {lab=i0}
 C {lab_pin.sym} 4280 1412 0 1 {name=l196 lab=i0}
 N 4240 1462 4220 1462 {lab=d0}
@@ -518,9 +518,9 @@ N 4280 1492 4280 1512 {lab=vss}
 C {lab_pin.sym} 4280 1512 0 1 {name=l198 lab=vss}
 N 4280 1462 4380 1462 {lab=vss}
 C {lab_pin.sym} 4380 1462 0 1 {name=l199 lab=vss}
-T {thirteen units, lifts the top against tap 0's saturation} 4200 1524 0 0 0.25 0.25 {layer=8}
-T {tap 1 tail, twelve times the replica} 4700 1342 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4820 1462 0 0 {name=PD1 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {8.7 units, lifts the top against tap 0 saturation} 4200 1524 0 0 0.25 0.25 {layer=8}
+T {tap 1 tail, eight times the replica} 4700 1342 0 0 0.5 0.5 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4820 1462 0 0 {name=PD1 W=6 L=10 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd='0.14/6' nrs='0.14/6' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 4840 1492 4840 1512 {lab=p1}
 C {lab_pin.sym} 4840 1512 0 1 {name=l200 lab=p1}
 N 4800 1462 4780 1462 {lab=p1}
@@ -529,8 +529,8 @@ N 4840 1432 4840 1412 {lab=vdd}
 C {lab_pin.sym} 4840 1412 0 1 {name=l202 lab=vdd}
 N 4840 1462 4940 1462 {lab=vdd}
 C {lab_pin.sym} 4940 1462 0 1 {name=l203 lab=vdd}
-T {tap diode, lvt for headroom at 1.62 V} 4760 1524 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5260 1462 0 0 {name=PC1 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {tap diode, lvt for headroom, Vov 0.27 V at ss} 4760 1524 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5260 1462 0 0 {name=PC1 W=6 L=10 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd='0.14/6' nrs='0.14/6' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 5280 1492 5280 1512 {lab=d1}
 C {lab_pin.sym} 5280 1512 0 1 {name=l204 lab=d1}
 N 5240 1462 5220 1462 {lab=p1}
@@ -539,8 +539,8 @@ N 5280 1432 5280 1412 {lab=vdd}
 C {lab_pin.sym} 5280 1412 0 1 {name=l206 lab=vdd}
 N 5280 1462 5380 1462 {lab=vdd}
 C {lab_pin.sym} 5380 1462 0 1 {name=l207 lab=vdd}
-T {tap copy} 5200 1524 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 5700 1462 0 0 {name=ND1 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd='0.14/4' nrs='0.14/4' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {tap copy, 0.9 % sigma} 5200 1524 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 5700 1462 0 0 {name=ND1 W=1.2 L=8 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd='0.14/1.2' nrs='0.14/1.2' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 5720 1432 5720 1412 {lab=d1}
 C {lab_pin.sym} 5720 1412 0 1 {name=l208 lab=d1}
 N 5680 1462 5660 1462 {lab=d1}
@@ -549,8 +549,8 @@ N 5720 1492 5720 1512 {lab=vss}
 C {lab_pin.sym} 5720 1512 0 1 {name=l210 lab=vss}
 N 5720 1462 5820 1462 {lab=vss}
 C {lab_pin.sym} 5820 1462 0 1 {name=l211 lab=vss}
-T {tap sink diode} 5640 1524 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 6140 1462 0 0 {name=NT1 W=48 L=2 nf=12 ad=6.96 as=7.54 pd=58.32 ps=62.64 nrd='0.14/48' nrs='0.14/48' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {tap sink diode, sized to its peak current} 5640 1524 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 6140 1462 0 0 {name=NT1 W=9.6 L=8 nf=8 ad=1.392 as=1.74 pd=11.92 ps=14.9 nrd='0.14/9.6' nrs='0.14/9.6' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 6160 1432 6160 1412 {lab=i1}
 C {lab_pin.sym} 6160 1412 0 1 {name=l212 lab=i1}
 N 6120 1462 6100 1462 {lab=d1}
@@ -559,9 +559,9 @@ N 6160 1492 6160 1512 {lab=vss}
 C {lab_pin.sym} 6160 1512 0 1 {name=l214 lab=vss}
 N 6160 1462 6260 1462 {lab=vss}
 C {lab_pin.sym} 6260 1462 0 1 {name=l215 lab=vss}
-T {tail, compliance 0.25 V at ss} 6080 1524 0 0 0.25 0.25 {layer=8}
-T {tap 2 tail, twelve times the replica} -60 1902 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 2022 0 0 {name=PD2 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {tail, eight units, VDS 0.31 V at ss} 6080 1524 0 0 0.25 0.25 {layer=8}
+T {tap 2 tail, eight times the replica} -60 1902 0 0 0.5 0.5 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 2022 0 0 {name=PD2 W=6 L=10 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd='0.14/6' nrs='0.14/6' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 80 2052 80 2072 {lab=p2}
 C {lab_pin.sym} 80 2072 0 1 {name=l216 lab=p2}
 N 40 2022 20 2022 {lab=p2}
@@ -570,8 +570,8 @@ N 80 1992 80 1972 {lab=vdd}
 C {lab_pin.sym} 80 1972 0 1 {name=l218 lab=vdd}
 N 80 2022 180 2022 {lab=vdd}
 C {lab_pin.sym} 180 2022 0 1 {name=l219 lab=vdd}
-T {tap diode, lvt for headroom at 1.62 V} 0 2084 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 2022 0 0 {name=PC2 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {tap diode, lvt for headroom, Vov 0.27 V at ss} 0 2084 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 2022 0 0 {name=PC2 W=6 L=10 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd='0.14/6' nrs='0.14/6' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 520 2052 520 2072 {lab=d2}
 C {lab_pin.sym} 520 2072 0 1 {name=l220 lab=d2}
 N 480 2022 460 2022 {lab=p2}
@@ -580,8 +580,8 @@ N 520 1992 520 1972 {lab=vdd}
 C {lab_pin.sym} 520 1972 0 1 {name=l222 lab=vdd}
 N 520 2022 620 2022 {lab=vdd}
 C {lab_pin.sym} 620 2022 0 1 {name=l223 lab=vdd}
-T {tap copy} 440 2084 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 940 2022 0 0 {name=ND2 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd='0.14/4' nrs='0.14/4' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {tap copy, 0.9 % sigma} 440 2084 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 940 2022 0 0 {name=ND2 W=1.3 L=8 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 nrd='0.14/1.3' nrs='0.14/1.3' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 960 1992 960 1972 {lab=d2}
 C {lab_pin.sym} 960 1972 0 1 {name=l224 lab=d2}
 N 920 2022 900 2022 {lab=d2}
@@ -590,8 +590,8 @@ N 960 2052 960 2072 {lab=vss}
 C {lab_pin.sym} 960 2072 0 1 {name=l226 lab=vss}
 N 960 2022 1060 2022 {lab=vss}
 C {lab_pin.sym} 1060 2022 0 1 {name=l227 lab=vss}
-T {tap sink diode} 880 2084 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 2022 0 0 {name=NT2 W=48 L=2 nf=12 ad=6.96 as=7.54 pd=58.32 ps=62.64 nrd='0.14/48' nrs='0.14/48' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {tap sink diode, sized to its peak current} 880 2084 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 2022 0 0 {name=NT2 W=10.4 L=8 nf=8 ad=1.508 as=1.885 pd=12.72 ps=15.9 nrd='0.14/10.4' nrs='0.14/10.4' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1400 1992 1400 1972 {lab=i2}
 C {lab_pin.sym} 1400 1972 0 1 {name=l228 lab=i2}
 N 1360 2022 1340 2022 {lab=d2}
@@ -600,9 +600,9 @@ N 1400 2052 1400 2072 {lab=vss}
 C {lab_pin.sym} 1400 2072 0 1 {name=l230 lab=vss}
 N 1400 2022 1500 2022 {lab=vss}
 C {lab_pin.sym} 1500 2022 0 1 {name=l231 lab=vss}
-T {tail, compliance 0.25 V at ss} 1320 2084 0 0 0.25 0.25 {layer=8}
-T {tap 3 tail, twelve times the replica} 1820 1902 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1940 2022 0 0 {name=PD3 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {tail, eight units, VDS 0.31 V at ss} 1320 2084 0 0 0.25 0.25 {layer=8}
+T {tap 3 tail, eight times the replica} 1820 1902 0 0 0.5 0.5 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1940 2022 0 0 {name=PD3 W=6 L=10 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd='0.14/6' nrs='0.14/6' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 1960 2052 1960 2072 {lab=p3}
 C {lab_pin.sym} 1960 2072 0 1 {name=l232 lab=p3}
 N 1920 2022 1900 2022 {lab=p3}
@@ -611,8 +611,8 @@ N 1960 1992 1960 1972 {lab=vdd}
 C {lab_pin.sym} 1960 1972 0 1 {name=l234 lab=vdd}
 N 1960 2022 2060 2022 {lab=vdd}
 C {lab_pin.sym} 2060 2022 0 1 {name=l235 lab=vdd}
-T {tap diode, lvt for headroom at 1.62 V} 1880 2084 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 2022 0 0 {name=PC3 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {tap diode, lvt for headroom, Vov 0.27 V at ss} 1880 2084 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 2022 0 0 {name=PC3 W=6 L=10 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd='0.14/6' nrs='0.14/6' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 2400 2052 2400 2072 {lab=d3}
 C {lab_pin.sym} 2400 2072 0 1 {name=l236 lab=d3}
 N 2360 2022 2340 2022 {lab=p3}
@@ -621,8 +621,8 @@ N 2400 1992 2400 1972 {lab=vdd}
 C {lab_pin.sym} 2400 1972 0 1 {name=l238 lab=vdd}
 N 2400 2022 2500 2022 {lab=vdd}
 C {lab_pin.sym} 2500 2022 0 1 {name=l239 lab=vdd}
-T {tap copy} 2320 2084 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 2820 2022 0 0 {name=ND3 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd='0.14/4' nrs='0.14/4' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {tap copy, 0.9 % sigma} 2320 2084 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 2820 2022 0 0 {name=ND3 W=1.1 L=8 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 nrd='0.14/1.1' nrs='0.14/1.1' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 2840 1992 2840 1972 {lab=d3}
 C {lab_pin.sym} 2840 1972 0 1 {name=l240 lab=d3}
 N 2800 2022 2780 2022 {lab=d3}
@@ -631,8 +631,8 @@ N 2840 2052 2840 2072 {lab=vss}
 C {lab_pin.sym} 2840 2072 0 1 {name=l242 lab=vss}
 N 2840 2022 2940 2022 {lab=vss}
 C {lab_pin.sym} 2940 2022 0 1 {name=l243 lab=vss}
-T {tap sink diode} 2760 2084 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 3260 2022 0 0 {name=NT3 W=48 L=2 nf=12 ad=6.96 as=7.54 pd=58.32 ps=62.64 nrd='0.14/48' nrs='0.14/48' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {tap sink diode, sized to its peak current} 2760 2084 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 3260 2022 0 0 {name=NT3 W=8.8 L=8 nf=8 ad=1.276 as=1.595 pd=11.12 ps=13.9 nrd='0.14/8.8' nrs='0.14/8.8' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 3280 1992 3280 1972 {lab=i3}
 C {lab_pin.sym} 3280 1972 0 1 {name=l244 lab=i3}
 N 3240 2022 3220 2022 {lab=d3}
@@ -641,9 +641,9 @@ N 3280 2052 3280 2072 {lab=vss}
 C {lab_pin.sym} 3280 2072 0 1 {name=l246 lab=vss}
 N 3280 2022 3380 2022 {lab=vss}
 C {lab_pin.sym} 3380 2022 0 1 {name=l247 lab=vss}
-T {tail, compliance 0.25 V at ss} 3200 2084 0 0 0.25 0.25 {layer=8}
-T {tap 4 tail, twelve times the replica} 3700 1902 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3820 2022 0 0 {name=PD4 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {tail, eight units, VDS 0.31 V at ss} 3200 2084 0 0 0.25 0.25 {layer=8}
+T {tap 4 tail, eight times the replica} 3700 1902 0 0 0.5 0.5 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3820 2022 0 0 {name=PD4 W=6 L=10 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd='0.14/6' nrs='0.14/6' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 3840 2052 3840 2072 {lab=p4}
 C {lab_pin.sym} 3840 2072 0 1 {name=l248 lab=p4}
 N 3800 2022 3780 2022 {lab=p4}
@@ -652,8 +652,8 @@ N 3840 1992 3840 1972 {lab=vdd}
 C {lab_pin.sym} 3840 1972 0 1 {name=l250 lab=vdd}
 N 3840 2022 3940 2022 {lab=vdd}
 C {lab_pin.sym} 3940 2022 0 1 {name=l251 lab=vdd}
-T {tap diode, lvt for headroom at 1.62 V} 3760 2084 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4260 2022 0 0 {name=PC4 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {tap diode, lvt for headroom, Vov 0.27 V at ss} 3760 2084 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4260 2022 0 0 {name=PC4 W=6 L=10 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd='0.14/6' nrs='0.14/6' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 4280 2052 4280 2072 {lab=d4}
 C {lab_pin.sym} 4280 2072 0 1 {name=l252 lab=d4}
 N 4240 2022 4220 2022 {lab=p4}
@@ -662,8 +662,8 @@ N 4280 1992 4280 1972 {lab=vdd}
 C {lab_pin.sym} 4280 1972 0 1 {name=l254 lab=vdd}
 N 4280 2022 4380 2022 {lab=vdd}
 C {lab_pin.sym} 4380 2022 0 1 {name=l255 lab=vdd}
-T {tap copy} 4200 2084 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 4700 2022 0 0 {name=ND4 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd='0.14/4' nrs='0.14/4' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {tap copy, 0.9 % sigma} 4200 2084 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 4700 2022 0 0 {name=ND4 W=1.35 L=8 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 nrd='0.14/1.35' nrs='0.14/1.35' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 4720 1992 4720 1972 {lab=d4}
 C {lab_pin.sym} 4720 1972 0 1 {name=l256 lab=d4}
 N 4680 2022 4660 2022 {lab=d4}
@@ -672,8 +672,8 @@ N 4720 2052 4720 2072 {lab=vss}
 C {lab_pin.sym} 4720 2072 0 1 {name=l258 lab=vss}
 N 4720 2022 4820 2022 {lab=vss}
 C {lab_pin.sym} 4820 2022 0 1 {name=l259 lab=vss}
-T {tap sink diode} 4640 2084 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 5140 2022 0 0 {name=NT4 W=48 L=2 nf=12 ad=6.96 as=7.54 pd=58.32 ps=62.64 nrd='0.14/48' nrs='0.14/48' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {tap sink diode, sized to its peak current} 4640 2084 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 5140 2022 0 0 {name=NT4 W=10.8 L=8 nf=8 ad=1.566 as=1.9575 pd=13.12 ps=16.4 nrd='0.14/10.8' nrs='0.14/10.8' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 5160 1992 5160 1972 {lab=i4}
 C {lab_pin.sym} 5160 1972 0 1 {name=l260 lab=i4}
 N 5120 2022 5100 2022 {lab=d4}
@@ -682,9 +682,9 @@ N 5160 2052 5160 2072 {lab=vss}
 C {lab_pin.sym} 5160 2072 0 1 {name=l262 lab=vss}
 N 5160 2022 5260 2022 {lab=vss}
 C {lab_pin.sym} 5260 2022 0 1 {name=l263 lab=vss}
-T {tail, compliance 0.25 V at ss} 5080 2084 0 0 0.25 0.25 {layer=8}
-T {tap 5 tail, nine times the replica} -60 2262 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 2382 0 0 {name=PD5 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {tail, eight units, VDS 0.31 V at ss} 5080 2084 0 0 0.25 0.25 {layer=8}
+T {tap 5 tail, six times the replica} -60 2262 0 0 0.5 0.5 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 2382 0 0 {name=PD5 W=6 L=10 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd='0.14/6' nrs='0.14/6' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 80 2412 80 2432 {lab=p5}
 C {lab_pin.sym} 80 2432 0 1 {name=l264 lab=p5}
 N 40 2382 20 2382 {lab=p5}
@@ -693,8 +693,8 @@ N 80 2352 80 2332 {lab=vdd}
 C {lab_pin.sym} 80 2332 0 1 {name=l266 lab=vdd}
 N 80 2382 180 2382 {lab=vdd}
 C {lab_pin.sym} 180 2382 0 1 {name=l267 lab=vdd}
-T {tap diode, lvt for headroom at 1.62 V} 0 2444 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 2382 0 0 {name=PC5 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {tap diode, lvt for headroom, Vov 0.27 V at ss} 0 2444 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 2382 0 0 {name=PC5 W=6 L=10 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd='0.14/6' nrs='0.14/6' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 520 2412 520 2432 {lab=d5}
 C {lab_pin.sym} 520 2432 0 1 {name=l268 lab=d5}
 N 480 2382 460 2382 {lab=p5}
@@ -703,8 +703,8 @@ N 520 2352 520 2332 {lab=vdd}
 C {lab_pin.sym} 520 2332 0 1 {name=l270 lab=vdd}
 N 520 2382 620 2382 {lab=vdd}
 C {lab_pin.sym} 620 2382 0 1 {name=l271 lab=vdd}
-T {tap copy} 440 2444 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 940 2382 0 0 {name=ND5 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd='0.14/4' nrs='0.14/4' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {tap copy, 0.9 % sigma} 440 2444 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 940 2382 0 0 {name=ND5 W=1.55 L=8 nf=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 nrd='0.14/1.55' nrs='0.14/1.55' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 960 2352 960 2332 {lab=d5}
 C {lab_pin.sym} 960 2332 0 1 {name=l272 lab=d5}
 N 920 2382 900 2382 {lab=d5}
@@ -713,8 +713,8 @@ N 960 2412 960 2432 {lab=vss}
 C {lab_pin.sym} 960 2432 0 1 {name=l274 lab=vss}
 N 960 2382 1060 2382 {lab=vss}
 C {lab_pin.sym} 1060 2382 0 1 {name=l275 lab=vss}
-T {tap sink diode} 880 2444 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 2382 0 0 {name=NT5 W=36 L=2 nf=9 ad=5.22 as=5.8 pd=44.04 ps=48.62 nrd='0.14/36' nrs='0.14/36' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {tap sink diode, sized to its peak current} 880 2444 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 2382 0 0 {name=NT5 W=9.3 L=8 nf=6 ad=1.3485 as=1.798 pd=11.04 ps=14.72 nrd='0.14/9.3' nrs='0.14/9.3' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1400 2352 1400 2332 {lab=i5}
 C {lab_pin.sym} 1400 2332 0 1 {name=l276 lab=i5}
 N 1360 2382 1340 2382 {lab=d5}
@@ -723,11 +723,11 @@ N 1400 2412 1400 2432 {lab=vss}
 C {lab_pin.sym} 1400 2432 0 1 {name=l278 lab=vss}
 N 1400 2382 1500 2382 {lab=vss}
 C {lab_pin.sym} 1500 2382 0 1 {name=l279 lab=vss}
-T {nine units, stretches the low end} 1320 2444 0 0 0.25 0.25 {layer=8}
+T {six units, stretches the low end} 1320 2444 0 0 0.25 0.25 {layer=8}
 T {leakage replica for the tap mirrors} 1820 2262 0 0 0.5 0.5 {}
 T {An lvt copy leaks about 1.3 nA at ff 85 C with its gate at vdd, and twelve times that in a tap
 that should be off lifted the bottom of the law by 1 dB. Each sink diode gives the replica's leak back.} 1820 2296 0 0 0.3 0.3 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1940 2426 0 0 {name=LK W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1940 2426 0 0 {name=LK W=6 L=10 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd='0.14/6' nrs='0.14/6' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 1960 2456 1960 2476 {lab=lk}
 C {lab_pin.sym} 1960 2476 0 1 {name=l280 lab=lk}
 N 1920 2426 1900 2426 {lab=vdd}
@@ -736,7 +736,7 @@ N 1960 2396 1960 2376 {lab=vdd}
 C {lab_pin.sym} 1960 2376 0 1 {name=l282 lab=vdd}
 N 1960 2426 2060 2426 {lab=vdd}
 C {lab_pin.sym} 2060 2426 0 1 {name=l283 lab=vdd}
-T {off copy} 1880 2488 0 0 0.25 0.25 {layer=8}
+T {off copy, same as PC} 1880 2488 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 2380 2426 0 0 {name=LD W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd='0.14/4' nrs='0.14/4' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 2400 2396 2400 2376 {lab=lk}
 C {lab_pin.sym} 2400 2376 0 1 {name=l284 lab=lk}
