@@ -9,7 +9,7 @@ and edited as the source since then.} -400 -560 0 0 0.4 0.4 {}
 T {Five cascaded weak-inversion steering pairs on a PTAT replica, mirrored up into the tap tails} -400 -460 0 0 0.6 0.6 {}
 T {The current copies run in strong inversion, 0.25 V or more of overdrive at ss, -40 C at each copy's peak current,
 so a VT step moves a tail by 2 dVT/Vov and not by dVT/(n UT). The tails' overdrive rises to about 0.45 V at ff, 85 C,
-which leaves them only about 30 mV above VDSAT under the tap pairs there: do not lengthen them.} -400 -340 0 0 0.3 0.3 {layer=4}
+which leaves them only about 30 mV above VDSAT under the tap pairs there, so their overdrive must not rise.} -400 -700 0 0 0.3 0.3 {layer=4}
 T {Each MOS sets nrd and nrs to 0.14/W, the kit model's own default.
 The symbols' default of 0.29/W would add drain and source resistance.} -400 -400 0 0 0.3 0.3 {layer=4}
 C {iopin.sym} -360 0 0 0 {name=p1 lab=vdd}
