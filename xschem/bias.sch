@@ -58,12 +58,12 @@ C {lab_pin.sym} 1400 70 0 1 {name=l15 lab=vdd}
 N 1400 120 1500 120 {lab=vdd}
 C {lab_pin.sym} 1500 120 0 1 {name=l16 lab=vdd}
 T {mirror to nb} 1320 182 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 60 320 0 0 {name=CP W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 320 0 0 {name=CP W=28 L=28 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 60 290 60 270 {lab=pg}
 C {lab_pin.sym} 60 270 0 1 {name=l17 lab=pg}
 N 60 350 60 370 {lab=vdd}
 C {lab_pin.sym} 60 370 0 1 {name=l18 lab=vdd}
-T {dominant pole, supply tracking} 0 382 0 0 0.25 0.25 {layer=8}
+T {dominant pole, supply tracking, sized with the input pair} 0 382 0 0 0.25 0.25 {layer=8}
 T {pb diode at the unit size} 1820 0 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1940 120 0 0 {name=PU W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd='0.14/4' nrs='0.14/4' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 N 1960 150 1960 170 {lab=pb}
@@ -339,7 +339,7 @@ C {lab_pin.sym} 1960 930 0 1 {name=l119 lab=vss}
 N 1960 880 2060 880 {lab=vss}
 C {lab_pin.sym} 2060 880 0 1 {name=l120 lab=vss}
 T {tail 10 uA} 1880 942 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 2380 880 0 0 {name=N1 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=21.74 nrd='0.14/10' nrs='0.14/10' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 880 0 0 {name=N1 W=20 L=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd='0.14/20' nrs='0.14/20' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 2400 850 2400 830 {lab=dl}
 C {lab_pin.sym} 2400 830 0 1 {name=l121 lab=dl}
 N 2360 880 2340 880 {lab=nb8}
@@ -348,8 +348,8 @@ N 2400 910 2400 930 {lab=tail}
 C {lab_pin.sym} 2400 930 0 1 {name=l123 lab=tail}
 N 2400 880 2500 880 {lab=vss}
 C {lab_pin.sym} 2500 880 0 1 {name=l124 lab=vss}
-T {weak inversion pair} 2320 942 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 2820 880 0 0 {name=N2 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=21.74 nrd='0.14/10' nrs='0.14/10' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {weak inversion pair, 40 um2 against offset} 2320 942 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 2820 880 0 0 {name=N2 W=20 L=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd='0.14/20' nrs='0.14/20' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 2840 850 2840 830 {lab=pg}
 C {lab_pin.sym} 2840 830 0 1 {name=l125 lab=pg}
 N 2800 880 2780 880 {lab=na}
@@ -358,7 +358,7 @@ N 2840 910 2840 930 {lab=tail}
 C {lab_pin.sym} 2840 930 0 1 {name=l127 lab=tail}
 N 2840 880 2940 880 {lab=vss}
 C {lab_pin.sym} 2940 880 0 1 {name=l128 lab=vss}
-T {weak inversion pair} 2760 942 0 0 0.25 0.25 {layer=8}
+T {weak inversion pair, 40 um2 against offset} 2760 942 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 3260 880 0 0 {name=P1 W=16 L=1 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 nrd='0.14/16' nrs='0.14/16' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 N 3280 910 3280 930 {lab=dl}
 C {lab_pin.sym} 3280 930 0 1 {name=l129 lab=dl}
