@@ -17,8 +17,8 @@ C {iopin.sym} -360 160 0 0 {name=p5 lab=vpiv}
 C {iopin.sym} -360 200 0 0 {name=p6 lab=nb}
 C {iopin.sym} -360 240 0 0 {name=p7 lab=pb}
 C {iopin.sym} -360 280 0 0 {name=p8 lab=np}
-T {core mirrors, sixteen times the unit width over length so pg stays inside the amplifier range at ss 1.62 V -40 C} -60 0 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 120 0 0 {name=PA W=32 L=1 nf=4 ad=4.64 as=6.96 pd=34.3 ps=51.5 nrd='0.14/32' nrs='0.14/32' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {core mirrors, sixteen times the unit width over length so pg stays inside the amplifier range at ss 1.62 V -40 C, at 128 um2 each because their copy into the string sets most of vbg's spread} -60 0 0 0 0.5 0.5 {}
+C {sky130_fd_pr/pfet_01v8.sym} 60 120 0 0 {name=PA W=64 L=2 nf=8 ad=9.28 as=11.6 pd=68.64 ps=85.8 nrd='0.14/64' nrs='0.14/64' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 N 80 150 80 170 {lab=na}
 C {lab_pin.sym} 80 170 0 1 {name=l1 lab=na}
 N 40 120 20 120 {lab=pg}
@@ -27,8 +27,8 @@ N 80 90 80 70 {lab=vdd}
 C {lab_pin.sym} 80 70 0 1 {name=l3 lab=vdd}
 N 80 120 180 120 {lab=vdd}
 C {lab_pin.sym} 180 120 0 1 {name=l4 lab=vdd}
-T {low overdrive mirror} 0 182 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 500 120 0 0 {name=PB W=32 L=1 nf=4 ad=4.64 as=6.96 pd=34.3 ps=51.5 nrd='0.14/32' nrs='0.14/32' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {low overdrive mirror, 128 um2} 0 182 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 500 120 0 0 {name=PB W=64 L=2 nf=8 ad=9.28 as=11.6 pd=68.64 ps=85.8 nrd='0.14/64' nrs='0.14/64' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 N 520 150 520 170 {lab=nb8}
 C {lab_pin.sym} 520 170 0 1 {name=l5 lab=nb8}
 N 480 120 460 120 {lab=pg}
@@ -37,8 +37,8 @@ N 520 90 520 70 {lab=vdd}
 C {lab_pin.sym} 520 70 0 1 {name=l7 lab=vdd}
 N 520 120 620 120 {lab=vdd}
 C {lab_pin.sym} 620 120 0 1 {name=l8 lab=vdd}
-T {low overdrive mirror} 440 182 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 940 120 0 0 {name=PC W=32 L=1 nf=4 ad=4.64 as=6.96 pd=34.3 ps=51.5 nrd='0.14/32' nrs='0.14/32' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {low overdrive mirror, 128 um2} 440 182 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 940 120 0 0 {name=PC W=64 L=2 nf=8 ad=9.28 as=11.6 pd=68.64 ps=85.8 nrd='0.14/64' nrs='0.14/64' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 N 960 150 960 170 {lab=vbg}
 C {lab_pin.sym} 960 170 0 1 {name=l9 lab=vbg}
 N 920 120 900 120 {lab=pg}
@@ -47,8 +47,8 @@ N 960 90 960 70 {lab=vdd}
 C {lab_pin.sym} 960 70 0 1 {name=l11 lab=vdd}
 N 960 120 1060 120 {lab=vdd}
 C {lab_pin.sym} 1060 120 0 1 {name=l12 lab=vdd}
-T {mirror to string} 880 182 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 1380 120 0 0 {name=PD W=32 L=1 nf=4 ad=4.64 as=6.96 pd=34.3 ps=51.5 nrd='0.14/32' nrs='0.14/32' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {mirror to string, 128 um2} 880 182 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 120 0 0 {name=PD W=64 L=2 nf=8 ad=9.28 as=11.6 pd=68.64 ps=85.8 nrd='0.14/64' nrs='0.14/64' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 N 1400 150 1400 170 {lab=nb}
 C {lab_pin.sym} 1400 170 0 1 {name=l13 lab=nb}
 N 1360 120 1340 120 {lab=pg}
@@ -57,7 +57,7 @@ N 1400 90 1400 70 {lab=vdd}
 C {lab_pin.sym} 1400 70 0 1 {name=l15 lab=vdd}
 N 1400 120 1500 120 {lab=vdd}
 C {lab_pin.sym} 1500 120 0 1 {name=l16 lab=vdd}
-T {mirror to nb} 1320 182 0 0 0.25 0.25 {layer=8}
+T {mirror to nb, 128 um2} 1320 182 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 60 320 0 0 {name=CP W=28 L=28 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 60 290 60 270 {lab=pg}
 C {lab_pin.sym} 60 270 0 1 {name=l17 lab=pg}
