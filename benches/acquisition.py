@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from homagc.loop import BEAT_HZ, DRIFT_BOUND_DB, SETPOINT_VPP, regulated_time, unsettled  # noqa: E402
+from homagc.loop import BEAT_HZ, DRIFT_BOUND_DB, SETPOINT_VPP, regulated_time, report_settled  # noqa: E402
 from homagc.measure import amplitude_per_cycle  # noqa: E402
 from homagc.spice import SpiceError, read_wrdata  # noqa: E402
 
@@ -31,11 +31,7 @@ def main():
         ends, amplitude = amplitude_per_cycle(time, vout, BEAT_HZ)
         after = ends > event
 
-        drift, reason = unsettled(ends, amplitude, ends[-1])
-        if drift is not None:
-            print(f"drift_end_{name}_db = {drift:.3f}")
-        if reason:
-            print(f"run {name}: the end of the record {reason}")
+        if not report_settled(ends, amplitude, ends[-1], f"end_{name}", f"run {name}: the end of the record"):
             failed.append(name)
             continue
         final = amplitude[after][-1]

@@ -17,14 +17,14 @@ alter @vramp[pwl] = [ 0 $&ramp_low 1e-6 $&ramp_low 6e-6 0 ]
 alter @vrst[pwl] = [ 0 0 8e-6 0 8.002e-6 1 ]
 
 * power-up with 4 mVpp
-tran 10n 116u
+tran 10n 90u
 let vout = v(outp)-v(outn)
 let vc_wave = v(rssi)
 wrdata acquisition_ramp4.txt vout vc_wave
 
 * power-up with 224 mVpp
 alter @vamp[pwl] = [ 0 0.224 1 0.224 ]
-tran 10n 116u
+tran 10n 90u
 let vout = v(outp)-v(outn)
 let vc_wave = v(rssi)
 wrdata acquisition_ramp224.txt vout vc_wave
@@ -33,7 +33,7 @@ wrdata acquisition_ramp224.txt vout vc_wave
 alter @vramp[pwl] = [ 0 0 1 0 ]
 alter @vrst[pwl] = [ 0 0 1e-6 0 1.002e-6 1 ]
 alter @vamp[pwl] = [ 0 0 30e-6 0 30.002e-6 0.224 1 0.224 ]
-tran 10n 140u
+tran 10n 110u
 let vout = v(outp)-v(outn)
 let vc_wave = v(rssi)
 wrdata acquisition_overload.txt vout vc_wave

@@ -9,15 +9,15 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from homagc.loop import BEAT_HZ, DRIFT_BOUND_DB, unsettled  # noqa: E402
+from homagc.loop import BEAT_HZ, DRIFT_BOUND_DB, report_settled, unsettled  # noqa: E402
 from homagc.measure import amplitude_per_cycle, mean_level, settled_amplitude  # noqa: E402
 from homagc.spice import SpiceError, read_wrdata, run_deck  # noqa: E402
 from homagc.trim import NOMINAL_CODE, SETPOINT_VPP, STEP_DB, TrimError, next_code  # noqa: E402
 
-TRIM_END = 40e-6
+TRIM_END = 35e-6
 
 # level (mVpp) and the end of its segment (s); regulation.sp holds the same schedule
-LEVELS = [(4, 60e-6), (30, 100e-6), (224, 140e-6)]
+LEVELS = [(4, 40e-6), (30, 75e-6), (224, 110e-6)]
 AVERAGE = 2e-6
 
 # output offset 20 us after each level step, as well as settled
@@ -148,11 +148,7 @@ def main():
     errors = {}
     unsettled_levels = []
     for level, end in LEVELS:
-        drift, reason = unsettled(ends, amplitudes, end)
-        if drift is not None:
-            print(f"drift_{level}mvpp_db = {drift:.3f}")
-        if reason:
-            print(f"level {level} mVpp: the record {reason}")
+        if not report_settled(ends, amplitudes, end, f"{level}mvpp", f"level {level} mVpp: the record"):
             unsettled_levels.append(level)
             continue
         amplitude = settled_amplitude(time, vout, BEAT_HZ, end, AVERAGE)

@@ -19,20 +19,20 @@ save v(outp) v(outn) v(rssi) v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3)
 * its other state with no clock edge, a Newton solution rather than a circuit fault.
 option temp=27 reltol=1e-4
 alter vsupply dc=1.8
-tran 10n 40u
+tran 10n 35u
 let vout = v(outp)-v(outn)
 wrdata trim_wave0.txt vout
 shell sh trim.sh 0
 source code.cmd
 if trim_again
-  tran 10n 40u
+  tran 10n 35u
   let vout = v(outp)-v(outn)
   wrdata trim_wave1.txt vout
   shell sh trim.sh 1
   source code.cmd
 end
 if trim_again
-  tran 10n 40u
+  tran 10n 35u
   let vout = v(outp)-v(outn)
   wrdata trim_wave2.txt vout
   shell sh trim.sh 2
@@ -43,25 +43,25 @@ end
 * option has no effect inside a sourced script, so corner.cmd only sets the variable.
 source corner.cmd
 option temp=$corner_temp reltol=1e-4
-alter @vamp[pwl] = [ 0 4m 60u 4m 60.002u 30m 100u 30m 100.002u 224m ]
-tran 10n 140u
+alter @vamp[pwl] = [ 0 4m 40u 4m 40.002u 30m 75u 30m 75.002u 224m ]
+tran 10n 110u
 let vout = v(outp)-v(outn)
 let vc_wave = v(rssi)
 wrdata levels_wave.txt vout vc_wave
-meas tran sel0 find v(xdut.sel0) at=139u
-meas tran sel1 find v(xdut.sel1) at=139u
-meas tran sel2 find v(xdut.sel2) at=139u
-meas tran sel3 find v(xdut.sel3) at=139u
-meas tran sel4 find v(xdut.sel4) at=139u
-meas tran sel5 find v(xdut.sel5) at=139u
-meas tran sel6 find v(xdut.sel6) at=139u
-meas tran sel7 find v(xdut.sel7) at=139u
-meas tran sel8 find v(xdut.sel8) at=139u
-meas tran sel9 find v(xdut.sel9) at=139u
-meas tran sel10 find v(xdut.sel10) at=139u
-meas tran sel11 find v(xdut.sel11) at=139u
-meas tran sel12 find v(xdut.sel12) at=139u
-meas tran sel13 find v(xdut.sel13) at=139u
-meas tran sel14 find v(xdut.sel14) at=139u
-meas tran sel15 find v(xdut.sel15) at=139u
+meas tran sel0 find v(xdut.sel0) at=109u
+meas tran sel1 find v(xdut.sel1) at=109u
+meas tran sel2 find v(xdut.sel2) at=109u
+meas tran sel3 find v(xdut.sel3) at=109u
+meas tran sel4 find v(xdut.sel4) at=109u
+meas tran sel5 find v(xdut.sel5) at=109u
+meas tran sel6 find v(xdut.sel6) at=109u
+meas tran sel7 find v(xdut.sel7) at=109u
+meas tran sel8 find v(xdut.sel8) at=109u
+meas tran sel9 find v(xdut.sel9) at=109u
+meas tran sel10 find v(xdut.sel10) at=109u
+meas tran sel11 find v(xdut.sel11) at=109u
+meas tran sel12 find v(xdut.sel12) at=109u
+meas tran sel13 find v(xdut.sel13) at=109u
+meas tran sel14 find v(xdut.sel14) at=109u
+meas tran sel15 find v(xdut.sel15) at=109u
 .endc

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from homagc.loop import BEAT_HZ, DRIFT_BOUND_DB, regulated_time, settling_steps, unsettled  # noqa: E402
+from homagc.loop import BEAT_HZ, DRIFT_BOUND_DB, regulated_time, report_settled, settling_steps  # noqa: E402
 from homagc.measure import amplitude_per_cycle  # noqa: E402
 from homagc.spice import SpiceError, read_wrdata  # noqa: E402
 
@@ -26,11 +26,8 @@ def main():
         window = (ends > start) & (ends <= end)
 
         # the level before the step must have settled, or the time means little
-        drift, reason = unsettled(ends, amplitude, start)
-        if drift is not None:
-            print(f"drift_before_{name}_db = {drift:.3f}")
-        if reason:
-            print(f"step {before * 1e3:g} to {after * 1e3:g} mVpp: the level before it {reason}")
+        if not report_settled(ends, amplitude, start, f"before_{name}",
+                              f"step {before * 1e3:g} to {after * 1e3:g} mVpp: the level before it"):
             failed.append(name)
             continue
         final = amplitude[window][-1]

@@ -127,17 +127,23 @@ The production trim is ``homagc/trim.py``:
 2. Measure the regulated amplitude A at the output.
 3. Set code = clamp(round(8 + 20 log10(250 mVpp / A) / 0.25), 0, 15).
 4. Drive the code on trim0..trim3, hold trim_load high across one rising edge of clk, and lower it.
-   The register keeps the code until rst_n is asserted, and the code is held at every corner.
+5. Unless the code is 8, measure the amplitude again. While it is more than half a step
+   (0.125 dB) from 250 mVpp, step the code by one toward it, load it and measure again, at most
+   twice in all, and never past code 0 or 15. The register keeps the last code until rst_n is
+   asserted, and the code is held at every corner.
 
-The regulation bench runs exactly this inside one ngspice session, loading the code through
+Step 5 is there because the step per code differs from 0.25 dB by up to a fifth on a part: one
+mismatch sample moved 0.30 dB per code, and a trim from one reading left it 0.39 dB off.
+
+The regulation bench runs exactly this inside one ngspice session, loading each code through
 trim_load and clk with real edges, then runs 4, 30 and 224 mVpp at the corner's temperature and
-supply. The result after trim is within +0.02 to +0.05 dB at tt and ss_cold and -0.03 to -0.02 dB
-at ff_hot, and within -0.03 to +0.39 dB on the eight mismatch samples. The worst sample needed
-code 14, and on it the regulated output moves by about 0.30 dB per code above code 8 instead of
-0.25 dB, which a trim from one measured amplitude cannot see. The output offset after trim is
-within -13.7 to +10.7 mV on the same samples, settled and 20 us after each level step. The model carries the full
-sweep from 4 to 224 mVpp in 1 dB steps, trimmed on its own amplitude at 30 mVpp, and stays flat
-across it.
+supply. Each reading, in the trim and at each level, is taken only once the loop has settled
+(less than 0.086 dB of drift over the 6.9 us before it). The result after trim is within +0.00
+to +0.06 dB at the three corners and within -0.13 to +0.13 dB on the eight mismatch samples, of
+which six needed a second reading (schematic, vga_core and setpoint extracted, sign-off run of
+signoff/homagc.toml). The output offset after trim is within -13.6 to +9.7 mV on the same
+samples, settled and 20 us after each level step. The model carries the full sweep from 4 to
+224 mVpp in 1 dB steps, trimmed on its own amplitude at 30 mVpp, and stays flat across it.
 
 .. image:: regulation.png
 
@@ -182,8 +188,10 @@ The plot shows the step from 30 to 60 mVpp.
 Start-up and acquisition
 ------------------------
 
-The bandgap and the PTAT unit are within 5 % of their final values by the time the supply has
-finished its ramp, for ramps of 1 and 20 us, at every corner (startup bench). After power-up with
+Inside the macro, with every block as its load, the bandgap and the PTAT unit are within their
+ranges and within 5 % of their final values no later than 0.27 us after the supply reaches its
+value, for ramps of 1 and 20 us, at every corner (startup bench, schematic). vbg settles at 0.899
+to 0.903 V and the PTAT unit within +3.2 to +4.6 % of its law over the corners. After power-up with
 4 or 224 mVpp already present, the loop reaches 250 mVpp within 0.5 dB in 15 to 46 us, and 224
 mVpp arriving while vc sits at its top limit after a pause is acquired in the same time (acquisition
 bench, all three runs at every corner). None of the loops latches, and the final error is within
@@ -211,8 +219,9 @@ Layout
 
 Two blocks are drawn in Magic by Tcl scripts, and every whole-circuit run simulates them from
 their extracted layout (capacitance only). The ladder and the six tap pairs (``vga_core``,
-``layout/vga_core.tcl``, 5422 um2) have the tap pairs in common-centroid ABBA rows and the ladder
-in unit resistors with dummies. The extracted core gives 43.167 dB from the input to tap 5
+``layout/vga_core.tcl``, 9964 um2) have the tap pairs in common-centroid ABBA rows and the ladder
+in one column of 1.47 kohm units on 5.73 um poly (about 0.2 % sigma each) with a dummy at each
+end. The extracted core gives 43.167 dB from the input to tap 5
 against 43.17 dB by design. The set-point (``setpoint``, ``layout/setpoint.tcl``, 9996 um2) has
 its fifteen 0.25 dB segments side by side with a dummy at each end, each tap dropping straight
 onto its switch, and its buffer beside the string. The extracted string steps by 0.248 to
@@ -227,8 +236,10 @@ match against its schematic, and its row on the extracted block.
 Known limits
 ------------
 
-The noise stretch of 15 nV/rtHz is missed (17.1 to 19.5 nV/rtHz). One mismatch sample ends
-0.39 dB off after trim, for the reason given under regulation. The off tap pairs couple the
+The noise stretch of 15 nV/rtHz is missed. On the eight mismatch samples the gain law's error
+against its line is -1.90 to +1.09 dB, against +-1 dB (a row of our own, pending), because the
+pivot follows the bandgap's untrimmed spread of about 20 mV sigma; the loop takes it up in vc, so
+the RSSI reading moves with it. The off tap pairs couple the
 input into the summing node, which lifts the gain at the window bottom by 0.6 to 1.0 dB at 2 MHz.
 The model works on the signal's envelope. It leaves out the ripple at twice the beat frequency,
 the output offset and the servo, and the static mismatch, which the transistor rows carry.

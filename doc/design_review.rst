@@ -8,12 +8,12 @@ in ``signoff/pending``.
 ====  ========  =========================================================  =============================================  =================================================================
 Item  Severity  Failing case                                               Fix                                            Covered by
 ====  ========  =========================================================  =============================================  =================================================================
-R1    serious   parabolic gate string clips at vss at 1.62 V               five tanh steering pairs on threshold strings  vga_gain at every corner: monotonic law, 41.6 dB at tt
+R1    serious   parabolic gate string clips at vss at 1.62 V               five tanh steering pairs on threshold strings  vga_gain at every corner: monotonic law, span in the datasheet's table
 R2    serious   gain law moves with temperature against a fixed window     width and spacing both I*R of one current      vga_gain at every corner and at the crossings (see R14, R22)
 R3    serious   PTAT set-point drifts -2.2 and +1.5 dB                     set-point from the bandgap by poly ratios      regulation at every corner; startup prints vbg
 R4    serious   AC-coupled input needs 2 ms to start                       DC-coupled input, vcm brought out              startup (fast and slow ramps), loop
 R5    serious   DC offset amplified by 39 dB saturates the output          offset servo in vga_amp                        loop offset_mv; regulation offset per level; stability servo loop
-R6    minor     detector ripple 0.15 dB peak-to-peak gain modulation       second pole at or below 1 MHz                  loop gain_mod_db: 0.010 dB at tt
+R6    minor     detector ripple 0.15 dB peak-to-peak gain modulation       second pole at or below 1 MHz                  loop gain_mod_db, vc ripple times 42 dB/V
 R7    minor     3.5 % bandwidth margin at ss_cold                          each pole at 31 MHz or more at typical         vga_ac at every corner with the core extracted
 R8    minor     window top 1 dB below tap 0                                tap 0 at +39 dB                                vga_gain prints the window ends; regulation at 4 mVpp
 R9    minor     local slope swings 0.2 to 1.5 times its mean               pole rule sized for 105 kHz                    settling at every corner; vga_gain prints the local slopes; model prints f_u and phase margin at every level
@@ -35,6 +35,45 @@ R24   serious   regulation budget summed to 0.525 dB                       drift
 R25   minor     copied operating points contradict shared-nothing benches  block benches instantiate their drivers        stability
 R26   minor     bandwidth reference gain inside the servo's high-pass      reference gain in mid-band                     vga_ac takes its reference at 1 MHz
 ====  ========  =========================================================  =============================================  =================================================================
+
+Review of the signed-off macro
+------------------------------
+
+The findings R27 to R49 came from runs of the signed-off macro under conditions that no bench
+used, and from reading its netlists and benches. Those marked open have no run yet; each is in
+``signoff/pending`` with its failing case.
+
+=====  ========  =======================================================  ==========================================================  ============================================================
+Item   Severity  Failing case                                             Fix                                                         Covered by
+=====  ========  =======================================================  ==========================================================  ============================================================
+R27    serious   gain law -2.85/+1.37 dB on the samples, slope 5.4 dB/V   strong-inversion tail copies, 16 um2 steering pairs,        vga_gain on 8 samples: gain_error_mismatch (pending, bias
+                                                                          ladder on 5.73 um poly, bandgap mirrors at 128 um2          spread), slope_in_use and slope_in_use_mismatch
+R28    serious   margin folded into one turn, last crossing only          phase anchored at each loop's low-frequency value, worst    tests/test_loopgain.py (-400 deg reads -220, earlier
+                                                                          over every crossing, a half-turn climb fails                crossing wins); stability; model
+R29    serious   start-up bench reads 0 us for a dead bandgap             whole macro on two ramps, vbg and np against ranges         startup: bias_startup, bandgap_voltage, ptat_unit; fault
+                                                                                                                                      bias_startup_kick_on_pb
+R30    serious   unsettled records judged as settled                      drift over 6.9 us before each judged point, bound 0.086 dB  loop, regulation (trim readings too), settling, acquisition
+R31    serious   model residuals unbounded, model linear                  open                                                        open: model is still linear with unbounded vc
+R32    serious   +1.86 dB at 224 mVpp and 10 MHz                          open                                                        open: no beat-band run
+R33    serious   driver 100 mV off vcm loses 4 mVpp                       open                                                        open: no common-mode run
+R34    serious   vc runs to the supply rail                               open                                                        open: no clamp
+R35    serious   open-loop trim ends 0.39 dB off                          closed trim, larger bandgap pair and core mirrors           tests/test_trim.py; regulation and regulation_mismatch
+R36    minor     detector tails in triode at ss_cold                      open                                                        open: detector does not print the tails' VDS yet
+R37    minor     beat band not stated                                     open                                                        open: no beat-band run
+R38    minor     stale figures, model.py imports a bench                  figures name their run, gain_range is top minus bottom,     this table; vga_gain range_db; homagc/breaks.py
+                                                                          loop breaks in homagc/breaks.py
+R39    minor     leaf schematics are grids of labels                      open                                                        open: sheets not redrawn yet
+R40    serious   AC coupling adds +0.60 dB at 0.5 MHz                     open                                                        open: no beat-band run
+R41    serious   window top below 37 dB at 10 MHz at ss_cold              open                                                        open: no beat-band run
+R42    serious   tap stack does not fit with the common-mode range        open                                                        open: no common-mode run
+R43    serious   acquisition from the bottom clamp never run              open                                                        open: no clamp
+R44    minor     ripple filter, droop, trim in hold, steering offset      steering pairs at 16 um2 (0.07 dB at 27 C); rest open       vga_gain on the samples; the rest open
+R45    serious   CI CPU time past 200 minutes with the new runs           CPU time per bench printed by .ci/run                       .ci/run (scripts/cpu_time.py)
+R46    serious   ADC kickback read by the detector                        open                                                        open: no sampled bench
+R47    minor     repeated time stamps stop a bench                        one reader merges equal stamps, fails on backward time      tests/test_spice.py; every whole-loop bench
+R48    serious   what follows the detector's tap is outside the loop      open                                                        open: no sampled bench
+R49    serious   class-A drive of the ADC network                         open                                                        open: no sampled bench
+=====  ========  =======================================================  ==========================================================  ============================================================
 
 Cases of the second reading
 ---------------------------

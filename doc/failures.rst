@@ -315,11 +315,14 @@ Trim register flop flipping in one mismatch sample
   fault. The regulation deck runs at reltol 1e-4, and the whole-loop decks print every 10 ns
   instead of 5 ns, which keeps the run times (the loop's figure moves by 0.002 dB).
 
-Phase margin of 436 degrees
+Phase margin of 436 degrees, then folded into one turn
   At the ff 1.62 V 85 C crossing the stability bench gave the integrator's loop 436.47 degrees,
   because the phase, unwrapped from 0.1 Hz where the loop has about 100 dB of gain, picked up a
-  whole turn in the lowest decades. The margin is now taken modulo 360 degrees, which reads
-  76.47 degrees there.
+  whole turn in the lowest decades. The margin was then taken modulo 360 degrees, which read
+  76.47 degrees there but would also read a crossover at -400 degrees as +140, and only the last
+  crossing was read. The phase is now unwrapped from the lowest frequency and anchored at the
+  phase that each loop has there (0, or +90 for the integrator held by its DC servo), every
+  crossing counts, and a phase that climbs half a turn above its anchor fails the bench.
 
 Drain-resistance default of the kit's xschem symbols
   The kit's xschem MOS symbols set nrd and nrs to 0.29/W, where the hand-written netlists left the
@@ -377,3 +380,70 @@ Model bench crashing on its planted fault
   fault check counted a crash instead of a missed phase margin. The settling of the model is a
   printed figure that no row judges; a step that does not settle is now printed with its reason,
   and the phase margin rows catch the fault.
+
+Tap tails copied through weak-inversion mirrors
+  On the eight mismatch samples at tt the gain law's error against its line was -2.85 to +1.37 dB
+  and one sample's smallest local slope was 5.4 dB/V. Each tap tail passed through PMOS and NMOS
+  mirrors in weak inversion, about 5 % per copy. Every copy in vga_interp is now in strong
+  inversion with at least 0.25 V of overdrive at ss_cold, each tap's sink diode sized to that
+  tap's own peak current, and the steering pairs are 16 um2 per device. The tap currents now
+  spread 1.7 to 2.4 % over the samples (3.3 to 6.8 % before), but the law's error on the samples
+  stayed at -2.93 to +1.51 dB (first attempt, signoff sim vga_gain --samples 8, schematic with the
+  core extracted). Runs with mismatch in one block at a time put most of it in bias: on sample 2
+  vpiv sits 60 mV low with vbg, which moves the law about 2.5 dB against the fixed window.
+
+Bandgap spread moves the gain law
+  vbg spread about 33 mV sigma over the samples, mostly from the core mirrors' copy into the
+  output string at low overdrive (W=32 L=1). The error amplifier's input pair at four times the
+  area gave 30.6 mV, not enough. The core mirrors at four times the area (W=64 L=2) give about
+  20 mV, and the law's error on the samples -1.90 to +1.09 dB (second attempt). The row stays in
+  signoff/pending. Closing it needs a pivot that matches far better than the bandgap, or vbg's
+  single narrow ΔVBE resistor and the pnp pair sized for matching as well.
+
+Tail headroom at ff_hot
+  With the tap copies raised to 0.28 to 0.33 V of overdrive at ss_cold, the tails went into
+  triode at tt and ff_hot, because a PTAT current's overdrive grows about 1.75 times from -40 C to
+  85 C while the node under the tap pair rises about 0.1 V. The copies are sized for 0.25 to
+  0.26 V at ss_cold, which leaves about 30 mV at ff_hot.
+
+Middle-tap copies below the overdrive floor
+  Taps 1 to 4 peak at only 67 to 80 % of the replica current, so copies sized for the full current
+  ran at 0.21 to 0.25 V at ss_cold. Each tap's sink diode is sized to that tap's own peak.
+
+0.1 dB per tap not reached in the copy chain
+  The worst tap's path holds up to five 1:1 PMOS copies at about 2 uA, and at a fixed current the
+  strong-inversion mismatch falls only with L while the mirror pole falls as 1/L^2. 1.16 % per tap
+  would put the mirror poles near 1 MHz or need about three times the chain current. The replica
+  runs at 0.3 of the PTAT unit and the PMOS copies at L=10, with poles at 2 to 4 MHz.
+
+Metal3 area at the ladder's via stacks
+  The redrawn core failed DRC on metal3 minimum area at the via stacks of the ladder's near
+  heads, whose metal3 alone is under 0.24 um2. Each stack has a 0.4 by 0.8 um metal3 pad.
+
+Phase margin of the bandgap with a larger input pair
+  At W=20 L=2 the input pair's capacitance on na and nb8 cut the bandgap loop's margin at ss_cold
+  from 68.0 to 48.2 degrees, since the loop gain is the difference of the paths through both
+  inputs. The dominant-pole capacitor went to 28 by 28 um, and with the core mirrors at W=64 L=2
+  the loop has 70 to 81 degrees over the corners.
+
+Start-up bench that could not fail
+  The start-up bench timed a 5 % band around whatever vbg reached at 59 us, with single devices
+  standing in for the loads, so a core stuck at zero current read 0 us. It now runs the whole
+  macro through two supply ramps and times each block into its row's range and 5 % of a settled
+  final value; a block that never gets there reads the whole span after the ramp.
+
+Records judged before they settled
+  The loop, the trim reading, the level before each settling step and the end of each
+  acquisition run were read with no check that they had settled. Each now fails when its
+  per-period amplitude drifts more than 0.086 dB over the 6.9 us before the point judged, the
+  drift that the slowest allowed loop (f_u of 23 kHz) shows 0.05 dB from its final value.
+
+Repeated time stamps in a record
+  A regulation run on a mismatch sample at ss_cold stopped on "time must rise strictly": wrdata
+  prints six digits, and 29 of 22,598 points repeated the time before them near the level steps.
+  The shared reader merges points with equal printed times and fails on time that runs backwards.
+
+Open-loop trim
+  One sample needed code 14 and moved 0.30 dB per code, so the trim from one reading left it
+  0.39 dB off. The trim now measures again with its code loaded and steps one code while the
+  error exceeds half a step, at most twice.

@@ -26,6 +26,20 @@ def unsettled(ends, amplitude, end):
                        f"{end * 1e6:.1f} us, more than {DRIFT_BOUND_DB:.3f} dB: not settled")
     return drift, None
 
+
+def report_settled(ends, amplitude, end, label, context):
+    """Print drift_LABEL_db and, when the record has not settled, the context and the reason.
+
+    Returns whether the record has settled before end.
+    """
+    drift, reason = unsettled(ends, amplitude, end)
+    if drift is not None:
+        print(f"drift_{label}_db = {drift:.3f}")
+    if reason:
+        print(f"{context} {reason}")
+        return False
+    return True
+
 # the function row's untrimmed bound; a record that ends outside it has not regulated
 REGULATED_DB = 1.5
 

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from homagc.loop import DRIFT_BOUND_DB, LOOP_TAU, unsettled
+from homagc.loop import DRIFT_BOUND_DB, LOOP_TAU, report_settled, unsettled
 
 
 def test_bound_follows_the_slowest_time_constant():
@@ -37,3 +37,10 @@ def test_a_record_0p1_db_from_its_end_is_not():
 def test_a_span_outside_the_record_gives_a_reason():
     drift, reason = unsettled(*settling_record(0.0), 3e-6)
     assert drift is None and reason
+
+
+def test_report_settled_prints_the_drift_and_the_reason(capsys):
+    assert report_settled(*settling_record(0.045), 40e-6, "30mvpp", "level 30 mVpp:")
+    assert capsys.readouterr().out.startswith("drift_30mvpp_db = 0.07")
+    assert not report_settled(*settling_record(0.1), 40e-6, "30mvpp", "level 30 mVpp:")
+    assert "level 30 mVpp: drifts" in capsys.readouterr().out

@@ -20,7 +20,11 @@ Every block is transistors and kit resistors and capacitors, and the ladder and 
 row of the specification is met at tt, ss_cold and ff_hot and, where it has samples, on the
 eight mismatch samples. That holds for the rows judged on transistors and for the three rows of
 the Verilog-A loop model (phase margin across the gain range, the full regulation sweep, and the
-model's agreement with the transistors). The noise stretch of 15 nV/rtHz is missed. `doc/datasheet.rst` is the datasheet.
+model's agreement with the transistors). One row of our own is not met: the gain law's error on
+the mismatch samples (gain_error_mismatch, -1.90 to +1.09 dB against +-1 dB), because the pivot
+follows the bandgap's untrimmed spread; it is listed in `signoff/pending`, so
+`signoff run signoff/homagc.toml` ends in SIGNOFF OPEN, not SIGNOFF PASS. The noise stretch of
+15 nV/rtHz is missed. `doc/datasheet.rst` is the datasheet.
 
 The eight analog leaf cells are xschem schematics in `xschem/` (a symbol and a schematic each,
 with the reason for each size beside the device), netlisted by `make xschem` into
@@ -33,14 +37,14 @@ kit's SPICE of its cells has no junction areas).
 
 | Block | What it is |
 |---|---|
-| vga_core | golden-ratio ladder (1.05 kohm units, last section R-0.5R with its centre at vcm) and six NMOS tap pairs in weak inversion, drawn common-centroid (5422 um2) |
-| vga_interp | five weak-inversion steering pairs in a cascade on a PTAT replica current, thresholds on PTAT-fed poly strings, tap tails mirrored up (Ie 24 uA PTAT), leakage return |
+| vga_core | golden-ratio ladder (1.47 kohm units on 5.73 um high_po poly, about 0.2 % sigma each, in one column with a dummy at each end; last section R-0.5R with its centre at vcm) and six NMOS tap pairs in weak inversion, drawn common-centroid (9964 um2) |
+| vga_interp | five weak-inversion steering pairs (16 um2 per device) in a cascade on a PTAT replica current, thresholds on PTAT-fed poly strings, tap tails copied up in strong inversion (0.25 V or more of overdrive at ss_cold, Ie 24 uA PTAT), leakage return |
 | vga_ctrl | vc to vcp/vcn about the pivot through poly and a translinear cell with a PTAT over flat current gain, common-mode loop on vcp/vcn |
 | vga_amp | cascoded 48 kohm tap loads (tap-stage gain 12), two resistor-ratio stages on PTAT tails, split-load common-mode loop, offset servo (70 to 120 kHz corner) on stacked sense tails |
 | det | AC coupling, min-follower full-wave rectifier and its replica on the set-point, two filter poles, sized for matching |
 | setpoint | buffered bandgap voltage into a 16-tap poly string, 0.25 dB per tap, drawn in Magic (9996 um2) |
 | integ | folded-cascode op-amp integrator (100 dB at the detector's common mode) with a series zero |
-| bias | Banba bandgap on the kit pnp (0.90 V), poly-referenced 10 uA mirrors, PTAT unit from a second pnp core, vcm amplifier with a nulled Miller zero, pivot |
+| bias | Banba bandgap on the kit pnp (0.90 V, core mirrors of 128 um2, input pair of 40 um2), poly-referenced 10 uA mirrors, PTAT unit from a second pnp core, vcm amplifier with a nulled Miller zero, pivot |
 | trim_logic | trim register behind a clock gate, one-hot decoder to the set-point switches |
 
 ## Results
@@ -55,24 +59,29 @@ the agreement bench come from the Verilog-A model.
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function_tt, regulated output (30 mVpp, code 8) | +-1 dB | +0.02 dB | | | met |
-| function | +-1.5 dB | +0.02 dB | +0.04 dB | -0.01 dB | met |
-| supply_current | 1.2 mA | 0.579 mA | | | met |
-| gain_range | 40 dB | 42.83 dB | 43.73 dB | 42.16 dB | met |
-| gain_error | +-1 dB | -0.59/+0.60 dB | -0.72/+0.67 dB | -0.57/+0.60 dB | met |
-| noise, core extracted | 25 nV/rtHz | 18.4 | 17.1 | 19.5 | met (stretch 15 missed) |
-| bandwidth, core extracted | 10 MHz | 22.1 MHz | 20.3 MHz | 24.7 MHz | met |
-| regulation, 4/30/224 mVpp after trim | +-0.5 dB | +0.02 to +0.03 dB | +0.04 to +0.05 dB | -0.03 to -0.02 dB | met |
-| regulation_mismatch, 8 samples at tt | +-0.5 dB | -0.03 to +0.39 dB | | | met |
-| output_offset (own row), 8 samples at tt | +-20 mV | -13.7 to +10.7 mV | | | met |
-| settling, 6 dB steps at 4, 30 and 112 mVpp | 20 us | 4.5 to 11 us | 5.0 to 12 us | 4.0 to 9.5 us | met |
-| acquisition_error (own row) | +-1.5 dB | +0.03 to +0.05 dB | +0.04 to +0.06 dB | -0.03 to -0.01 dB | met |
-| acquisition_time (own row) | 100 us | 18.5 to 39.5 us | 15.5 to 46 us | 27 to 36.5 us | met |
-| amplifier_stability | 45 deg | 71.8 deg (buffer) | 68.0 deg (bandgap) | 66.3 deg (buffer) | met |
-| integrator_dc_gain (own row) | 72 dB | 107.4 dB | 101.0 dB | 102.9 dB | met |
-| bias_startup | 10 us | 0 us | 0 us | 0 us | met |
-| phase_margin, model | 60 deg | 82.3 deg | 82.2 deg | 82.6 deg | met |
-| model_regulation, 4 to 224 mVpp in 1 dB steps | +-0.5 dB | +0.03 dB | +0.06 dB | -0.05 dB | met |
-| model_agreement, settled vc at 4/30/224 mVpp | +-1 dB | -0.10 to +0.27 dB | -0.11 to +0.30 dB | -0.16 to -0.01 dB | met |
+| function | +-1.5 dB | +0.02 dB | +0.00 dB | +0.01 dB | met |
+| supply_current | 1.2 mA | 0.586 mA | | | met |
+| gain_range, window top minus bottom | 40 dB | 42.91 dB | 43.05 dB | 42.79 dB | met |
+| gain_error | +-1 dB | -0.62/+0.64 dB | -0.67/+0.61 dB | -0.63/+0.72 dB | met |
+| gain_error_mismatch (own row), 8 samples at tt | +-1 dB | -1.90/+1.09 dB | | | missed, pending |
+| slope_in_use (own row), 4 to 224 mVpp | 20 dB/V | 30.9 dB/V | 32.9 dB/V | 30.7 dB/V | met |
+| slope_in_use_mismatch (own row), 8 samples at tt | 20 dB/V | 28.3 to 33.2 dB/V | | | met |
+| noise, core extracted | 25 nV/rtHz | 18.3 | 16.5 | 19.7 | met (stretch 15 missed) |
+| bandwidth, core extracted | 10 MHz | 22.2 MHz | 20.4 MHz | 24.8 MHz | met |
+| regulation, 4/30/224 mVpp after the closed trim | +-0.5 dB | +0.04 to +0.06 dB | +0.05 dB | +0.00 to +0.02 dB | met |
+| regulation_mismatch, 8 samples at tt | +-0.5 dB | -0.13 to +0.13 dB | | | met |
+| output_offset (own row), 8 samples at tt | +-20 mV | -13.6 to +9.7 mV | | | met |
+| settling, 6 dB steps at 4, 30 and 112 mVpp | 20 us | 4.0 to 11 us | 4.5 to 11.5 us | 3.5 to 10 us | met |
+| acquisition_error (own row) | +-1.5 dB | +0.05 to +0.07 dB | +0.04 to +0.07 dB | +0.01 to +0.02 dB | met |
+| acquisition_time (own row) | 100 us | 18.5 to 38.5 us | 16.5 to 44 us | 26 to 37.5 us | met |
+| amplifier_stability | 45 deg | 72.1 deg (buffer) | 70.3 deg (bandgap) | 66.5 deg (buffer) | met |
+| integrator_dc_gain (own row) | 72 dB | 107.4 dB | 101.0 dB | 103.0 dB | met |
+| bias_startup, whole macro on two ramps | 10 us | 0.05 us | 0.27 us | 0 us | met |
+| bandgap_voltage (own row) | 0.869 to 0.934 V | 0.903 V | 0.899 V | 0.903 V | met |
+| ptat_unit (own row), np against VT ln 8 over its poly | +-10 % | +3.7 % | +4.6 % | +3.2 % | met |
+| phase_margin, model | 60 deg | 82.2 deg | 82.2 deg | 82.9 deg | met |
+| model_regulation, 4 to 224 mVpp in 1 dB steps | +-0.5 dB | +0.04 dB | +0.07 dB | -0.02 dB | met |
+| model_agreement, settled vc at 4/30/224 mVpp | +-1 dB | -0.10 to +0.22 dB | -0.11 to +0.27 dB | -0.14 to +0.06 dB | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | met (Icarus, RTL) |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 36.2 ns, 0.095 ns | | | met (stock flow, ss_100C_1v60 and ff_n40C_1v95) |
 
@@ -82,24 +91,41 @@ deck and Magic's full rules, an LVS match, the ladder's attenuation to tap 5 (43
 corner against 43.17 +-0.1 dB) and the set-point's step between neighbouring codes (0.248 to
 0.264 dB against 0.2 to 0.3 dB), both on the extracted layout.
 
-The benches print more than the rows judge. vga_gain gives the gain at the window ends (39.42 and
--2.85 dB at tt, top at least 38.66 dB and bottom at most -2.56 dB at every corner) and the local
-slope. vga_ac gives the noise contributors at maximum gain (at tt: tap pair 17.4, tap load 3.6,
-ladder and source 2.1, vga_amp 4.2 nV/rtHz) and the servo's corner. The regulation bench gives
-the trim code, the settled vc at each level as the RSSI reading (about -23 mV/dB), the set-point's
-drift from 27 C and the spread between levels. The model bench gives its fitted parameters, the
-loop's f_u at every level (40 to 80 kHz over the corners, above the 23 kHz that a 20 us settling
-needs) and the model's own settling after the settling bench's steps (4.4 to 9.7 us). The
-stability bench gives each loop's phase margin and crossover at vc of 0.4, 0.85 and 1.3 V.
-`doc/crossings.rst` has the shortest benches at the crossings of the ranges, and `doc/failures.rst`
-every failure found on the way, with its cause and fix.
+The benches print more than the rows judge. vga_gain gives the measured span (window top minus
+bottom, the gain_range figure), the gain at the window ends (39.6 and -3.2 dB at tt; on the eight
+samples the top is 37.3 to 40.8 dB and the bottom -4.1 to -2.0 dB), the fitted line's span and
+the local slopes, the smallest over the gains that 4 to 224 mVpp use judged by slope_in_use.
+That row's 20 dB/V comes from f_u = (ln10/20) S D / (2 pi Rint Cint): at ss_cold, the corner
+with the smallest D/(Rint Cint) in the model's fits, f_u is about 1.25 kHz per dB/V, so the 23 kHz
+that a 20 us settling needs asks for 18.5 dB/V. vga_ac gives the noise contributors at maximum
+gain and the servo's corner. The regulation bench gives each trim measurement (code, error and
+drift), the final code, the settled vc at each level as the RSSI reading (about -23 mV/dB), the
+set-point's drift from 27 C and the spread between levels. The model bench gives its fitted
+parameters, the loop's f_u at every level (above the 23 kHz that a 20 us settling needs) and the
+model's own settling after the settling bench's steps. The stability bench gives each loop's
+phase margin and crossover at vc of 0.4, 0.85 and 1.3 V. The start-up bench gives np in uA and
+the time of each ramp. `doc/crossings.rst` has the shortest benches at the crossings of the
+ranges, and `doc/failures.rst` every failure found on the way, with its cause and fix.
 
-Some margins are thin or some plan targets are not reached, though no row misses. The noise
-stretch of 15 nV/rtHz is missed (17.1 to 19.5 nV/rtHz). One mismatch sample ends 0.39 dB off
-after trim, because on that sample the regulated output moves by about 0.30 dB per code above
-code 8 instead of 0.25 dB, which a trim from one measured amplitude cannot see. pb runs about 10 %
-low at ss_cold, where its regular-threshold diode needs 1.43 V. The off tap pairs couple the
-input into the summing node, which lifts the gain at the window bottom by 0.6 to 1.0 dB at 2 MHz.
+Every whole-loop record is judged only once it has settled. The loop, each trim reading, each
+regulation level, the level before each settling step and the end of each acquisition run fail
+their bench when the per-period amplitude drifts more than 0.086 dB over the 6.9 us before the
+point judged, and the drift is printed beside the figure. 6.9 us is the time constant of the
+slowest loop that the settling row allows (f_u of 23 kHz), and a record still settling with it
+shows that drift 0.05 dB from its final value. Phase margins are read from the loop gain's phase
+unwrapped from the sweep's lowest frequency, anchored at the phase that each loop has there, and
+the worst of every crossing counts. The production trim is closed: it loads the code from the
+code-8 reading, measures again and steps one code while the error exceeds half a step, at most
+twice.
+
+Some margins are thin or some plan targets are not reached. The gain law on the mismatch samples
+misses its own row (above): vga_interp's tap currents now spread 1.7 to 2.4 % over the samples
+(3.3 to 6.8 % with the former weak-inversion copies), short of the 0.1 dB (1.16 %) per tap of the
+plan, and the pivot follows vbg, whose untrimmed spread is about 20 mV sigma. The noise stretch
+of 15 nV/rtHz is missed (16.5 to 19.7 nV/rtHz). pb runs about 10 % low at ss_cold, where its
+regular-threshold diode needs 1.43 V. The tap tails keep about 30 mV of drain headroom at
+ff_hot. The off tap pairs couple the input into the summing node, which lifts the gain at the
+window bottom by 0.6 to 1.0 dB at 2 MHz.
 
 ![Whole loop at tt](doc/loop_tt.png)
 
@@ -111,9 +137,10 @@ set-point, made by `make layout-png`:
 ![Drawn setpoint](doc/setpoint_layout.png)
 
 Planted faults check that the sign-off catches a designer's slip. In the circuits: the detector's
-replica tail drawn at the unit size (caught by the function row), and its first filter capacitor
+replica tail drawn at the unit size (caught by the function row), its first filter capacitor
 drawn ten times too large (caught by the model's phase margin, since the model is fitted to the
-circuit). In the logic: an off-by-one reset code (the logic bench). In the layouts: a tap pair's
+circuit), and the bandgap's start-up kick drawn with its drain on pb instead of pg (caught by
+bias_startup, with vbg stuck near 0 V). In the logic: an off-by-one reset code (the logic bench). In the layouts: a tap pair's
 gates on the wrong tap (LVS) and the last ladder shunt drawn as one unit (the ladder row) in the
 core, and a set-point segment in the wrong poly in the schematic but not in the drawn cell (LVS).
 
@@ -133,18 +160,19 @@ The project needs the `signoff` command, which judges every bench against the lo
 everything that failed is listed in `signoff/pending`. There are three configurations:
 `signoff/homagc.toml` (kind models) holds every row of the specification and our own rows on the
 whole macro, and `signoff/homagc_core.toml` and `signoff/homagc_setpoint.toml` (kind analog) sign
-off the two drawn blocks alone. `signoff/pending` is empty.
+off the two drawn blocks alone. `signoff/pending` holds the gain law's row on the mismatch
+samples and the review's findings that no run covers yet.
 
 | Bench | What it runs |
 |---|---|
-| loop | whole macro, 30 mVpp at 2 MHz, code 8, vc preset near its settled value |
-| vga_gain, vga_ac | vga with the bias and the detector as its load: gain law at 2 MHz with the window ends and local slopes, bandwidth and .noise at maximum gain with the contributors |
-| regulation | command: the production trim (`homagc/trim.py`) at 27 C and 1.8 V, the code loaded through trim_load and clk, then 4, 30 and 224 mVpp at the corner, with the output offset settled and 20 us after each step |
+| loop | whole macro, 30 mVpp at 2 MHz, code 8, vc preset near its settled value, judged once settled |
+| vga_gain, vga_ac | vga with the bias and the detector as its load: gain law at 2 MHz with the window ends and local slopes, also on the mismatch samples; bandwidth and .noise at maximum gain with the contributors |
+| regulation | command: the closed production trim (`homagc/trim.py`) at 27 C and 1.8 V, each code loaded through trim_load and clk, then 4, 30 and 224 mVpp at the corner, with the output offset settled and 20 us after each step |
 | settling | whole macro, 6 dB steps 4 to 8, 30 to 60 and 112 to 224 mVpp, each both ways |
 | acquisition | whole macro with no vc preset: a supply ramp with 4 and with 224 mVpp present, and 224 mVpp after vc has run to its top limit |
 | detector | the detector driven by the VGA at a fixed vc: balance amplitude, sensitivity D, common mode (for the crossings and the loop budget; no row) |
 | stability | command: Middlebrook loop gain of every feedback amplifier and loop in the whole macro, with vc held by a DC-only servo |
-| startup | bias cell, fast and slow supply ramps, the bandgap and the PTAT unit |
+| startup | whole macro, supply ramps of 1 and 20 us with no vc preset: start-up time of the bandgap and the PTAT unit, vbg and np against their ranges |
 | model | command: the blocks characterised at the corner (gain law over the window, control path AC, a whole-loop run with 2 dB steps for the detector's and integrator's dynamics, the integrator's op-amp gain), the Verilog-A loop fitted to them and run from 4 to 224 mVpp in 1 dB steps: regulation error, f_u and phase margin at every level and at the lowest and highest local slope |
 | agreement | command: the same characterisation and model, against the whole macro on transistors at 4, 30 and 224 mVpp (code 8): settled vc in dB of gain through the local slope |
 | core_ladder | the extracted core alone (`signoff/homagc_core.toml`): attenuation to each tap |
@@ -162,7 +190,7 @@ From a fresh clone, with the sky130A kit under `$PDK_ROOT` and the stock flow un
 | Command | What it does |
 |---|---|
 | `make loop` | sets up the Python packages, netlists the leaves, draws the blocks, runs the whole loop at the typical corner, prints the regulated amplitude and writes `build/loop_tt.png` |
-| `make test` | runs the pytest tests of the measurement, trim, loop-gain, noise, model-fit, datasheet and ngspice-run code |
+| `make test` | runs the pytest tests of the measurement, trim, loop-gain, loop-break, noise, model-fit, start-up, CPU-time, datasheet and ngspice-run code |
 | `make layout` | draws the core and the set-point with Magic into `build/layout/` (`make layout-png` redraws the PNGs) |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (`doc/crossings.rst`) |
 | `make xschem` | netlists the leaf schematics into `build/xschem/` |
