@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from homagc.loop import BEAT_HZ, DRIFT_BOUND_DB, report_settled, unsettled  # noqa: E402
-from homagc.measure import amplitude_per_cycle, mean_level, settled_amplitude  # noqa: E402
+from homagc.measure import MeasureError, amplitude_per_cycle, mean_level, settled_amplitude  # noqa: E402
 from homagc.spice import SpiceError, read_wrdata, run_deck  # noqa: E402
 from homagc.trim import NOMINAL_CODE, SETPOINT_VPP, STEP_DB, TrimError, next_code  # noqa: E402
 
@@ -58,12 +58,12 @@ def write_code(index, wave, script):
     trim_failed.txt.
     """
     folder = Path(script).resolve().parent
-    history = read_history(folder)
-    if len(history) != index:
-        raise SystemExit(f"regulation: trim measurement {index} follows {len(history)} others")
-    loaded = NOMINAL_CODE if index == 0 else int((folder / NEXT).read_text())
     lines = ["*ng_script"]
     try:
+        history = read_history(folder)
+        if len(history) != index:
+            raise TrimError(f"trim measurement {index} follows {len(history)} others")
+        loaded = NOMINAL_CODE if index == 0 else int((folder / NEXT).read_text())
         time, vout = load_wave(wave, 1)
         ends, amplitude = amplitude_per_cycle(time, vout, BEAT_HZ)
         drift, reason = unsettled(ends, amplitude, TRIM_END)
@@ -72,7 +72,7 @@ def write_code(index, wave, script):
         value = float(settled_amplitude(time, vout, BEAT_HZ, TRIM_END, AVERAGE))
         history.append((loaded, value, drift))
         code, again = next_code([(code, amplitude) for code, amplitude, _ in history])
-    except (TrimError, SystemExit) as error:
+    except (TrimError, MeasureError, SystemExit, OSError, ValueError) as error:
         (folder / FAILED).write_text(f"{error}\n")
         Path(script).write_text("*ng_script\nlet trim_again = 0\n")
         raise SystemExit(str(error))
