@@ -65,7 +65,8 @@ crossings: logic xschem layout $(VENV_READY)
 	for bench in $(CROSSING_BENCHES); do \
 	  ( for corner in $(CROSSING_CORNERS); do \
 	      signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 \
-	        > build/crossings/$$bench.$$corner.log 2>&1 || echo "$$bench $$corner: failed"; \
+	        --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1 \
+	        || echo "$$bench $$corner: failed"; \
 	    done ) & \
 	done; wait
 	grep -h "^row\|failed" build/crossings/*.log || true

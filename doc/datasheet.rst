@@ -3,7 +3,7 @@ HOMAGC datasheet
 
 HOMAGC is a baseband automatic gain control macro for SKY130 FMCW radar receivers. It takes the
 beat signal, 4 to 224 mVpp differential, and delivers 250 mVpp differential to the ADC, with a
-control voltage that doubles as a logarithmic RSSI. It draws 0.58 mA from 1.8 V at the typical
+control voltage that doubles as a logarithmic RSSI. It draws 0.59 mA from 1.8 V at the typical
 corner and is trimmed once, at 27 C, through a 4-bit set-point code.
 
 Every figure on this page names the bench that made it and says whether it comes from the
@@ -96,8 +96,8 @@ thresholds theta_k and a common width w, tap k gets the share
     s_k = 1 / (1 + exp(-(vc - theta_k) / w)),   share_0 = s_1,   share_k = s_(k+1) · (1 - s_1) ... (1 - s_k)
 
 and the gain is 20 log10 of the sum of the shares times each tap's gain. At tt the fit gives
-thresholds of 1.219, 1.051, 0.833, 0.665 and 0.421 V, a width of 52 mV and tap gains of 40.5,
-31.3, 23.0, 14.7, 6.3 and -4.7 dB, within 0.01 dB of the transistors at every point (model run of
+thresholds of 1.219, 1.050, 0.831, 0.664 and 0.420 V, a width of 52 mV and tap gains of 40.6,
+31.1, 22.7, 14.2, 5.8 and -5.2 dB, within 0.01 dB of the transistors at every point (model run of
 the sign-off, at every corner in its log).
 
 RSSI
@@ -119,7 +119,7 @@ Regulation and trim
 The regulated amplitude is set by the set-point, 250 mVpp at code 8 by design, and each code moves
 it by 0.25 dB (code 0 is -2.0 dB and code 15 is +1.75 dB). Untrimmed, the regulated output at
 30 mVpp is within +-0.05 dB of 250 mVpp at the three corners, and on the eight mismatch samples
-the untrimmed amplitude ranges from 213 to 258 mVpp, mostly from the bandgap's spread.
+the untrimmed amplitude ranges from 221 to 263 mVpp, mostly from the bandgap's spread.
 
 The production trim is ``homagc/trim.py``:
 
@@ -138,7 +138,7 @@ mismatch sample moved 0.30 dB per code, and a trim from one reading left it 0.39
 The regulation bench runs exactly this inside one ngspice session, loading each code through
 trim_load and clk with real edges, then runs 4, 30 and 224 mVpp at the corner's temperature and
 supply. Each reading, in the trim and at each level, is taken only once the loop has settled
-(less than 0.086 dB of drift over the 6.9 us before it). The result after trim is within +0.00
+(less than 0.086 dB of drift over the 6.9 us before it). The result after trim is within -0.00
 to +0.06 dB at the three corners and within -0.13 to +0.13 dB on the eight mismatch samples, of
 which six needed a second reading (schematic, vga_core and setpoint extracted, sign-off run of
 signoff/homagc.toml). The output offset after trim is within -13.6 to +9.7 mV on the same
@@ -192,20 +192,20 @@ Inside the macro, with every block as its load, the bandgap and the PTAT unit ar
 ranges and within 5 % of their final values no later than 0.27 us after the supply reaches its
 value, for ramps of 1 and 20 us, at every corner (startup bench, schematic). vbg settles at 0.899
 to 0.903 V and the PTAT unit within +3.2 to +4.6 % of its law over the corners. After power-up with
-4 or 224 mVpp already present, the loop reaches 250 mVpp within 0.5 dB in 15 to 46 us, and 224
+4 or 224 mVpp already present, the loop reaches 250 mVpp within 0.5 dB in 16 to 44 us, and 224
 mVpp arriving while vc sits at its top limit after a pause is acquired in the same time (acquisition
 bench, all three runs at every corner). None of the loops latches, and the final error is within
--0.03 to +0.06 dB.
++0.01 to +0.07 dB. Each run's end is judged settled before its error is read.
 
 Noise and bandwidth
 -------------------
 
-At maximum gain the input-referred noise at 1 MHz is 18.4 nV/rtHz at tt, 17.1 at ss_cold and
-19.5 at ff_hot, with both drawn blocks extracted. At tt the tap pair gives 17.4 nV/rtHz of it, the tap
-load 3.6, the ladder and the source 2.1 and vga_amp 4.2. The stretch of 15 nV/rtHz is not met.
+At maximum gain the input-referred noise at 1 MHz is 18.3 nV/rtHz at tt, 16.5 at ss_cold and
+19.7 at ff_hot, with both drawn blocks extracted. At tt the tap pair gives 17.3 nV/rtHz of it, the tap
+load 3.6, the ladder and the source 2.1 and vga_amp 4.1. The stretch of 15 nV/rtHz is not met.
 Below the offset servo's corner (70 to 120 kHz) the gain falls, so the input-referred noise
-rises there. The -3 dB bandwidth at maximum gain is 22.1 MHz at tt, 20.3 MHz at ss_cold and
-24.7 MHz at ff_hot.
+rises there. The -3 dB bandwidth at maximum gain is 22.2 MHz at tt, 20.4 MHz at ss_cold and
+24.8 MHz at ff_hot.
 
 .. image:: noise.png
 

@@ -51,7 +51,7 @@ kit's SPICE of its cells has no junction areas).
 
 `doc/datasheet.rst` is the datasheet, with every row at every corner, its margin and its source
 in a table generated from the sign-off runs. The figures below come from the same runs:
-`signoff run` of each configuration in `.ci/run` on a clean clone of this tree. `vga_core` and
+`signoff run` of each configuration in `.ci/run` on a clean clone of this tree at commit cb7af6a. `vga_core` and
 `setpoint` are their extracted layouts (capacitance only) in every run and the other blocks are
 schematic, so `signoff` labels the figures "schematic"; the three rows of the model bench and
 the agreement bench come from the Verilog-A model.
@@ -68,12 +68,12 @@ the agreement bench come from the Verilog-A model.
 | slope_in_use_mismatch (own row), 8 samples at tt | 20 dB/V | 28.3 to 33.2 dB/V | | | met |
 | noise, core extracted | 25 nV/rtHz | 18.3 | 16.5 | 19.7 | met (stretch 15 missed) |
 | bandwidth, core extracted | 10 MHz | 22.2 MHz | 20.4 MHz | 24.8 MHz | met |
-| regulation, 4/30/224 mVpp after the closed trim | +-0.5 dB | +0.04 to +0.06 dB | +0.05 dB | +0.00 to +0.02 dB | met |
+| regulation, 4/30/224 mVpp after the closed trim | +-0.5 dB | +0.03 to +0.06 dB | +0.05 dB | -0.00 to +0.02 dB | met |
 | regulation_mismatch, 8 samples at tt | +-0.5 dB | -0.13 to +0.13 dB | | | met |
 | output_offset (own row), 8 samples at tt | +-20 mV | -13.6 to +9.7 mV | | | met |
 | settling, 6 dB steps at 4, 30 and 112 mVpp | 20 us | 4.0 to 11 us | 4.5 to 11.5 us | 3.5 to 10 us | met |
-| acquisition_error (own row) | +-1.5 dB | +0.05 to +0.07 dB | +0.04 to +0.07 dB | +0.01 to +0.02 dB | met |
-| acquisition_time (own row) | 100 us | 18.5 to 38.5 us | 16.5 to 44 us | 26 to 37.5 us | met |
+| acquisition_error (own row) | +-1.5 dB | +0.05 to +0.07 dB | +0.05 to +0.06 dB | +0.01 to +0.02 dB | met |
+| acquisition_time (own row) | 100 us | 18.5 to 38.5 us | 16 to 44 us | 26 to 37.5 us | met |
 | amplifier_stability | 45 deg | 72.1 deg (buffer) | 70.3 deg (bandgap) | 66.5 deg (buffer) | met |
 | integrator_dc_gain (own row) | 72 dB | 107.4 dB | 101.0 dB | 103.0 dB | met |
 | bias_startup, whole macro on two ramps | 10 us | 0.05 us | 0.27 us | 0 us | met |
@@ -92,7 +92,7 @@ corner against 43.17 +-0.1 dB) and the set-point's step between neighbouring cod
 0.264 dB against 0.2 to 0.3 dB), both on the extracted layout.
 
 The benches print more than the rows judge. vga_gain gives the measured span (window top minus
-bottom, the gain_range figure), the gain at the window ends (39.6 and -3.2 dB at tt; on the eight
+bottom, the gain_range figure), the gain at the window ends (39.6 and -3.4 dB at tt; on the eight
 samples the top is 37.3 to 40.8 dB and the bottom -4.1 to -2.0 dB), the fitted line's span and
 the local slopes, the smallest over the gains that 4 to 224 mVpp use judged by slope_in_use.
 That row's 20 dB/V comes from f_u = (ln10/20) S D / (2 pi Rint Cint): at ss_cold, the corner
@@ -144,14 +144,19 @@ bias_startup, with vbg stuck near 0 V). In the logic: an off-by-one reset code (
 gates on the wrong tap (LVS) and the last ladder shunt drawn as one unit (the ladder row) in the
 core, and a set-point segment in the wrong poly in the schematic but not in the drawn cell (LVS).
 
-One whole-loop transient of 40 us takes about 75 s on one thread, a regulation run (trim and three
-levels, 180 us, at the tighter tolerance that the register needs) about 6 to 7 minutes, a settling
-run (350 us) about 7 minutes, the model bench about 2 minutes and the agreement bench about
-6 minutes. On 8 cores the whole CI run (`.ci/run` on a clean clone with an empty HOME, the stock
-flow included) took 28.9 and 29.0 minutes in two runs, the last with 1696 s in
-`signoff run signoff/homagc.toml` and 10 s and 7 s for the two drawn blocks, so it is close to its
-30-minute aim. `make loop` as the first command on that clone worked. `signoff run --release` on
-each configuration of that clone ends in SIGNOFF PASS.
+One whole-loop transient of 40 us takes about 75 s on one thread alone. Under a full CI load a
+regulation run (a closed trim of one or two 35 us readings and three levels in 110 us, at the
+tighter tolerance that the register needs) takes 8 to 11 minutes, a settling run (350 us) about
+10 minutes, the model bench about 3 minutes and the agreement bench about 6 minutes. On 8 cores
+the whole CI run (`.ci/run` on a clean clone with an empty HOME, the stock flow included) took
+47 minutes, with 2077 s in `signoff run signoff/homagc.toml` and 11 s and 7 s for the two drawn
+blocks, and 225 CPU-minutes in all (regulation 111, settling 29, agreement 19, acquisition 19,
+stability 16, the rest 31, as `.ci/run` prints them). That is past both the 30-minute aim and
+the 200 CPU-minutes that keep a 2-core machine within CI's 120 minutes, mostly from the closed
+trim's second reading and the longer regulation runs under load; it stands in `signoff/pending`.
+`make loop` as the first command on that clone worked. `signoff run` on that clone ends in
+SIGNOFF OPEN for `signoff/homagc.toml` (the gain law's row on the samples) and SIGNOFF PASS for
+the two drawn blocks.
 
 ## Sign-off
 
