@@ -19,52 +19,50 @@ ff_hot_rc_high         ff       1.98 V  85 C   high
 Results
 -------
 
-The figures come from the run of ``make crossings`` on the tree of the commit that added this
-page. Every row that the benches judge is met at every crossing.
+The figures come from one run of ``make crossings`` on commit a4b519e, after the tap copies in
+vga_interp, the wider ladder units, the bandgap's larger pair and mirrors, the whole-macro
+start-up bench and the anchored phase margin. Every row that the benches judge is met at every
+crossing, except that the stability bench gives no margin for vga_amp's common-mode loop at
+ff_hot_low_supply (below).
 
-==========================  ==================  ==============  =================  ==============
-Bench, figure               ss_cold_rc_typical  ss_cold_rc_low  ff_hot_low_supply  ff_hot_rc_high
-==========================  ==================  ==============  =================  ==============
-startup, time (us)          0                   0               0                  0
-vga_gain, range (dB)        44.12               44.61           42.23              42.11
-vga_gain, error (dB)        -0.68/+0.63         -0.65/+0.61     -0.61/+0.57        -0.65/+0.65
-vga_gain, top/bottom (dB)   38.41/-4.56         38.00/-5.38     39.01/-2.66        39.96/-1.35
-vga_ac, gain (dB)           38.50               38.08           39.15              40.08
-vga_ac, bandwidth (MHz)     22.8                26.6            23.6               18.3
-vga_ac, noise (nV/rtHz)     16.4                15.7            19.8               21.1
-vga_ac, servo corner (kHz)  89                  118             122                68
-vga_ac, output CM (V)       0.916               0.902           0.892              0.871
-detector, balance (dB)      +0.07               +0.14           -0.11              -0.21
-detector, D (mV)            26.9                26.3            23.2               23.9
-stability, worst PM (deg)   54.8 (vcm)          52.6 (vcm)      50.3 (vcm)         54.1 (vcm)
-loop, error (dB)            +0.11               +0.18           -0.05              -0.13
-loop, supply current (mA)   0.517               0.596           0.679              0.540
-==========================  ==================  ==============  =================  ==============
+==============================  ====================  ================  ===================  ================
+Bench, figure                   ss_cold_rc_typical    ss_cold_rc_low    ff_hot_low_supply    ff_hot_rc_high
+==============================  ====================  ================  ===================  ================
+startup, time (us)              0.23                  0.18              0.05                 0.00
+startup, vbg (V)                0.899                 0.899             0.901                0.903
+vga_gain, range (dB)            43.30                 43.61             42.53                42.49
+vga_gain, error (dB)            -0.63/+0.60           -0.61/+0.60       -0.72/+0.71          -0.66/+0.69
+vga_gain, top/bottom (dB)       39.08/-4.22           38.61/-5.00       38.70/-3.83          39.71/-2.78
+vga_gain, slope in use (dB/V)   33.6                  34.4              30.4                 30.3
+vga_ac, gain (dB)               39.16                 38.67             38.81                39.82
+vga_ac, bandwidth (MHz)         23.2                  27.2              24.1                 18.6
+vga_ac, noise (nV/rtHz)         15.8                  15.2              20.1                 21.3
+vga_ac, servo corner (kHz)      87                    115               114                  64
+vga_ac, output CM (V)           0.915                 0.902             0.896                0.872
+detector, balance (dB)          +0.06                 +0.14             -0.07                -0.26
+detector, D (mV)                26.9                  26.3              23.2                 24.0
+stability, worst PM (deg)       70.6 (bandgap)        68.3 (buffer)     none (cmfb, below)   72.2 (ctrl_cm)
+loop, error (dB)                +0.07                 +0.13             -0.04                -0.10
+loop, supply current (mA)       0.526                 0.607             0.682                0.544
+==============================  ====================  ================  ===================  ================
 
 Failures found at the crossings
 -------------------------------
 
-Earlier runs of vga_gain and of operating-point decks at these points found three faults, each mended and kept as a
-point of the gain-law work. At ff, 1.62 V and 85 C the gain law collapsed (window top 20.4 dB)
-because vcp and vcn hung a PTAT drop below vdd, the tap pairs were left with 0.03 V across them,
-and vga_amp's second stage sat at 0.12 V of tail with its output common mode at 1.15 to 1.22 V.
-At ss, 1.62 V and -40 C with low R and C the gain error reached -1.00 dB. ``doc/failures.rst``
-gives each cause and fix.
+At ff_hot_low_supply the loop gain of vga_amp's common-mode loop has a sharp peak near 0.4 to
+0.8 MHz (23 dB at vc 0.4 V, 33 dB at 0.85 V), across which its phase rises by a whole turn at
+vc 0.85 and 1.3 V. The phase margin is now unwrapped from the lowest frequency, so that loop
+would read about 437 degrees, and the bench fails it rather than print a margin; the former
+reading, folded into one turn, gave about 77 degrees. Whether the peak is the loop's own or a
+near-zero of the Middlebrook combination has not been run down, so the case is listed in
+``signoff/pending``. Every other loop there has 65.8 degrees or more. The sign-off corners show
+no such peak.
 
-The last run also showed a fault of the measurement: the stability bench gave the integrator's
-loop 436.47 degrees at ff_hot_low_supply, a whole turn of phase picked up at 0.1 Hz. The margin
-is now taken modulo 360 degrees (76.47 degrees there); that bench was not run again at the
-crossings after the change.
+Earlier runs of vga_gain and of operating-point decks at these points found three faults, each
+mended and kept as a point of the gain-law work. At ff, 1.62 V and 85 C the gain law collapsed
+(window top 20.4 dB) because vcp and vcn hung a PTAT drop below vdd, the tap pairs were left
+with 0.03 V across them, and vga_amp's second stage sat at 0.12 V of tail with its output
+common mode at 1.15 to 1.22 V. At ss, 1.62 V and -40 C with low R and C the gain error reached
+-1.00 dB. ``doc/failures.rst`` gives each cause and fix.
 
 The noise stretch of 15 nV/rtHz is missed at every crossing, as at the sign-off corners.
-
-Changes since that run
-----------------------
-
-Three changes came after the run above, and ``make crossings`` was not run again in full. The
-vcm amplifier got a nulling resistor, after which the stability bench at ff_hot_low_supply and
-ss_cold_rc_low (``signoff sim`` of that bench alone, with the new bias schematic) gave the vcm
-loop 75.8 and 77.4 degrees, against 50.3 and 52.6 above, with every other loop unchanged. The
-offset servo's sense tails in vga_amp became stacks of four devices, and the set-point is now
-simulated from its drawn layout. Neither was run at the crossings, so the table above does not
-cover them.

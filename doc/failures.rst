@@ -447,3 +447,9 @@ Open-loop trim
   One sample needed code 14 and moved 0.30 dB per code, so the trim from one reading left it
   0.39 dB off. The trim now measures again with its code loaded and steps one code while the
   error exceeds half a step, at most twice.
+
+Common-mode loop phase at ff, 1.62 V, 85 C
+  With the phase margin anchored at each loop's low-frequency phase, the stability bench at the
+  ff_hot_low_supply crossing refused vga_amp's common-mode loop: across a 33 dB peak near 0.8 MHz
+  its phase rises by a whole turn, which would read about 437 degrees (the former folded reading
+  gave about 77). Not mended yet; it is listed in signoff/pending.

@@ -166,7 +166,8 @@ everything that failed is listed in `signoff/pending`. There are three configura
 `signoff/homagc.toml` (kind models) holds every row of the specification and our own rows on the
 whole macro, and `signoff/homagc_core.toml` and `signoff/homagc_setpoint.toml` (kind analog) sign
 off the two drawn blocks alone. `signoff/pending` holds the gain law's row on the mismatch
-samples and the review's findings that no run covers yet.
+samples, CI's time, the common-mode loop's phase at one crossing, and the review's findings that
+no run covers yet.
 
 | Bench | What it runs |
 |---|---|
