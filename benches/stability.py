@@ -16,12 +16,12 @@ from homagc.spice import read_complex as spice_complex  # noqa: E402
 
 CONTROL = [("low", 0.4), ("mid", 0.85), ("high", 1.3)]
 
-# A drawn cell is simulated from its extraction, whose devices are numbered afresh and split into
-# fingers. Its loop is broken at every MOS gate on the node, which in the set-point's buffer is the
-# input device alone, in the schematic and in the layout.
 SWEEP = "dec 20 0.1 10g"
 
 # single-ended breaks: loop, cell, instance path, devices, gate node
+# A drawn cell is simulated from its extraction, whose devices are numbered afresh and split into
+# fingers. Its loop is broken at every MOS gate on the node, which in the set-point's buffer is the
+# input device alone, in the schematic and in the layout.
 LOOPS = [
     ("bandgap", "bias", "xdut.xbias", ["XPA", "XPB"], "pg"),
     ("vcm", "bias", "xdut.xbias", ["XB1"], "bfb"),
@@ -40,7 +40,6 @@ SERVO = ("servo", "vga_amp", "xdut.xvga.xamp", {"XS2p": "x", "XS2n": "dr"})
 # anchored: every loop has gain at DC, except the integrator's, which the DC servo below holds
 # at vc and so turns into a high-pass (+90 deg at 0.1 Hz).
 LOW_PHASE = {"integ": 90}
-
 
 
 def fail(message):
