@@ -400,6 +400,47 @@ Bandgap spread moves the gain law
   signoff/pending. Closing it needs a pivot that matches far better than the bandgap, or vbg's
   single narrow ΔVBE resistor and the pnp pair sized for matching as well.
 
+Block-by-block mismatch runs read other samples than the bench
+  The runs that put sample 2's vpiv 60 mV low were made with ngspice outside the sign-off
+  command, without its start-up file, and ngspice then draws other mismatch values for the same
+  seed: the same deck gave -0.68 dB of error on sample 1 under the command and -2.18 dB by hand.
+  With the command's start-up file (SPICE_USERINIT_DIR at the run's spice folder) the hand runs
+  match the bench. Read that way, sample 2's vpiv sits 38 mV low, and two samples lose or gain
+  about 2 dB of gain at every vc with the pivot in place.
+
+Gain law on the mismatch samples: bandgap and PTAT unit (third attempt)
+  Two bias errors move the law. The pivot follows vbg (20 mV sigma over 200 seeds of the bias
+  alone at tt), and the PTAT unit, which sets every tap and stage gain, spread 5.7 % sigma (the
+  two worst samples at -14 and +13 %, -1.9 and +1.5 dB of gain). Scaling one group of devices at
+  a time to a hundred times its area put 13 mV of vbg's spread in the error amplifier (vbg moves
+  8.6 mV per mV of its offset) and 12 mV in the core mirrors, whose overdrive was 48 mV. Both
+  cores now have the amplifier pair at 640 um2, low-threshold mirrors at L=8 with source
+  degeneration on 2.85 um poly (0.19 V drop, gm R about 3.7; the low threshold pays for the drop
+  in pg's range at ss 1.62 V -40 C), and their resistors on 1.41 um poly with the lengths that
+  keep each current. Over 200 seeds vbg spreads 5.2 mV sigma and the PTAT unit 0.69 %. The law
+  then still clipped at the window top on samples that sit high, because at tt the window top
+  fell on the law's rounding (-0.46 dB there against +0.12 at the bottom); a sweep of the window
+  against the laws of the samples put the best centre 10 to 15 mV higher, and the pivot moved
+  from 8/9 to 9/10 of vbg (a tenth string unit). On the eight samples the law's error is -0.81 to
+  +0.91 dB, the window top 38.6 to 39.7 dB, and gain_error at ss_cold -0.67/+0.79 dB, where it
+  was -0.92/+0.69 (third attempt, signoff sim vga_gain --samples 8, schematic with the core
+  extracted). What is left is the tap-to-tap ripple of the interpolation with the copies' own
+  spread; every change of the netlist draws new samples, and the eight have given -0.97 to
+  +0.91 dB at worst across the last three netlists.
+
+Bandgap loop margin with the larger amplifier
+  With the error amplifier's load at 512 um2 the bandgap loop had 36.5 degrees of phase margin
+  at ss_cold (stability, crossover 1.03 MHz), from the load's gate capacitance on its diode node.
+  The load is 128 um2 (W=32 L=4), which costs 1.2 mV of vbg's sigma, and pg's capacitor is
+  2.5 pF: 63.8 degrees at ss_cold, 72.1 at tt and 77.3 at ff_hot.
+
+Regulation deck run time under load
+  In a sign-off run with other runs beside it, ten of the eleven regulation runs passed their
+  20 minutes, where one run alone takes 3.5. reltol 1e-4 also tightens the step control: one
+  step in seven was rejected. trtol 70 restores the default step control while Newton keeps its
+  tolerance; the run's CPU time falls from 308 to 227 s, and the trim reading moves by 0.004 dB
+  and the levels at tt by 0.003 dB.
+
 Tail headroom at ff_hot
   With the tap copies raised to 0.28 to 0.33 V of overdrive at ss_cold, the tails went into
   triode at tt and ff_hot, because a PTAT current's overdrive grows about 1.75 times from -40 C to

@@ -17,53 +17,53 @@ C {iopin.sym} -360 160 0 0 {name=p5 lab=vpiv}
 C {iopin.sym} -360 200 0 0 {name=p6 lab=nb}
 C {iopin.sym} -360 240 0 0 {name=p7 lab=pb}
 C {iopin.sym} -360 280 0 0 {name=p8 lab=np}
-T {core mirrors, sixteen times the unit width over length so pg stays inside the amplifier range at ss 1.62 V -40 C, at 128 um2 each because their copy into the string sets most of vbg's spread} -60 0 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 120 0 0 {name=PA W=64 L=2 nf=8 ad=9.28 as=11.6 pd=68.64 ps=85.8 nrd='0.14/64' nrs='0.14/64' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {core mirrors, low-threshold so that pg keeps the amplifier's range at ss 1.62 V -40 C with 0.1 V more overdrive and a 0.19 V degeneration drop; their copy into the string sets vbg, so each is 256 um2 and degenerated} -60 0 0 0 0.5 0.5 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 120 0 0 {name=PA W=32 L=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd='0.14/32' nrs='0.14/32' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 80 150 80 170 {lab=na}
 C {lab_pin.sym} 80 170 0 1 {name=l1 lab=na}
 N 40 120 20 120 {lab=pg}
 C {lab_pin.sym} 20 120 0 0 {name=l2 lab=pg}
-N 80 90 80 70 {lab=vdd}
-C {lab_pin.sym} 80 70 0 1 {name=l3 lab=vdd}
+N 80 90 80 70 {lab=sa}
+C {lab_pin.sym} 80 70 0 1 {name=l3 lab=sa}
 N 80 120 180 120 {lab=vdd}
 C {lab_pin.sym} 180 120 0 1 {name=l4 lab=vdd}
-T {low overdrive mirror, 128 um2} 0 182 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 500 120 0 0 {name=PB W=64 L=2 nf=8 ad=9.28 as=11.6 pd=68.64 ps=85.8 nrd='0.14/64' nrs='0.14/64' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {degenerated mirror, 256 um2} 0 182 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 120 0 0 {name=PB W=32 L=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd='0.14/32' nrs='0.14/32' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 520 150 520 170 {lab=nb8}
 C {lab_pin.sym} 520 170 0 1 {name=l5 lab=nb8}
 N 480 120 460 120 {lab=pg}
 C {lab_pin.sym} 460 120 0 0 {name=l6 lab=pg}
-N 520 90 520 70 {lab=vdd}
-C {lab_pin.sym} 520 70 0 1 {name=l7 lab=vdd}
+N 520 90 520 70 {lab=sb}
+C {lab_pin.sym} 520 70 0 1 {name=l7 lab=sb}
 N 520 120 620 120 {lab=vdd}
 C {lab_pin.sym} 620 120 0 1 {name=l8 lab=vdd}
-T {low overdrive mirror, 128 um2} 440 182 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 940 120 0 0 {name=PC W=64 L=2 nf=8 ad=9.28 as=11.6 pd=68.64 ps=85.8 nrd='0.14/64' nrs='0.14/64' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {degenerated mirror, 256 um2} 440 182 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 120 0 0 {name=PC W=32 L=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd='0.14/32' nrs='0.14/32' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 960 150 960 170 {lab=vbg}
 C {lab_pin.sym} 960 170 0 1 {name=l9 lab=vbg}
 N 920 120 900 120 {lab=pg}
 C {lab_pin.sym} 900 120 0 0 {name=l10 lab=pg}
-N 960 90 960 70 {lab=vdd}
-C {lab_pin.sym} 960 70 0 1 {name=l11 lab=vdd}
+N 960 90 960 70 {lab=sc}
+C {lab_pin.sym} 960 70 0 1 {name=l11 lab=sc}
 N 960 120 1060 120 {lab=vdd}
 C {lab_pin.sym} 1060 120 0 1 {name=l12 lab=vdd}
-T {mirror to string, 128 um2} 880 182 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 1380 120 0 0 {name=PD W=64 L=2 nf=8 ad=9.28 as=11.6 pd=68.64 ps=85.8 nrd='0.14/64' nrs='0.14/64' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {degenerated copy to string, 256 um2} 880 182 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 120 0 0 {name=PD W=32 L=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd='0.14/32' nrs='0.14/32' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 1400 150 1400 170 {lab=nb}
 C {lab_pin.sym} 1400 170 0 1 {name=l13 lab=nb}
 N 1360 120 1340 120 {lab=pg}
 C {lab_pin.sym} 1340 120 0 0 {name=l14 lab=pg}
-N 1400 90 1400 70 {lab=vdd}
-C {lab_pin.sym} 1400 70 0 1 {name=l15 lab=vdd}
+N 1400 90 1400 70 {lab=sd}
+C {lab_pin.sym} 1400 70 0 1 {name=l15 lab=sd}
 N 1400 120 1500 120 {lab=vdd}
 C {lab_pin.sym} 1500 120 0 1 {name=l16 lab=vdd}
-T {mirror to nb, 128 um2} 1320 182 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 60 320 0 0 {name=CP W=28 L=28 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {degenerated copy to nb, 256 um2} 1320 182 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 320 0 0 {name=CP W=40 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 60 290 60 270 {lab=pg}
 C {lab_pin.sym} 60 270 0 1 {name=l17 lab=pg}
 N 60 350 60 370 {lab=vdd}
 C {lab_pin.sym} 60 370 0 1 {name=l18 lab=vdd}
-T {dominant pole, supply tracking, sized with the input pair} 0 382 0 0 0.25 0.25 {layer=8}
+T {dominant pole 2.5 pF, supply tracking; 63.8 deg of margin at ss_cold with the 640 um2 pair} 0 382 0 0 0.25 0.25 {layer=8}
 T {pb diode at the unit size} 1820 0 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1940 120 0 0 {name=PU W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd='0.14/4' nrs='0.14/4' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 N 1960 150 1960 170 {lab=pb}
@@ -159,16 +159,16 @@ N 2960 490 2960 470 {lab=ne}
 C {lab_pin.sym} 2960 470 0 1 {name=l53 lab=ne}
 T {ratio 8} 2880 582 0 0 0.25 0.25 {layer=8}
 T {PTAT resistor R1} 4700 0 0 0 0.5 0.5 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4820 120 0 0 {name=R1 L=12 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 4820 120 0 0 {name=R1 L=55.25 model=res_high_po_1p41 mult=1 spiceprefix=X}
 N 4820 150 4820 170 {lab=nb8}
 C {lab_pin.sym} 4820 170 0 1 {name=l54 lab=nb8}
 N 4820 90 4820 70 {lab=ne}
 C {lab_pin.sym} 4820 70 0 1 {name=l55 lab=ne}
 N 4800 120 4780 120 {lab=vss}
 C {lab_pin.sym} 4780 120 0 0 {name=l56 lab=vss}
-T {Vt ln8 over R1, ratio 10 flattens vbg} 4760 182 0 0 0.25 0.25 {layer=8}
-T {CTAT resistors R3, ten units per side} -60 760 0 0 0.5 0.5 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 60 880 0 0 {name=R3a1 L=12 model=res_high_po_0p35 mult=1 spiceprefix=X}
+T {Vt ln8 over R1, ratio 10 flattens vbg; 1.41 um wide poly, 68 um2 for 0.25 % matching} 4760 182 0 0 0.25 0.25 {layer=8}
+T {CTAT resistors R3, ten units per side, 1.41 um wide poly} -60 760 0 0 0.5 0.5 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 60 880 0 0 {name=R3a1 L=55.25 model=res_high_po_1p41 mult=1 spiceprefix=X}
 N 60 910 60 930 {lab=na}
 C {lab_pin.sym} 60 930 0 1 {name=l57 lab=na}
 N 60 850 60 830 {lab=ra1}
@@ -176,7 +176,7 @@ C {lab_pin.sym} 60 830 0 1 {name=l58 lab=ra1}
 N 40 880 20 880 {lab=vss}
 C {lab_pin.sym} 20 880 0 0 {name=l59 lab=vss}
 T {Vbe over R3} 0 942 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 880 0 0 {name=R3a2 L=12 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 500 880 0 0 {name=R3a2 L=55.25 model=res_high_po_1p41 mult=1 spiceprefix=X}
 N 500 910 500 930 {lab=ra1}
 C {lab_pin.sym} 500 930 0 1 {name=l60 lab=ra1}
 N 500 850 500 830 {lab=ra2}
@@ -184,7 +184,7 @@ C {lab_pin.sym} 500 830 0 1 {name=l61 lab=ra2}
 N 480 880 460 880 {lab=vss}
 C {lab_pin.sym} 460 880 0 0 {name=l62 lab=vss}
 T {Vbe over R3} 440 942 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 940 880 0 0 {name=R3a3 L=12 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 940 880 0 0 {name=R3a3 L=55.25 model=res_high_po_1p41 mult=1 spiceprefix=X}
 N 940 910 940 930 {lab=ra2}
 C {lab_pin.sym} 940 930 0 1 {name=l63 lab=ra2}
 N 940 850 940 830 {lab=ra3}
@@ -192,7 +192,7 @@ C {lab_pin.sym} 940 830 0 1 {name=l64 lab=ra3}
 N 920 880 900 880 {lab=vss}
 C {lab_pin.sym} 900 880 0 0 {name=l65 lab=vss}
 T {Vbe over R3} 880 942 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1380 880 0 0 {name=R3a4 L=12 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1380 880 0 0 {name=R3a4 L=55.25 model=res_high_po_1p41 mult=1 spiceprefix=X}
 N 1380 910 1380 930 {lab=ra3}
 C {lab_pin.sym} 1380 930 0 1 {name=l66 lab=ra3}
 N 1380 850 1380 830 {lab=ra4}
@@ -200,7 +200,7 @@ C {lab_pin.sym} 1380 830 0 1 {name=l67 lab=ra4}
 N 1360 880 1340 880 {lab=vss}
 C {lab_pin.sym} 1340 880 0 0 {name=l68 lab=vss}
 T {Vbe over R3} 1320 942 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 60 1080 0 0 {name=R3a5 L=12 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 60 1080 0 0 {name=R3a5 L=55.25 model=res_high_po_1p41 mult=1 spiceprefix=X}
 N 60 1110 60 1130 {lab=ra4}
 C {lab_pin.sym} 60 1130 0 1 {name=l69 lab=ra4}
 N 60 1050 60 1030 {lab=ra5}
@@ -208,7 +208,7 @@ C {lab_pin.sym} 60 1030 0 1 {name=l70 lab=ra5}
 N 40 1080 20 1080 {lab=vss}
 C {lab_pin.sym} 20 1080 0 0 {name=l71 lab=vss}
 T {Vbe over R3} 0 1142 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 1080 0 0 {name=R3a6 L=12 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 500 1080 0 0 {name=R3a6 L=55.25 model=res_high_po_1p41 mult=1 spiceprefix=X}
 N 500 1110 500 1130 {lab=ra5}
 C {lab_pin.sym} 500 1130 0 1 {name=l72 lab=ra5}
 N 500 1050 500 1030 {lab=ra6}
@@ -216,7 +216,7 @@ C {lab_pin.sym} 500 1030 0 1 {name=l73 lab=ra6}
 N 480 1080 460 1080 {lab=vss}
 C {lab_pin.sym} 460 1080 0 0 {name=l74 lab=vss}
 T {Vbe over R3} 440 1142 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 940 1080 0 0 {name=R3a7 L=12 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 940 1080 0 0 {name=R3a7 L=55.25 model=res_high_po_1p41 mult=1 spiceprefix=X}
 N 940 1110 940 1130 {lab=ra6}
 C {lab_pin.sym} 940 1130 0 1 {name=l75 lab=ra6}
 N 940 1050 940 1030 {lab=ra7}
@@ -224,7 +224,7 @@ C {lab_pin.sym} 940 1030 0 1 {name=l76 lab=ra7}
 N 920 1080 900 1080 {lab=vss}
 C {lab_pin.sym} 900 1080 0 0 {name=l77 lab=vss}
 T {Vbe over R3} 880 1142 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1380 1080 0 0 {name=R3a8 L=12 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1380 1080 0 0 {name=R3a8 L=55.25 model=res_high_po_1p41 mult=1 spiceprefix=X}
 N 1380 1110 1380 1130 {lab=ra7}
 C {lab_pin.sym} 1380 1130 0 1 {name=l78 lab=ra7}
 N 1380 1050 1380 1030 {lab=ra8}
@@ -232,7 +232,7 @@ C {lab_pin.sym} 1380 1030 0 1 {name=l79 lab=ra8}
 N 1360 1080 1340 1080 {lab=vss}
 C {lab_pin.sym} 1340 1080 0 0 {name=l80 lab=vss}
 T {Vbe over R3} 1320 1142 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 60 1280 0 0 {name=R3a9 L=12 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 60 1280 0 0 {name=R3a9 L=55.25 model=res_high_po_1p41 mult=1 spiceprefix=X}
 N 60 1310 60 1330 {lab=ra8}
 C {lab_pin.sym} 60 1330 0 1 {name=l81 lab=ra8}
 N 60 1250 60 1230 {lab=ra9}
@@ -240,7 +240,7 @@ C {lab_pin.sym} 60 1230 0 1 {name=l82 lab=ra9}
 N 40 1280 20 1280 {lab=vss}
 C {lab_pin.sym} 20 1280 0 0 {name=l83 lab=vss}
 T {Vbe over R3} 0 1342 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 1280 0 0 {name=R3a10 L=12 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 500 1280 0 0 {name=R3a10 L=55.25 model=res_high_po_1p41 mult=1 spiceprefix=X}
 N 500 1310 500 1330 {lab=ra9}
 C {lab_pin.sym} 500 1330 0 1 {name=l84 lab=ra9}
 N 500 1250 500 1230 {lab=vss}
@@ -248,7 +248,7 @@ C {lab_pin.sym} 500 1230 0 1 {name=l85 lab=vss}
 N 480 1280 460 1280 {lab=vss}
 C {lab_pin.sym} 460 1280 0 0 {name=l86 lab=vss}
 T {Vbe over R3} 440 1342 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 940 1280 0 0 {name=R3b1 L=12 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 940 1280 0 0 {name=R3b1 L=55.25 model=res_high_po_1p41 mult=1 spiceprefix=X}
 N 940 1310 940 1330 {lab=nb8}
 C {lab_pin.sym} 940 1330 0 1 {name=l87 lab=nb8}
 N 940 1250 940 1230 {lab=rb1}
@@ -256,7 +256,7 @@ C {lab_pin.sym} 940 1230 0 1 {name=l88 lab=rb1}
 N 920 1280 900 1280 {lab=vss}
 C {lab_pin.sym} 900 1280 0 0 {name=l89 lab=vss}
 T {Vbe over R3} 880 1342 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1380 1280 0 0 {name=R3b2 L=12 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1380 1280 0 0 {name=R3b2 L=55.25 model=res_high_po_1p41 mult=1 spiceprefix=X}
 N 1380 1310 1380 1330 {lab=rb1}
 C {lab_pin.sym} 1380 1330 0 1 {name=l90 lab=rb1}
 N 1380 1250 1380 1230 {lab=rb2}
@@ -264,7 +264,7 @@ C {lab_pin.sym} 1380 1230 0 1 {name=l91 lab=rb2}
 N 1360 1280 1340 1280 {lab=vss}
 C {lab_pin.sym} 1340 1280 0 0 {name=l92 lab=vss}
 T {Vbe over R3} 1320 1342 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 60 1480 0 0 {name=R3b3 L=12 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 60 1480 0 0 {name=R3b3 L=55.25 model=res_high_po_1p41 mult=1 spiceprefix=X}
 N 60 1510 60 1530 {lab=rb2}
 C {lab_pin.sym} 60 1530 0 1 {name=l93 lab=rb2}
 N 60 1450 60 1430 {lab=rb3}
@@ -272,7 +272,7 @@ C {lab_pin.sym} 60 1430 0 1 {name=l94 lab=rb3}
 N 40 1480 20 1480 {lab=vss}
 C {lab_pin.sym} 20 1480 0 0 {name=l95 lab=vss}
 T {Vbe over R3} 0 1542 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 1480 0 0 {name=R3b4 L=12 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 500 1480 0 0 {name=R3b4 L=55.25 model=res_high_po_1p41 mult=1 spiceprefix=X}
 N 500 1510 500 1530 {lab=rb3}
 C {lab_pin.sym} 500 1530 0 1 {name=l96 lab=rb3}
 N 500 1450 500 1430 {lab=rb4}
@@ -280,7 +280,7 @@ C {lab_pin.sym} 500 1430 0 1 {name=l97 lab=rb4}
 N 480 1480 460 1480 {lab=vss}
 C {lab_pin.sym} 460 1480 0 0 {name=l98 lab=vss}
 T {Vbe over R3} 440 1542 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 940 1480 0 0 {name=R3b5 L=12 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 940 1480 0 0 {name=R3b5 L=55.25 model=res_high_po_1p41 mult=1 spiceprefix=X}
 N 940 1510 940 1530 {lab=rb4}
 C {lab_pin.sym} 940 1530 0 1 {name=l99 lab=rb4}
 N 940 1450 940 1430 {lab=rb5}
@@ -288,7 +288,7 @@ C {lab_pin.sym} 940 1430 0 1 {name=l100 lab=rb5}
 N 920 1480 900 1480 {lab=vss}
 C {lab_pin.sym} 900 1480 0 0 {name=l101 lab=vss}
 T {Vbe over R3} 880 1542 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1380 1480 0 0 {name=R3b6 L=12 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1380 1480 0 0 {name=R3b6 L=55.25 model=res_high_po_1p41 mult=1 spiceprefix=X}
 N 1380 1510 1380 1530 {lab=rb5}
 C {lab_pin.sym} 1380 1530 0 1 {name=l102 lab=rb5}
 N 1380 1450 1380 1430 {lab=rb6}
@@ -296,7 +296,7 @@ C {lab_pin.sym} 1380 1430 0 1 {name=l103 lab=rb6}
 N 1360 1480 1340 1480 {lab=vss}
 C {lab_pin.sym} 1340 1480 0 0 {name=l104 lab=vss}
 T {Vbe over R3} 1320 1542 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 60 1680 0 0 {name=R3b7 L=12 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 60 1680 0 0 {name=R3b7 L=55.25 model=res_high_po_1p41 mult=1 spiceprefix=X}
 N 60 1710 60 1730 {lab=rb6}
 C {lab_pin.sym} 60 1730 0 1 {name=l105 lab=rb6}
 N 60 1650 60 1630 {lab=rb7}
@@ -304,7 +304,7 @@ C {lab_pin.sym} 60 1630 0 1 {name=l106 lab=rb7}
 N 40 1680 20 1680 {lab=vss}
 C {lab_pin.sym} 20 1680 0 0 {name=l107 lab=vss}
 T {Vbe over R3} 0 1742 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 1680 0 0 {name=R3b8 L=12 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 500 1680 0 0 {name=R3b8 L=55.25 model=res_high_po_1p41 mult=1 spiceprefix=X}
 N 500 1710 500 1730 {lab=rb7}
 C {lab_pin.sym} 500 1730 0 1 {name=l108 lab=rb7}
 N 500 1650 500 1630 {lab=rb8}
@@ -312,7 +312,7 @@ C {lab_pin.sym} 500 1630 0 1 {name=l109 lab=rb8}
 N 480 1680 460 1680 {lab=vss}
 C {lab_pin.sym} 460 1680 0 0 {name=l110 lab=vss}
 T {Vbe over R3} 440 1742 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 940 1680 0 0 {name=R3b9 L=12 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 940 1680 0 0 {name=R3b9 L=55.25 model=res_high_po_1p41 mult=1 spiceprefix=X}
 N 940 1710 940 1730 {lab=rb8}
 C {lab_pin.sym} 940 1730 0 1 {name=l111 lab=rb8}
 N 940 1650 940 1630 {lab=rb9}
@@ -320,7 +320,7 @@ C {lab_pin.sym} 940 1630 0 1 {name=l112 lab=rb9}
 N 920 1680 900 1680 {lab=vss}
 C {lab_pin.sym} 900 1680 0 0 {name=l113 lab=vss}
 T {Vbe over R3} 880 1742 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1380 1680 0 0 {name=R3b10 L=12 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1380 1680 0 0 {name=R3b10 L=55.25 model=res_high_po_1p41 mult=1 spiceprefix=X}
 N 1380 1710 1380 1730 {lab=rb9}
 C {lab_pin.sym} 1380 1730 0 1 {name=l114 lab=rb9}
 N 1380 1650 1380 1630 {lab=vss}
@@ -339,7 +339,7 @@ C {lab_pin.sym} 1960 930 0 1 {name=l119 lab=vss}
 N 1960 880 2060 880 {lab=vss}
 C {lab_pin.sym} 2060 880 0 1 {name=l120 lab=vss}
 T {tail 10 uA} 1880 942 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 2380 880 0 0 {name=N1 W=20 L=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd='0.14/20' nrs='0.14/20' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 880 0 0 {name=N1 W=80 L=8 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 nrd='0.14/80' nrs='0.14/80' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 2400 850 2400 830 {lab=dl}
 C {lab_pin.sym} 2400 830 0 1 {name=l121 lab=dl}
 N 2360 880 2340 880 {lab=nb8}
@@ -348,8 +348,8 @@ N 2400 910 2400 930 {lab=tail}
 C {lab_pin.sym} 2400 930 0 1 {name=l123 lab=tail}
 N 2400 880 2500 880 {lab=vss}
 C {lab_pin.sym} 2500 880 0 1 {name=l124 lab=vss}
-T {weak inversion pair, 40 um2 against offset} 2320 942 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 2820 880 0 0 {name=N2 W=20 L=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd='0.14/20' nrs='0.14/20' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {weak inversion pair, 640 um2: vbg moves 8.6 mV per mV of offset} 2320 942 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 2820 880 0 0 {name=N2 W=80 L=8 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 nrd='0.14/80' nrs='0.14/80' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 2840 850 2840 830 {lab=pg}
 C {lab_pin.sym} 2840 830 0 1 {name=l125 lab=pg}
 N 2800 880 2780 880 {lab=na}
@@ -358,8 +358,8 @@ N 2840 910 2840 930 {lab=tail}
 C {lab_pin.sym} 2840 930 0 1 {name=l127 lab=tail}
 N 2840 880 2940 880 {lab=vss}
 C {lab_pin.sym} 2940 880 0 1 {name=l128 lab=vss}
-T {weak inversion pair, 40 um2 against offset} 2760 942 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 3260 880 0 0 {name=P1 W=16 L=1 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 nrd='0.14/16' nrs='0.14/16' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {weak inversion pair, 640 um2: vbg moves 8.6 mV per mV of offset} 2760 942 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 3260 880 0 0 {name=P1 W=32 L=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd='0.14/32' nrs='0.14/32' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 N 3280 910 3280 930 {lab=dl}
 C {lab_pin.sym} 3280 930 0 1 {name=l129 lab=dl}
 N 3240 880 3220 880 {lab=dl}
@@ -368,8 +368,8 @@ N 3280 850 3280 830 {lab=vdd}
 C {lab_pin.sym} 3280 830 0 1 {name=l131 lab=vdd}
 N 3280 880 3380 880 {lab=vdd}
 C {lab_pin.sym} 3380 880 0 1 {name=l132 lab=vdd}
-T {wide load, range at ss} 3200 942 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 1940 1080 0 0 {name=P2 W=16 L=1 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 nrd='0.14/16' nrs='0.14/16' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {load 128 um2 at W/L 8, range at ss; more area put the dl pole near the crossover} 3200 942 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 1940 1080 0 0 {name=P2 W=32 L=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd='0.14/32' nrs='0.14/32' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 N 1960 1110 1960 1130 {lab=pg}
 C {lab_pin.sym} 1960 1130 0 1 {name=l133 lab=pg}
 N 1920 1080 1900 1080 {lab=dl}
@@ -378,38 +378,38 @@ N 1960 1050 1960 1030 {lab=vdd}
 C {lab_pin.sym} 1960 1030 0 1 {name=l135 lab=vdd}
 N 1960 1080 2060 1080 {lab=vdd}
 C {lab_pin.sym} 2060 1080 0 1 {name=l136 lab=vdd}
-T {wide load, range at ss} 1880 1142 0 0 0.25 0.25 {layer=8}
+T {load 128 um2 at W/L 8, range at ss; more area put the dl pole near the crossover} 1880 1142 0 0 0.25 0.25 {layer=8}
 T {PTAT core, delta Vbe of the 1 to 8 pair over one poly resistor, 5 uA a branch at 27 C} 3700 760 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3820 880 0 0 {name=QPA W=16 L=1 nf=2 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd='0.14/16' nrs='0.14/16' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3820 880 0 0 {name=QPA W=16 L=8 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd='0.14/16' nrs='0.14/16' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 3840 910 3840 930 {lab=qa}
 C {lab_pin.sym} 3840 930 0 1 {name=l137 lab=qa}
 N 3800 880 3780 880 {lab=qg}
 C {lab_pin.sym} 3780 880 0 0 {name=l138 lab=qg}
-N 3840 850 3840 830 {lab=vdd}
-C {lab_pin.sym} 3840 830 0 1 {name=l139 lab=vdd}
+N 3840 850 3840 830 {lab=sqa}
+C {lab_pin.sym} 3840 830 0 1 {name=l139 lab=sqa}
 N 3840 880 3940 880 {lab=vdd}
 C {lab_pin.sym} 3940 880 0 1 {name=l140 lab=vdd}
-T {half the np copy} 3760 942 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 4260 880 0 0 {name=QPB W=16 L=1 nf=2 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd='0.14/16' nrs='0.14/16' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {degenerated, 128 um2, half the np copy} 3760 942 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4260 880 0 0 {name=QPB W=16 L=8 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd='0.14/16' nrs='0.14/16' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 4280 910 4280 930 {lab=qb}
 C {lab_pin.sym} 4280 930 0 1 {name=l141 lab=qb}
 N 4240 880 4220 880 {lab=qg}
 C {lab_pin.sym} 4220 880 0 0 {name=l142 lab=qg}
-N 4280 850 4280 830 {lab=vdd}
-C {lab_pin.sym} 4280 830 0 1 {name=l143 lab=vdd}
+N 4280 850 4280 830 {lab=sqb}
+C {lab_pin.sym} 4280 830 0 1 {name=l143 lab=sqb}
 N 4280 880 4380 880 {lab=vdd}
 C {lab_pin.sym} 4380 880 0 1 {name=l144 lab=vdd}
-T {half the np copy} 4200 942 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 4700 880 0 0 {name=QPN W=32 L=1 nf=4 ad=4.64 as=6.96 pd=34.3 ps=51.5 nrd='0.14/32' nrs='0.14/32' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {degenerated, 128 um2, half the np copy} 4200 942 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4700 880 0 0 {name=QPNa W=16 L=8 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd='0.14/16' nrs='0.14/16' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 4720 910 4720 930 {lab=np}
 C {lab_pin.sym} 4720 930 0 1 {name=l145 lab=np}
 N 4680 880 4660 880 {lab=qg}
 C {lab_pin.sym} 4660 880 0 0 {name=l146 lab=qg}
-N 4720 850 4720 830 {lab=vdd}
-C {lab_pin.sym} 4720 830 0 1 {name=l147 lab=vdd}
+N 4720 850 4720 830 {lab=sqna}
+C {lab_pin.sym} 4720 830 0 1 {name=l147 lab=sqna}
 N 4720 880 4820 880 {lab=vdd}
 C {lab_pin.sym} 4820 880 0 1 {name=l148 lab=vdd}
-T {np copy, twice the branch} 4640 942 0 0 0.25 0.25 {layer=8}
+T {np copy, one of two branch-sized halves} 4640 942 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5140 880 0 0 {name=QCP W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 5140 850 5140 830 {lab=qg}
 C {lab_pin.sym} 5140 830 0 1 {name=l149 lab=qg}
@@ -488,7 +488,7 @@ C {lab_pin.sym} 3780 1480 0 0 {name=l176 lab=vss}
 N 3840 1450 3840 1430 {lab=qe}
 C {lab_pin.sym} 3840 1430 0 1 {name=l177 lab=qe}
 T {ratio 8} 3760 1542 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4260 1480 0 0 {name=RP L=9.67 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 4260 1480 0 0 {name=RP L=45.86 model=res_high_po_1p41 mult=1 spiceprefix=X}
 N 4260 1510 4260 1530 {lab=qb}
 C {lab_pin.sym} 4260 1530 0 1 {name=l178 lab=qb}
 N 4260 1450 4260 1430 {lab=qe}
@@ -507,7 +507,7 @@ C {lab_pin.sym} 80 2090 0 1 {name=l183 lab=vss}
 N 80 2040 180 2040 {lab=vss}
 C {lab_pin.sym} 180 2040 0 1 {name=l184 lab=vss}
 T {tail 5 uA} 0 2102 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 500 2040 0 0 {name=QN1 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=21.74 nrd='0.14/10' nrs='0.14/10' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2040 0 0 {name=QN1 W=80 L=8 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 nrd='0.14/80' nrs='0.14/80' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 520 2010 520 1990 {lab=qd}
 C {lab_pin.sym} 520 1990 0 1 {name=l185 lab=qd}
 N 480 2040 460 2040 {lab=qb}
@@ -516,8 +516,8 @@ N 520 2070 520 2090 {lab=qt}
 C {lab_pin.sym} 520 2090 0 1 {name=l187 lab=qt}
 N 520 2040 620 2040 {lab=vss}
 C {lab_pin.sym} 620 2040 0 1 {name=l188 lab=vss}
-T {weak inversion pair} 440 2102 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 940 2040 0 0 {name=QN2 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=21.74 nrd='0.14/10' nrs='0.14/10' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {weak inversion pair, 640 um2: the PTAT unit moves 1.9 % per mV of offset} 440 2102 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 940 2040 0 0 {name=QN2 W=80 L=8 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 nrd='0.14/80' nrs='0.14/80' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 960 2010 960 1990 {lab=qg}
 C {lab_pin.sym} 960 1990 0 1 {name=l189 lab=qg}
 N 920 2040 900 2040 {lab=qa}
@@ -526,8 +526,8 @@ N 960 2070 960 2090 {lab=qt}
 C {lab_pin.sym} 960 2090 0 1 {name=l191 lab=qt}
 N 960 2040 1060 2040 {lab=vss}
 C {lab_pin.sym} 1060 2040 0 1 {name=l192 lab=vss}
-T {weak inversion pair} 880 2102 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 1380 2040 0 0 {name=QL1 W=16 L=1 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 nrd='0.14/16' nrs='0.14/16' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {weak inversion pair, 640 um2: the PTAT unit moves 1.9 % per mV of offset} 880 2102 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 2040 0 0 {name=QL1 W=64 L=8 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74 nrd='0.14/64' nrs='0.14/64' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 N 1400 2070 1400 2090 {lab=qd}
 C {lab_pin.sym} 1400 2090 0 1 {name=l193 lab=qd}
 N 1360 2040 1340 2040 {lab=qd}
@@ -536,8 +536,8 @@ N 1400 2010 1400 1990 {lab=vdd}
 C {lab_pin.sym} 1400 1990 0 1 {name=l195 lab=vdd}
 N 1400 2040 1500 2040 {lab=vdd}
 C {lab_pin.sym} 1500 2040 0 1 {name=l196 lab=vdd}
-T {wide load, range at ss} 1320 2102 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 60 2240 0 0 {name=QL2 W=16 L=1 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 nrd='0.14/16' nrs='0.14/16' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {load 512 um2 at W/L 8, range at ss} 1320 2102 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 60 2240 0 0 {name=QL2 W=64 L=8 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74 nrd='0.14/64' nrs='0.14/64' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 N 80 2270 80 2290 {lab=qg}
 C {lab_pin.sym} 80 2290 0 1 {name=l197 lab=qg}
 N 40 2240 20 2240 {lab=qd}
@@ -546,7 +546,7 @@ N 80 2210 80 2190 {lab=vdd}
 C {lab_pin.sym} 80 2190 0 1 {name=l199 lab=vdd}
 N 80 2240 180 2240 {lab=vdd}
 C {lab_pin.sym} 180 2240 0 1 {name=l200 lab=vdd}
-T {wide load, range at ss} 0 2302 0 0 0.25 0.25 {layer=8}
+T {load 512 um2 at W/L 8, range at ss} 0 2302 0 0 0.25 0.25 {layer=8}
 T {np diode at the unit size} 1820 1920 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1940 2040 0 0 {name=NP W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd='0.14/2' nrs='0.14/2' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1960 2010 1960 1990 {lab=np}
@@ -631,81 +631,81 @@ C {lab_pin.sym} 5400 2090 0 1 {name=l231 lab=vss}
 N 5400 2040 5500 2040 {lab=vss}
 C {lab_pin.sym} 5500 2040 0 1 {name=l232 lab=vss}
 T {start-up kick} 5320 2102 0 0 0.25 0.25 {layer=8}
-T {output string, vbg 0.9 V, vpiv tap 0.8 V} -60 2480 0 0 0.5 0.5 {}
+T {output string, vbg 0.9 V, vpiv tap 0.81 V (9/10), ten units on 1.41 um wide poly} -60 2480 0 0 0.5 0.5 {}
 T {The branch current is a bandgap voltage over poly, so vbg stays under 1 V for mirror headroom at 1.62 V.} -60 2514 0 0 0.3 0.3 {layer=4}
-C {sky130_fd_pr/res_high_po_0p35.sym} 60 2622 0 0 {name=S1 L=9.4 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 60 2622 0 0 {name=S1 L=38.94 model=res_high_po_1p41 mult=1 spiceprefix=X}
 N 60 2652 60 2672 {lab=vbg}
 C {lab_pin.sym} 60 2672 0 1 {name=l233 lab=vbg}
 N 60 2592 60 2572 {lab=vpiv}
 C {lab_pin.sym} 60 2572 0 1 {name=l234 lab=vpiv}
 N 40 2622 20 2622 {lab=vss}
 C {lab_pin.sym} 20 2622 0 0 {name=l235 lab=vss}
-T {0.1 V step} 0 2684 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 2622 0 0 {name=S2 L=9.4 model=res_high_po_0p35 mult=1 spiceprefix=X}
+T {0.09 V step} 0 2684 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_1p41.sym} 500 2622 0 0 {name=S2 L=38.94 model=res_high_po_1p41 mult=1 spiceprefix=X}
 N 500 2652 500 2672 {lab=vpiv}
 C {lab_pin.sym} 500 2672 0 1 {name=l236 lab=vpiv}
 N 500 2592 500 2572 {lab=s1}
 C {lab_pin.sym} 500 2572 0 1 {name=l237 lab=s1}
 N 480 2622 460 2622 {lab=vss}
 C {lab_pin.sym} 460 2622 0 0 {name=l238 lab=vss}
-T {0.1 V step} 440 2684 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 940 2622 0 0 {name=S3 L=9.4 model=res_high_po_0p35 mult=1 spiceprefix=X}
+T {0.09 V step} 440 2684 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_1p41.sym} 940 2622 0 0 {name=S3 L=38.94 model=res_high_po_1p41 mult=1 spiceprefix=X}
 N 940 2652 940 2672 {lab=s1}
 C {lab_pin.sym} 940 2672 0 1 {name=l239 lab=s1}
 N 940 2592 940 2572 {lab=s2}
 C {lab_pin.sym} 940 2572 0 1 {name=l240 lab=s2}
 N 920 2622 900 2622 {lab=vss}
 C {lab_pin.sym} 900 2622 0 0 {name=l241 lab=vss}
-T {0.1 V step} 880 2684 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1380 2622 0 0 {name=S4 L=9.4 model=res_high_po_0p35 mult=1 spiceprefix=X}
+T {0.09 V step} 880 2684 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1380 2622 0 0 {name=S4 L=38.94 model=res_high_po_1p41 mult=1 spiceprefix=X}
 N 1380 2652 1380 2672 {lab=s2}
 C {lab_pin.sym} 1380 2672 0 1 {name=l242 lab=s2}
 N 1380 2592 1380 2572 {lab=s3}
 C {lab_pin.sym} 1380 2572 0 1 {name=l243 lab=s3}
 N 1360 2622 1340 2622 {lab=vss}
 C {lab_pin.sym} 1340 2622 0 0 {name=l244 lab=vss}
-T {0.1 V step} 1320 2684 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 60 2822 0 0 {name=S5 L=9.4 model=res_high_po_0p35 mult=1 spiceprefix=X}
+T {0.09 V step} 1320 2684 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_1p41.sym} 60 2822 0 0 {name=S5 L=38.94 model=res_high_po_1p41 mult=1 spiceprefix=X}
 N 60 2852 60 2872 {lab=s3}
 C {lab_pin.sym} 60 2872 0 1 {name=l245 lab=s3}
 N 60 2792 60 2772 {lab=s4}
 C {lab_pin.sym} 60 2772 0 1 {name=l246 lab=s4}
 N 40 2822 20 2822 {lab=vss}
 C {lab_pin.sym} 20 2822 0 0 {name=l247 lab=vss}
-T {0.1 V step} 0 2884 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 2822 0 0 {name=S6 L=9.4 model=res_high_po_0p35 mult=1 spiceprefix=X}
+T {0.09 V step} 0 2884 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_1p41.sym} 500 2822 0 0 {name=S6 L=38.94 model=res_high_po_1p41 mult=1 spiceprefix=X}
 N 500 2852 500 2872 {lab=s4}
 C {lab_pin.sym} 500 2872 0 1 {name=l248 lab=s4}
 N 500 2792 500 2772 {lab=s5}
 C {lab_pin.sym} 500 2772 0 1 {name=l249 lab=s5}
 N 480 2822 460 2822 {lab=vss}
 C {lab_pin.sym} 460 2822 0 0 {name=l250 lab=vss}
-T {0.1 V step} 440 2884 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 940 2822 0 0 {name=S7 L=9.4 model=res_high_po_0p35 mult=1 spiceprefix=X}
+T {0.09 V step} 440 2884 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_1p41.sym} 940 2822 0 0 {name=S7 L=38.94 model=res_high_po_1p41 mult=1 spiceprefix=X}
 N 940 2852 940 2872 {lab=s5}
 C {lab_pin.sym} 940 2872 0 1 {name=l251 lab=s5}
 N 940 2792 940 2772 {lab=s6}
 C {lab_pin.sym} 940 2772 0 1 {name=l252 lab=s6}
 N 920 2822 900 2822 {lab=vss}
 C {lab_pin.sym} 900 2822 0 0 {name=l253 lab=vss}
-T {0.1 V step} 880 2884 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1380 2822 0 0 {name=S8 L=9.4 model=res_high_po_0p35 mult=1 spiceprefix=X}
+T {0.09 V step} 880 2884 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1380 2822 0 0 {name=S8 L=38.94 model=res_high_po_1p41 mult=1 spiceprefix=X}
 N 1380 2852 1380 2872 {lab=s6}
 C {lab_pin.sym} 1380 2872 0 1 {name=l254 lab=s6}
 N 1380 2792 1380 2772 {lab=s7}
 C {lab_pin.sym} 1380 2772 0 1 {name=l255 lab=s7}
 N 1360 2822 1340 2822 {lab=vss}
 C {lab_pin.sym} 1340 2822 0 0 {name=l256 lab=vss}
-T {0.1 V step} 1320 2884 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 60 3022 0 0 {name=S9 L=9.4 model=res_high_po_0p35 mult=1 spiceprefix=X}
+T {0.09 V step} 1320 2884 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_1p41.sym} 60 3022 0 0 {name=S9 L=38.94 model=res_high_po_1p41 mult=1 spiceprefix=X}
 N 60 3052 60 3072 {lab=s7}
 C {lab_pin.sym} 60 3072 0 1 {name=l257 lab=s7}
-N 60 2992 60 2972 {lab=vss}
-C {lab_pin.sym} 60 2972 0 1 {name=l258 lab=vss}
+N 60 2992 60 2972 {lab=s8}
+C {lab_pin.sym} 60 2972 0 1 {name=l258 lab=s8}
 N 40 3022 20 3022 {lab=vss}
 C {lab_pin.sym} 20 3022 0 0 {name=l259 lab=vss}
-T {0.1 V step} 0 3084 0 0 0.25 0.25 {layer=8}
-T {vcm amplifier, gain 1.25 from vpiv, two stages, miller compensated with a nulling resistor} 1820 2480 0 0 0.5 0.5 {}
+T {0.09 V step} 0 3084 0 0 0.25 0.25 {layer=8}
+T {vcm amplifier, gain 1.25 from vpiv (vcm 1.01 V), two stages, miller compensated with a nulling resistor} 1820 2480 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1940 2600 0 0 {name=BT W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd='0.14/2' nrs='0.14/2' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1960 2570 1960 2550 {lab=btail}
 C {lab_pin.sym} 1960 2550 0 1 {name=l260 lab=btail}
@@ -831,3 +831,79 @@ C {lab_pin.sym} 1940 3150 0 1 {name=l303 lab=vss}
 N 1920 3200 1900 3200 {lab=vss}
 C {lab_pin.sym} 1900 3200 0 0 {name=l304 lab=vss}
 T {gain 1.25} 1880 3262 0 0 0.25 0.25 {layer=8}
+T {mirror degeneration, 19 kohm on 2.85 um poly (480 um2, 0.09 % matching): the copies' offset falls by 1 + gm R, about 3.7} -60 -330 0 0 0.5 0.5 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} 60 -180 0 0 {name=RDA L=168 model=res_high_po_2p85 mult=1 spiceprefix=X}
+N 60 -210 60 -230 {lab=vdd}
+C {lab_pin.sym} 60 -230 0 1 {name=l308 lab=vdd}
+N 60 -150 60 -130 {lab=sa}
+C {lab_pin.sym} 60 -130 0 1 {name=l309 lab=sa}
+N 40 -180 20 -180 {lab=vss}
+C {lab_pin.sym} 20 -180 0 0 {name=l310 lab=vss}
+C {sky130_fd_pr/res_high_po_2p85.sym} 500 -180 0 0 {name=RDB L=168 model=res_high_po_2p85 mult=1 spiceprefix=X}
+N 500 -210 500 -230 {lab=vdd}
+C {lab_pin.sym} 500 -230 0 1 {name=l311 lab=vdd}
+N 500 -150 500 -130 {lab=sb}
+C {lab_pin.sym} 500 -130 0 1 {name=l312 lab=sb}
+N 480 -180 460 -180 {lab=vss}
+C {lab_pin.sym} 460 -180 0 0 {name=l313 lab=vss}
+C {sky130_fd_pr/res_high_po_2p85.sym} 940 -180 0 0 {name=RDC L=168 model=res_high_po_2p85 mult=1 spiceprefix=X}
+N 940 -210 940 -230 {lab=vdd}
+C {lab_pin.sym} 940 -230 0 1 {name=l314 lab=vdd}
+N 940 -150 940 -130 {lab=sc}
+C {lab_pin.sym} 940 -130 0 1 {name=l315 lab=sc}
+N 920 -180 900 -180 {lab=vss}
+C {lab_pin.sym} 900 -180 0 0 {name=l316 lab=vss}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1380 -180 0 0 {name=RDD L=168 model=res_high_po_2p85 mult=1 spiceprefix=X}
+N 1380 -210 1380 -230 {lab=vdd}
+C {lab_pin.sym} 1380 -230 0 1 {name=l317 lab=vdd}
+N 1380 -150 1380 -130 {lab=sd}
+C {lab_pin.sym} 1380 -130 0 1 {name=l318 lab=sd}
+N 1360 -180 1340 -180 {lab=vss}
+C {lab_pin.sym} 1340 -180 0 0 {name=l319 lab=vss}
+T {PTAT core degeneration, 38 kohm on 2.85 um poly at 5 uA, and the second half of the np copy: the PTAT unit sets every tap and stage gain, so its copies get the core's treatment} 1760 -330 0 0 0.5 0.5 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1820 -180 0 0 {name=RDQA L=336 model=res_high_po_2p85 mult=1 spiceprefix=X}
+N 1820 -210 1820 -230 {lab=vdd}
+C {lab_pin.sym} 1820 -230 0 1 {name=l320 lab=vdd}
+N 1820 -150 1820 -130 {lab=sqa}
+C {lab_pin.sym} 1820 -130 0 1 {name=l321 lab=sqa}
+N 1800 -180 1780 -180 {lab=vss}
+C {lab_pin.sym} 1780 -180 0 0 {name=l322 lab=vss}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2260 -180 0 0 {name=RDQB L=336 model=res_high_po_2p85 mult=1 spiceprefix=X}
+N 2260 -210 2260 -230 {lab=vdd}
+C {lab_pin.sym} 2260 -230 0 1 {name=l323 lab=vdd}
+N 2260 -150 2260 -130 {lab=sqb}
+C {lab_pin.sym} 2260 -130 0 1 {name=l324 lab=sqb}
+N 2240 -180 2220 -180 {lab=vss}
+C {lab_pin.sym} 2220 -180 0 0 {name=l325 lab=vss}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2700 -180 0 0 {name=RDQNa L=336 model=res_high_po_2p85 mult=1 spiceprefix=X}
+N 2700 -210 2700 -230 {lab=vdd}
+C {lab_pin.sym} 2700 -230 0 1 {name=l326 lab=vdd}
+N 2700 -150 2700 -130 {lab=sqna}
+C {lab_pin.sym} 2700 -130 0 1 {name=l327 lab=sqna}
+N 2680 -180 2660 -180 {lab=vss}
+C {lab_pin.sym} 2660 -180 0 0 {name=l328 lab=vss}
+C {sky130_fd_pr/res_high_po_2p85.sym} 3140 -180 0 0 {name=RDQNb L=336 model=res_high_po_2p85 mult=1 spiceprefix=X}
+N 3140 -210 3140 -230 {lab=vdd}
+C {lab_pin.sym} 3140 -230 0 1 {name=l329 lab=vdd}
+N 3140 -150 3140 -130 {lab=sqnb}
+C {lab_pin.sym} 3140 -130 0 1 {name=l330 lab=sqnb}
+N 3120 -180 3100 -180 {lab=vss}
+C {lab_pin.sym} 3100 -180 0 0 {name=l331 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3580 -180 0 0 {name=QPNb W=16 L=8 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd='0.14/16' nrs='0.14/16' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N 3600 -150 3600 -130 {lab=np}
+C {lab_pin.sym} 3600 -130 0 1 {name=l332 lab=np}
+N 3560 -180 3540 -180 {lab=qg}
+C {lab_pin.sym} 3540 -180 0 0 {name=l333 lab=qg}
+N 3600 -210 3600 -230 {lab=sqnb}
+C {lab_pin.sym} 3600 -230 0 1 {name=l334 lab=sqnb}
+N 3600 -180 3700 -180 {lab=vdd}
+C {lab_pin.sym} 3700 -180 0 1 {name=l335 lab=vdd}
+T {np copy, second half} 3520 -118 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_1p41.sym} 500 3022 0 0 {name=S10 L=38.94 model=res_high_po_1p41 mult=1 spiceprefix=X}
+N 500 2992 500 2972 {lab=s8}
+C {lab_pin.sym} 500 2972 0 1 {name=l336 lab=s8}
+N 500 3052 500 3072 {lab=vss}
+C {lab_pin.sym} 500 3072 0 1 {name=l337 lab=vss}
+N 480 3022 460 3022 {lab=vss}
+C {lab_pin.sym} 460 3022 0 0 {name=l338 lab=vss}
+T {tenth unit: vpiv at 9/10 of vbg centres the gain law in the window} 440 3084 0 0 0.25 0.25 {layer=8}
