@@ -119,7 +119,7 @@ Regulation and trim
 The regulated amplitude is set by the set-point, 250 mVpp at code 8 by design, and each code moves
 it by 0.25 dB (code 0 is -2.0 dB and code 15 is +1.75 dB). Untrimmed, the regulated output at
 30 mVpp is within +-0.05 dB of 250 mVpp at the three corners, and on the eight mismatch samples
-the untrimmed amplitude ranges from 221 to 263 mVpp, mostly from the bandgap's spread.
+the untrimmed amplitude ranges from 237 to 258 mVpp.
 
 The production trim is ``homagc/trim.py``:
 
@@ -138,10 +138,10 @@ mismatch sample moved 0.30 dB per code, and a trim from one reading left it 0.39
 The regulation bench runs exactly this inside one ngspice session, loading each code through
 trim_load and clk with real edges, then runs 4, 30 and 224 mVpp at the corner's temperature and
 supply. Each reading, in the trim and at each level, is taken only once the loop has settled
-(less than 0.086 dB of drift over the 6.9 us before it). The result after trim is within -0.00
-to +0.06 dB at the three corners and within -0.13 to +0.13 dB on the eight mismatch samples, of
-which six needed a second reading (schematic, vga_core and setpoint extracted, sign-off run of
-signoff/homagc.toml). The output offset after trim is within -13.6 to +9.7 mV on the same
+(less than 0.086 dB of drift over the 6.9 us before it). The result after trim is within -0.01
+to +0.03 dB at the three corners and within -0.12 to +0.14 dB on the eight mismatch samples, of
+which five needed a second reading (schematic, vga_core and setpoint extracted, sign-off run of
+signoff/homagc.toml). The output offset after trim is within -6.7 to +4.7 mV on the same
 samples, settled and 20 us after each level step. The model carries the full sweep from 4 to
 224 mVpp in 1 dB steps, trimmed on its own amplitude at 30 mVpp, and stays flat across it.
 
@@ -189,13 +189,13 @@ Start-up and acquisition
 ------------------------
 
 Inside the macro, with every block as its load, the bandgap and the PTAT unit are within their
-ranges and within 5 % of their final values no later than 0.27 us after the supply reaches its
-value, for ramps of 1 and 20 us, at every corner (startup bench, schematic). vbg settles at 0.899
-to 0.903 V and the PTAT unit within +3.2 to +4.6 % of its law over the corners. After power-up with
-4 or 224 mVpp already present, the loop reaches 250 mVpp within 0.5 dB in 16 to 44 us, and 224
+ranges and within 5 % of their final values no later than 1.34 us after the supply reaches its
+value, for ramps of 1 and 20 us, at every corner (startup bench, schematic). vbg settles at 0.894
+to 0.903 V and the PTAT unit within +2.1 to +5.5 % of its law over the corners. After power-up with
+4 or 224 mVpp already present, the loop reaches 250 mVpp within 0.5 dB in 16.5 to 45 us, and 224
 mVpp arriving while vc sits at its top limit after a pause is acquired in the same time (acquisition
 bench, all three runs at every corner). None of the loops latches, and the final error is within
-+0.01 to +0.07 dB. Each run's end is judged settled before its error is read.
+-0.01 to +0.04 dB. Each run's end is judged settled before its error is read.
 
 Noise and bandwidth
 -------------------
@@ -237,9 +237,10 @@ Known limits
 ------------
 
 The noise stretch of 15 nV/rtHz is missed. On the eight mismatch samples the gain law's error
-against its line is -1.90 to +1.09 dB, against +-1 dB (a row of our own, pending), because the
-pivot follows the bandgap's untrimmed spread of about 20 mV sigma; the loop takes it up in vc, so
-the RSSI reading moves with it. The off tap pairs couple the
+against its line is -0.81 to +0.91 dB, against +-1 dB (a row of our own, vga_gain, schematic with
+the core extracted): 0.09 dB of margin, mostly the interpolation's tap-to-tap ripple with the tap
+copies' own spread. The pivot, at 9/10 of vbg (5.2 mV sigma untrimmed), moves the law in vc, and
+the RSSI reading with it. The off tap pairs couple the
 input into the summing node, which lifts the gain at the window bottom by 0.6 to 1.0 dB at 2 MHz.
 The model works on the signal's envelope. It leaves out the ripple at twice the beat frequency,
 the output offset and the servo, and the static mismatch, which the transistor rows carry.

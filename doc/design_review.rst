@@ -46,8 +46,9 @@ used, and from reading its netlists and benches. Those marked open have no run y
 =====  ========  =======================================================  ==========================================================  ============================================================
 Item   Severity  Failing case                                             Fix                                                         Covered by
 =====  ========  =======================================================  ==========================================================  ============================================================
-R27    serious   gain law -2.85/+1.37 dB on the samples, slope 5.4 dB/V   strong-inversion tail copies, 16 um2 steering pairs,        vga_gain on 8 samples: gain_error_mismatch (pending, bias
-                                                                          ladder on 5.73 um poly, bandgap mirrors at 128 um2          spread), slope_in_use and slope_in_use_mismatch
+R27    serious   gain law -2.85/+1.37 dB on the samples, slope 5.4 dB/V   strong-inversion tail copies, 16 um2 steering pairs,        vga_gain on 8 samples: gain_error_mismatch (-0.81/+0.91
+                                                                          ladder on 5.73 um poly, bandgap and PTAT cores sized for    dB), slope_in_use and slope_in_use_mismatch
+                                                                          matching (vbg 5.2 mV, PTAT 0.69 % sigma), pivot at 9/10
 R28    serious   margin folded into one turn, last crossing only          phase anchored at each loop's low-frequency value, worst    tests/test_loopgain.py (-400 deg reads -220, earlier
                                                                           over every crossing, a half-turn climb fails                crossing wins); stability; model
 R29    serious   start-up bench reads 0 us for a dead bandgap             whole macro on two ramps, vbg and np against ranges         startup: bias_startup, bandgap_voltage, ptat_unit; fault
@@ -68,7 +69,8 @@ R41    serious   window top below 37 dB at 10 MHz at ss_cold              open  
 R42    serious   tap stack does not fit with the common-mode range        open                                                        open: no common-mode run
 R43    serious   acquisition from the bottom clamp never run              open                                                        open: no clamp
 R44    minor     ripple filter, droop, trim in hold, steering offset      steering pairs at 16 um2 (0.07 dB at 27 C); rest open       vga_gain on the samples; the rest open
-R45    serious   CI CPU time past 200 minutes with the new runs           CPU time per bench printed by .ci/run                       .ci/run (scripts/cpu_time.py)
+R45    serious   CI CPU time past 200 minutes with the new runs           CPU time per bench printed by .ci/run; regulation at the    188 CPU-minutes, 30.9 min on 8 cores (ci_time pending,
+                                                                          default step control (308 to 227 s a run)                   0.9 min past the aim); .ci/run (scripts/cpu_time.py)
 R46    serious   ADC kickback read by the detector                        open                                                        open: no sampled bench
 R47    minor     repeated time stamps stop a bench                        one reader merges equal stamps, fails on backward time      tests/test_spice.py; every whole-loop bench
 R48    serious   what follows the detector's tap is outside the loop      open                                                        open: no sampled bench

@@ -20,10 +20,8 @@ Every block is transistors and kit resistors and capacitors, and the ladder and 
 row of the specification is met at tt, ss_cold and ff_hot and, where it has samples, on the
 eight mismatch samples. That holds for the rows judged on transistors and for the three rows of
 the Verilog-A loop model (phase margin across the gain range, the full regulation sweep, and the
-model's agreement with the transistors). One row of our own is not met: the gain law's error on
-the mismatch samples (gain_error_mismatch, -1.90 to +1.09 dB against +-1 dB), because the pivot
-follows the bandgap's untrimmed spread; it is listed in `signoff/pending`, so
-`signoff run signoff/homagc.toml` ends in SIGNOFF OPEN, not SIGNOFF PASS. The noise stretch of
+model's agreement with the transistors), and for every row of our own, the gain law's error on
+the mismatch samples included (-0.81 to +0.91 dB against +-1 dB). The noise stretch of
 15 nV/rtHz is missed. `doc/datasheet.rst` is the datasheet.
 
 The eight analog leaf cells are xschem schematics in `xschem/` (a symbol and a schematic each,
@@ -44,44 +42,44 @@ kit's SPICE of its cells has no junction areas).
 | det | AC coupling, min-follower full-wave rectifier and its replica on the set-point, two filter poles, sized for matching |
 | setpoint | buffered bandgap voltage into a 16-tap poly string, 0.25 dB per tap, drawn in Magic (9996 um2) |
 | integ | folded-cascode op-amp integrator (100 dB at the detector's common mode) with a series zero |
-| bias | Banba bandgap on the kit pnp (0.90 V, core mirrors of 128 um2, input pair of 40 um2), poly-referenced 10 uA mirrors, PTAT unit from a second pnp core, vcm amplifier with a nulled Miller zero, pivot |
+| bias | Banba bandgap on the kit pnp (0.90 V, 5.2 mV sigma over 200 seeds: low-threshold core mirrors at L=8 with source degeneration, input pair of 640 um2, 1.41 um poly), poly-referenced 10 uA mirrors, PTAT unit from a second pnp core built the same way (0.69 % sigma), vcm amplifier with a nulled Miller zero, pivot at 9/10 of vbg |
 | trim_logic | trim register behind a clock gate, one-hot decoder to the set-point switches |
 
 ## Results
 
 `doc/datasheet.rst` is the datasheet, with every row at every corner, its margin and its source
 in a table generated from the sign-off runs. The figures below come from the same runs:
-`signoff run` of each configuration in `.ci/run` on a clean clone of this tree at commit cb7af6a. `vga_core` and
+`signoff run` of each configuration in `.ci/run` on a clean clone of this tree at commit c8117ff. `vga_core` and
 `setpoint` are their extracted layouts (capacitance only) in every run and the other blocks are
 schematic, so `signoff` labels the figures "schematic"; the three rows of the model bench and
 the agreement bench come from the Verilog-A model.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt, regulated output (30 mVpp, code 8) | +-1 dB | +0.02 dB | | | met |
-| function | +-1.5 dB | +0.02 dB | +0.00 dB | +0.01 dB | met |
+| function_tt, regulated output (30 mVpp, code 8) | +-1 dB | +0.00 dB | | | met |
+| function | +-1.5 dB | +0.00 dB | -0.04 dB | +0.02 dB | met |
 | supply_current | 1.2 mA | 0.586 mA | | | met |
-| gain_range, window top minus bottom | 40 dB | 42.91 dB | 43.05 dB | 42.79 dB | met |
-| gain_error | +-1 dB | -0.62/+0.64 dB | -0.67/+0.61 dB | -0.63/+0.72 dB | met |
-| gain_error_mismatch (own row), 8 samples at tt | +-1 dB | -1.90/+1.09 dB | | | missed, pending |
-| slope_in_use (own row), 4 to 224 mVpp | 20 dB/V | 30.9 dB/V | 32.9 dB/V | 30.7 dB/V | met |
-| slope_in_use_mismatch (own row), 8 samples at tt | 20 dB/V | 28.3 to 33.2 dB/V | | | met |
-| noise, core extracted | 25 nV/rtHz | 18.3 | 16.5 | 19.7 | met (stretch 15 missed) |
-| bandwidth, core extracted | 10 MHz | 22.2 MHz | 20.4 MHz | 24.8 MHz | met |
-| regulation, 4/30/224 mVpp after the closed trim | +-0.5 dB | +0.03 to +0.06 dB | +0.05 dB | -0.00 to +0.02 dB | met |
-| regulation_mismatch, 8 samples at tt | +-0.5 dB | -0.13 to +0.13 dB | | | met |
-| output_offset (own row), 8 samples at tt | +-20 mV | -13.6 to +9.7 mV | | | met |
-| settling, 6 dB steps at 4, 30 and 112 mVpp | 20 us | 4.0 to 11 us | 4.5 to 11.5 us | 3.5 to 10 us | met |
-| acquisition_error (own row) | +-1.5 dB | +0.05 to +0.07 dB | +0.05 to +0.06 dB | +0.01 to +0.02 dB | met |
-| acquisition_time (own row) | 100 us | 18.5 to 38.5 us | 16 to 44 us | 26 to 37.5 us | met |
-| amplifier_stability | 45 deg | 72.1 deg (buffer) | 70.3 deg (bandgap) | 66.5 deg (buffer) | met |
-| integrator_dc_gain (own row) | 72 dB | 107.4 dB | 101.0 dB | 103.0 dB | met |
-| bias_startup, whole macro on two ramps | 10 us | 0.05 us | 0.27 us | 0 us | met |
-| bandgap_voltage (own row) | 0.869 to 0.934 V | 0.903 V | 0.899 V | 0.903 V | met |
-| ptat_unit (own row), np against VT ln 8 over its poly | +-10 % | +3.7 % | +4.6 % | +3.2 % | met |
-| phase_margin, model | 60 deg | 82.2 deg | 82.2 deg | 82.9 deg | met |
-| model_regulation, 4 to 224 mVpp in 1 dB steps | +-0.5 dB | +0.04 dB | +0.07 dB | -0.02 dB | met |
-| model_agreement, settled vc at 4/30/224 mVpp | +-1 dB | -0.10 to +0.22 dB | -0.11 to +0.27 dB | -0.14 to +0.06 dB | met |
+| gain_range, window top minus bottom | 40 dB | 42.93 dB | 43.37 dB | 42.25 dB | met |
+| gain_error | +-1 dB | -0.62/+0.62 dB | -0.67/+0.79 dB | -0.70/+0.76 dB | met |
+| gain_error_mismatch (own row), 8 samples at tt | +-1 dB | -0.81/+0.91 dB | | | met |
+| slope_in_use (own row), 4 to 224 mVpp | 20 dB/V | 30.9 dB/V | 34.9 dB/V | 28.8 dB/V | met |
+| slope_in_use_mismatch (own row), 8 samples at tt | 20 dB/V | 28.4 to 33.6 dB/V | | | met |
+| noise, core extracted | 25 nV/rtHz | 18.6 | 16.4 | 20.5 | met (stretch 15 missed) |
+| bandwidth, core extracted | 10 MHz | 22.2 MHz | 20.4 MHz | 24.6 MHz | met |
+| regulation, 4/30/224 mVpp after the closed trim | +-0.5 dB | +0.00 to +0.03 dB | -0.01 to -0.00 dB | +0.01 to +0.03 dB | met |
+| regulation_mismatch, 8 samples at tt | +-0.5 dB | -0.12 to +0.14 dB | | | met |
+| output_offset (own row), 8 samples at tt | +-20 mV | -6.7 to +4.7 mV | | | met |
+| settling, 6 dB steps at 4, 30 and 112 mVpp | 20 us | 4.5 to 11 us | 4.5 to 11.5 us | 4 to 10.5 us | met |
+| acquisition_error (own row) | +-1.5 dB | +0.02 to +0.04 dB | -0.01 to +0.01 dB | +0.01 to +0.03 dB | met |
+| acquisition_time (own row) | 100 us | 18 to 38.5 us | 16.5 to 45 us | 25.5 to 34.5 us | met |
+| amplifier_stability | 45 deg | 68.3 deg (ptat) | 63.8 deg (bandgap) | 67.0 deg (buffer) | met |
+| integrator_dc_gain (own row) | 72 dB | 107.5 dB | 101.0 dB | 103.7 dB | met |
+| bias_startup, whole macro on two ramps | 10 us | 1.21 us | 1.14 us | 1.34 us | met |
+| bandgap_voltage (own row) | 0.869 to 0.934 V | 0.900 V | 0.894 V | 0.903 V | met |
+| ptat_unit (own row), np against VT ln 8 over its poly | +-10 % | +3.4 % | +2.1 % | +5.5 % | met |
+| phase_margin, model | 60 deg | 82.3 deg | 82.0 deg | 83.2 deg | met |
+| model_regulation, 4 to 224 mVpp in 1 dB steps | +-0.5 dB | +0.01 dB | +0.02 dB | -0.01 dB | met |
+| model_agreement, settled vc at 4/30/224 mVpp | +-1 dB | -0.16 to +0.23 dB | -0.15 to +0.27 dB | -0.14 to +0.05 dB | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | met (Icarus, RTL) |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 36.2 ns, 0.095 ns | | | met (stock flow, ss_100C_1v60 and ff_n40C_1v95) |
 
@@ -92,8 +90,8 @@ corner against 43.17 +-0.1 dB) and the set-point's step between neighbouring cod
 0.264 dB against 0.2 to 0.3 dB), both on the extracted layout.
 
 The benches print more than the rows judge. vga_gain gives the measured span (window top minus
-bottom, the gain_range figure), the gain at the window ends (39.6 and -3.4 dB at tt; on the eight
-samples the top is 37.3 to 40.8 dB and the bottom -4.1 to -2.0 dB), the fitted line's span and
+bottom, the gain_range figure), the gain at the window ends (39.4 and -3.6 dB at tt; on the eight
+samples the top is 38.6 to 39.7 dB and the bottom -4.5 to -3.0 dB), the fitted line's span and
 the local slopes, the smallest over the gains that 4 to 224 mVpp use judged by slope_in_use.
 That row's 20 dB/V comes from f_u = (ln10/20) S D / (2 pi Rint Cint): at ss_cold, the corner
 with the smallest D/(Rint Cint) in the model's fits, f_u is about 1.25 kHz per dB/V, so the 23 kHz
@@ -119,10 +117,12 @@ code-8 reading, measures again and steps one code while the error exceeds half a
 twice.
 
 Some margins are thin or some plan targets are not reached. The gain law on the mismatch samples
-misses its own row (above): vga_interp's tap currents now spread 1.7 to 2.4 % over the samples
-(3.3 to 6.8 % with the former weak-inversion copies), short of the 0.1 dB (1.16 %) per tap of the
-plan, and the pivot follows vbg, whose untrimmed spread is about 20 mV sigma. The noise stretch
-of 15 nV/rtHz is missed (16.5 to 19.7 nV/rtHz). pb runs about 10 % low at ss_cold, where its
+keeps only 0.09 dB of its +-1 dB, and every change of a netlist draws new samples: the last three
+netlists gave -0.97 to +0.91 dB at worst. What is left is the interpolation's tap-to-tap ripple
+(+-0.62 dB at tt) with the tap copies' own spread, 1.7 to 2.4 % over the samples against the
+0.1 dB (1.16 %) per tap of the plan; the pivot (vbg, 5.2 mV sigma untrimmed) and the PTAT unit
+(0.69 %) no longer move the law much. The noise stretch of 15 nV/rtHz is missed (16.4 to
+20.5 nV/rtHz). pb runs about 10 % low at ss_cold, where its
 regular-threshold diode needs 1.43 V. The tap tails keep about 30 mV of drain headroom at
 ff_hot. The off tap pairs couple the input into the summing node, which lifts the gain at the
 window bottom by 0.6 to 1.0 dB at 2 MHz.
@@ -144,19 +144,20 @@ bias_startup, with vbg stuck near 0 V). In the logic: an off-by-one reset code (
 gates on the wrong tap (LVS) and the last ladder shunt drawn as one unit (the ladder row) in the
 core, and a set-point segment in the wrong poly in the schematic but not in the drawn cell (LVS).
 
-One whole-loop transient of 40 us takes about 75 s on one thread alone. Under a full CI load a
-regulation run (a closed trim of one or two 35 us readings and three levels in 110 us, at the
-tighter tolerance that the register needs) takes 8 to 11 minutes, a settling run (350 us) about
-10 minutes, the model bench about 3 minutes and the agreement bench about 6 minutes. On 8 cores
-the whole CI run (`.ci/run` on a clean clone with an empty HOME, the stock flow included) took
-47 minutes, with 2077 s in `signoff run signoff/homagc.toml` and 11 s and 7 s for the two drawn
-blocks, and 225 CPU-minutes in all (regulation 111, settling 29, agreement 19, acquisition 19,
-stability 16, the rest 31, as `.ci/run` prints them). That is past both the 30-minute aim and
-the 200 CPU-minutes that keep a 2-core machine within CI's 120 minutes, mostly from the closed
-trim's second reading and the longer regulation runs under load; it stands in `signoff/pending`.
-`make loop` as the first command on that clone worked. `signoff run` on that clone ends in
-SIGNOFF OPEN for `signoff/homagc.toml` (the gain law's row on the samples) and SIGNOFF PASS for
-the two drawn blocks.
+One whole-loop transient of 40 us takes about 70 s on one thread under a full CI load. A
+regulation run (a closed trim of one to three 35 us readings and three levels in 110 us, at the
+Newton tolerance that the register needs and the default step control) takes 5 to 7 minutes
+under that load, a settling run (350 us) about 11 minutes, the model bench about 3 minutes and the
+agreement bench about 8 minutes. On 8 cores the whole CI run (`.ci/run` on a clean clone of
+c8117ff with an empty HOME, the stock flow included) took 1852 s (30.9 minutes), with 1805 s in
+`signoff run signoff/homagc.toml` and 12 s and 8 s for the two drawn blocks, and 188 CPU-minutes
+in all (regulation 64, settling 32, agreement 23, acquisition 20, stability 18, the rest 31, as
+`.ci/run` prints them). That is within the 200 CPU-minutes that keep a 2-core machine within
+CI's 120 minutes, and 0.9 minutes past the 30-minute aim on 8 cores, which stays in
+`signoff/pending`: the three acquisition runs start last and end 1530 s in, and the planted
+faults run after them. On that run `signoff run signoff/homagc.toml` failed on one item only,
+the pending row of the gain law on the samples, which the run had met; the row is gone from
+`signoff/pending`. The drawn blocks end in SIGNOFF PASS.
 
 ## Sign-off
 
@@ -165,9 +166,8 @@ The project needs the `signoff` command, which judges every bench against the lo
 everything that failed is listed in `signoff/pending`. There are three configurations:
 `signoff/homagc.toml` (kind models) holds every row of the specification and our own rows on the
 whole macro, and `signoff/homagc_core.toml` and `signoff/homagc_setpoint.toml` (kind analog) sign
-off the two drawn blocks alone. `signoff/pending` holds the gain law's row on the mismatch
-samples, CI's time, the common-mode loop's phase at one crossing, and the review's findings that
-no run covers yet.
+off the two drawn blocks alone. `signoff/pending` holds CI's time, the common-mode loop's phase
+at one crossing, and the review's findings that no run covers yet.
 
 | Bench | What it runs |
 |---|---|
