@@ -69,8 +69,8 @@ R41    serious   window top below 37 dB at 10 MHz at ss_cold              open  
 R42    serious   tap stack does not fit with the common-mode range        open                                                        open: no common-mode run
 R43    serious   acquisition from the bottom clamp never run              open                                                        open: no clamp
 R44    minor     ripple filter, droop, trim in hold, steering offset      steering pairs at 16 um2 (0.07 dB at 27 C); rest open       vga_gain on the samples; the rest open
-R45    serious   CI CPU time past 200 minutes with the new runs           CPU time per bench printed by .ci/run; regulation at the    188 CPU-minutes, 30.9 min on 8 cores (ci_time pending,
-                                                                          default step control (308 to 227 s a run)                   0.9 min past the aim); .ci/run (scripts/cpu_time.py)
+R45    serious   CI CPU time past 200 minutes with the new runs           CPU time per bench printed by .ci/run; regulation at the    180 CPU-minutes, 29.7 min on 8 cores (30.9 min on the run
+                                                                          default step control (308 to 227 s a run)                   before); .ci/run (scripts/cpu_time.py)
 R46    serious   ADC kickback read by the detector                        open                                                        open: no sampled bench
 R47    minor     repeated time stamps stop a bench                        one reader merges equal stamps, fails on backward time      tests/test_spice.py; every whole-loop bench
 R48    serious   what follows the detector's tap is outside the loop      open                                                        open: no sampled bench

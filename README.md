@@ -49,7 +49,8 @@ kit's SPICE of its cells has no junction areas).
 
 `doc/datasheet.rst` is the datasheet, with every row at every corner, its margin and its source
 in a table generated from the sign-off runs. The figures below come from the same runs:
-`signoff run` of each configuration in `.ci/run` on a clean clone of this tree at commit c8117ff. `vga_core` and
+`signoff run` of each configuration in `.ci/run` on a clean clone of this tree at commit c9ee81f
+(the run of c8117ff before it, with the same circuits and benches, gave the same figures). `vga_core` and
 `setpoint` are their extracted layouts (capacitance only) in every run and the other blocks are
 schematic, so `signoff` labels the figures "schematic"; the three rows of the model bench and
 the agreement bench come from the Verilog-A model.
@@ -149,15 +150,15 @@ regulation run (a closed trim of one to three 35 us readings and three levels in
 Newton tolerance that the register needs and the default step control) takes 5 to 7 minutes
 under that load, a settling run (350 us) about 11 minutes, the model bench about 3 minutes and the
 agreement bench about 8 minutes. On 8 cores the whole CI run (`.ci/run` on a clean clone of
-c8117ff with an empty HOME, the stock flow included) took 1852 s (30.9 minutes), with 1805 s in
-`signoff run signoff/homagc.toml` and 12 s and 8 s for the two drawn blocks, and 188 CPU-minutes
-in all (regulation 64, settling 32, agreement 23, acquisition 20, stability 18, the rest 31, as
-`.ci/run` prints them). That is within the 200 CPU-minutes that keep a 2-core machine within
-CI's 120 minutes, and 0.9 minutes past the 30-minute aim on 8 cores, which stays in
-`signoff/pending`: the three acquisition runs start last and end 1530 s in, and the planted
-faults run after them. On that run `signoff run signoff/homagc.toml` failed on one item only,
-the pending row of the gain law on the samples, which the run had met; the row is gone from
-`signoff/pending`. The drawn blocks end in SIGNOFF PASS.
+c9ee81f with an empty HOME, the stock flow included) took 1783 s (29.7 minutes), with 1739 s in
+`signoff run signoff/homagc.toml` and 11 s and 8 s for the two drawn blocks, and 180 CPU-minutes
+in all (regulation 61, settling 30, agreement 21, acquisition 21, stability 15, the rest 32, as
+`.ci/run` prints them): within the 30-minute aim and the 200 CPU-minutes that keep a 2-core
+machine within CI's 120 minutes, but only just. The run of c8117ff before it took 30.9 minutes
+and 188 CPU-minutes; the three acquisition runs start last, and the planted faults run after
+them. `signoff run` ends in SIGNOFF PASS for all three configurations on that clone, and
+`make loop` as the first command on a fresh clone with an empty HOME worked (250.3 mVpp,
++0.01 dB, vc 0.812 V).
 
 ## Sign-off
 
@@ -166,8 +167,8 @@ The project needs the `signoff` command, which judges every bench against the lo
 everything that failed is listed in `signoff/pending`. There are three configurations:
 `signoff/homagc.toml` (kind models) holds every row of the specification and our own rows on the
 whole macro, and `signoff/homagc_core.toml` and `signoff/homagc_setpoint.toml` (kind analog) sign
-off the two drawn blocks alone. `signoff/pending` holds CI's time, the common-mode loop's phase
-at one crossing, and the review's findings that no run covers yet.
+off the two drawn blocks alone. `signoff/pending` holds the common-mode loop's phase at one
+crossing and the review's findings that no run covers yet.
 
 | Bench | What it runs |
 |---|---|
