@@ -432,12 +432,14 @@ Bandgap loop margin with the larger amplifier
   With the error amplifier's load at 512 um2 the bandgap loop had 36.5 degrees of phase margin
   at ss_cold (stability, crossover 1.03 MHz), from the load's gate capacitance on its diode node.
   The load is 128 um2 (W=32 L=4), which costs 1.2 mV of vbg's sigma, and pg's capacitor is
-  2.5 pF: 63.8 degrees at ss_cold, 72.1 at tt and 77.3 at ff_hot.
+  3.2 pF (40 x 40 um MIM): 63.8 degrees at ss_cold, 72.1 at tt and 77.3 at ff_hot.
 
 Regulation deck run time under load
-  In a sign-off run with other runs beside it, ten of the eleven regulation runs passed their
-  20 minutes, where one run alone takes 3.5. reltol 1e-4 also tightens the step control: one
-  step in seven was rejected. trtol 70 restores the default step control while Newton keeps its
+  In a sign-off run at -j 7 with two hand runs of the regulation deck beside it (ten ngspice
+  runs on eight cores), ten of the eleven regulation runs passed their 20 minutes, where one run
+  alone takes 3.5; the cause of that slowdown was not found, and in the clean CI runs the
+  regulation runs took 5 to 7 minutes. reltol 1e-4 also tightens the step control: one step in
+  seven was rejected. trtol 70 restores the default step control while Newton keeps its
   tolerance; the run's CPU time falls from 308 to 227 s, and the trim reading moves by 0.004 dB
   and the levels at tt by 0.003 dB.
 

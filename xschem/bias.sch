@@ -63,7 +63,7 @@ N 60 290 60 270 {lab=pg}
 C {lab_pin.sym} 60 270 0 1 {name=l17 lab=pg}
 N 60 350 60 370 {lab=vdd}
 C {lab_pin.sym} 60 370 0 1 {name=l18 lab=vdd}
-T {dominant pole 2.5 pF, supply tracking; 63.8 deg of margin at ss_cold with the 640 um2 pair} 0 382 0 0 0.25 0.25 {layer=8}
+T {dominant pole 3.2 pF, supply tracking; 63.8 deg of margin at ss_cold with the 640 um2 pair} 0 382 0 0 0.25 0.25 {layer=8}
 T {pb diode at the unit size} 1820 0 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1940 120 0 0 {name=PU W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd='0.14/4' nrs='0.14/4' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 N 1960 150 1960 170 {lab=pb}
@@ -166,7 +166,7 @@ N 4820 90 4820 70 {lab=ne}
 C {lab_pin.sym} 4820 70 0 1 {name=l55 lab=ne}
 N 4800 120 4780 120 {lab=vss}
 C {lab_pin.sym} 4780 120 0 0 {name=l56 lab=vss}
-T {Vt ln8 over R1, ratio 10 flattens vbg; 1.41 um wide poly, 68 um2 for 0.25 % matching} 4760 182 0 0 0.25 0.25 {layer=8}
+T {Vt ln8 over R1, ratio 10 flattens vbg; 1.41 um wide poly, 78 um2 for 0.23 % matching} 4760 182 0 0 0.25 0.25 {layer=8}
 T {CTAT resistors R3, ten units per side, 1.41 um wide poly} -60 760 0 0 0.5 0.5 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 60 880 0 0 {name=R3a1 L=55.25 model=res_high_po_1p41 mult=1 spiceprefix=X}
 N 60 910 60 930 {lab=na}

@@ -145,7 +145,8 @@ bias_startup, with vbg stuck near 0 V). In the logic: an off-by-one reset code (
 gates on the wrong tap (LVS) and the last ladder shunt drawn as one unit (the ladder row) in the
 core, and a set-point segment in the wrong poly in the schematic but not in the drawn cell (LVS).
 
-One whole-loop transient of 40 us takes about 70 s on one thread under a full CI load. A
+In the CI run of c8117ff (the run folders' times), one whole-loop transient of 40 us took about
+70 s on one thread under a full CI load. A
 regulation run (a closed trim of one to three 35 us readings and three levels in 110 us, at the
 Newton tolerance that the register needs and the default step control) takes 5 to 7 minutes
 under that load, a settling run (350 us) about 11 minutes, the model bench about 3 minutes and the
