@@ -8,7 +8,7 @@ export TMPDIR := /tmp
 # benches call python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv logic xschem test signoff loop crossings clean
+.PHONY: all venv logic xschem test signoff loop crossings edges clean
 
 all: logic
 
@@ -70,6 +70,23 @@ crossings: logic xschem layout $(VENV_READY)
 	    done ) & \
 	done; wait
 	grep -h "^row\|failed" build/crossings/*.log || true
+
+# The loop at both ends of the common-mode range and of the beat band, at 4 and 224 mVpp and every
+# corner; CI runs each row at its worst corner only. A failed run is kept in the table.
+EDGES_CORNERS := tt ss_cold ff_hot
+EDGES_JOBS := 4
+
+edges: logic xschem layout model $(VENV_READY)
+	rm -rf build/edges
+	for corner in $(EDGES_CORNERS); do \
+	  signoff sim signoff/homagc.toml edges --corner $$corner --samples 0 -j $(EDGES_JOBS) \
+	    --at cm_shift=-0.1,0.1 --at level=0.004,0.224 --at beat_hz=2e6 \
+	    --out build/edges/common_mode.$$corner > build/edges/common_mode.$$corner.log 2>&1 || true; \
+	  signoff sim signoff/homagc.toml edges --corner $$corner --samples 0 -j $(EDGES_JOBS) \
+	    --at beat_hz=5e5,1e7 --at level=0.004,0.224 --at cm_shift=0 \
+	    --out build/edges/beat.$$corner > build/edges/beat.$$corner.log 2>&1 || true; \
+	done
+	$(PYTHON) scripts/edges_table.py build/edges "$$(git rev-parse --short HEAD)" > doc/edges.rst
 
 clean:
 	rm -rf build

@@ -11,11 +11,13 @@ cload_p outp 0 1p
 cload_n outn 0 1p
 crssi rssi 0 1p
 
-* driver following vcm, 100 ohm per side, 2 MHz
+* driver at vcm plus cm_offset, 100 ohm per side, beat at fbeat
 * The including deck sets the level with its source vamp: v(amp) in volts is the differential Vpp.
-ecm drive_cm 0 vcm 0 1
-bsig_p drive_p drive_cm v = 0.25*v(amp)*sin(4e6*pi*time)
-bsig_n drive_n drive_cm v = -0.25*v(amp)*sin(4e6*pi*time)
+.param fbeat=2e6 cm_offset=0
+ecm follow 0 vcm 0 1
+vcm_offset drive_cm follow {cm_offset}
+bsig_p drive_p drive_cm v = 0.25*v(amp)*sin(2*pi*{fbeat}*time)
+bsig_n drive_n drive_cm v = -0.25*v(amp)*sin(2*pi*{fbeat}*time)
 rsrc_p drive_p inp 100
 rsrc_n drive_n inn 100
 

@@ -496,3 +496,23 @@ Common-mode loop phase at ff, 1.62 V, 85 C
   ff_hot_low_supply crossing refused vga_amp's common-mode loop: across a 33 dB peak near 0.8 MHz
   its phase rises by a whole turn, which would read about 437 degrees (the former folded reading
   gave about 77). Not mended yet; it is listed in signoff/pending.
+
+vcm buffer that only sank 20 uA
+  A driver 100 mV above vcm pushes about 35 uA into vcm through the ladder, and the buffer's
+  output sank only its 10 uA bias, so vcm rose with the driver and 4 mVpp ended -24.3 dB at
+  ss_cold. The output stage is now class AB: a floating pair (one low-threshold device of each
+  kind, biased by two diode stacks) drives both output devices from the first stage, with 20 uA
+  of quiescent current. In a hand sweep vcm moved -1.2 to +1.3 mV at tt, -0.9 to +1.0 mV at
+  ss_cold and -3.9 to +6.2 mV at ff_hot for +-70 uA; the PMOS diode stack needed its top device
+  in its own well to fit at 1.62 V and -40 C, and the first stage's devices went to L=4 for gain.
+
+Gear integration at the detector's AC-coupled gates
+  With the driver 100 mV off vcm, the loop at ss_cold settled 0.37 dB low at 4, 30 and
+  224 mVpp, the same for either sign. Nothing in the circuit moved: the detector's coupled gates
+  sat 1.5 mV below the bias of their coupling resistors, so a DC current of a few nA flowed where
+  there can be none. Gear integration does not conserve charge when the time step changes, and
+  the error depended on the step pattern (0.11 dB at reltol 1e-4, 0.015 dB in the loop bench at
+  ss_cold). The same run with trapezoidal integration ended within 0.03 dB. The edges deck uses
+  trapezoidal integration, and since it loads no code the register's gated clock stays still.
+  The other whole-loop decks still use Gear; the loop bench at ss_cold read -0.015 dB under Gear
+  and -0.001 dB under trapezoidal integration.

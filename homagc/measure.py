@@ -83,6 +83,44 @@ def mean_level(time, value, end, span):
     return np.interp(grid, time, value).mean()
 
 
+def ripple_pp(time, value, frequency, end, periods):
+    """Peak-to-peak of value over whole periods before end, with its straight-line drift removed.
+
+    The control voltage of a settled loop carries the detector's ripple at twice the beat on top
+    of what is left of its approach, which would otherwise read as ripple.
+    """
+    time, value = _checked(time, value)
+    if frequency <= 0:
+        raise MeasureError("frequency must be positive")
+    span = periods / frequency
+    if end - span < time[0] - 1e-12 or end > time[-1] + 1e-12:
+        raise MeasureError("the span lies outside the record")
+    if periods < 2:
+        raise MeasureError("the drift needs two periods or more")
+    grid = np.linspace(end - span, end, 64 * periods, endpoint=False)
+    sample = np.interp(grid, time, value)
+
+    # drift from the means of the first and the last period, where the ripple averages out
+    first, last = sample[:64].mean(), sample[-64:].mean()
+    middle = grid[:64].mean()
+    sample = sample - (first + (last - first) * (grid - middle) / (span - 1 / frequency))
+    return sample.max() - sample.min()
+
+
+def local_slope(control, gain_db, least_span):
+    """Slope in dB/V of gain against control voltage by least squares.
+
+    The control voltages must span least_span volts or more, so that the slope is measured and
+    not read from the ripple.
+    """
+    control, gain_db = _checked(control, gain_db, rising=False)
+    span = control.max() - control.min()
+    if span < least_span:
+        raise MeasureError(f"the control voltage spans {span * 1e3:.1f} mV, "
+                           f"less than {least_span * 1e3:.1f} mV")
+    return np.polyfit(control, gain_db, 1)[0]
+
+
 def settling_time(time, amplitude, band_db, step_time):
     """Time after step_time for the amplitude to stay within band_db of its final value."""
     time, amplitude = _checked(time, amplitude)

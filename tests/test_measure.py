@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from homagc.measure import (MeasureError, amplitude_per_cycle, drift_db, gain_line, mean_level,
-                            regulated_settling_time, settled_amplitude, settling_time)
+from homagc.measure import (MeasureError, amplitude_per_cycle, drift_db, gain_line, local_slope, mean_level,
+                            regulated_settling_time, ripple_pp, settled_amplitude, settling_time)
 
 
 def sine(amplitude_vpp, frequency=2e6, cycles=20, points=50):
@@ -183,3 +183,26 @@ def test_drift_outside_the_record_or_too_short_fails(end, span):
     ends = np.arange(1, 81) * 0.5e-6
     with pytest.raises(MeasureError):
         drift_db(ends, np.full(80, 0.25), end, span)
+
+
+def test_ripple_of_a_drifting_level():
+    time = np.linspace(0, 10e-6, 20001)
+    value = 0.8 + 2e3 * time + 0.003 * np.sin(2 * np.pi * 4e6 * time)
+    assert ripple_pp(time, value, 2e6, 10e-6, 4) == pytest.approx(0.006, rel=1e-2)
+
+
+def test_ripple_span_outside_record_fails():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError):
+        ripple_pp(time, np.zeros_like(time), 2e6, 1e-6, 4)
+
+
+def test_slope_of_a_known_law():
+    control = np.linspace(1.0, 1.05, 12)
+    assert local_slope(control, 40 - 42 * control, 0.01) == pytest.approx(-42)
+
+
+def test_slope_over_too_small_a_span_fails():
+    control = np.linspace(1.0, 1.002, 12)
+    with pytest.raises(MeasureError):
+        local_slope(control, 40 - 42 * control, 0.01)
