@@ -7,6 +7,7 @@ set tap0_nf 16
 set tap_w 52
 set tap_l 0.52
 set tap_nf 8
+set neutralised_taps {0 1 2}
 
 # Floor plan
 set tap0_rows 4
@@ -37,8 +38,36 @@ proc mirror {net} {
     return [string map {tp tn inp inn} $net]
 }
 
+# Row geometry of each tap: finger pitch, fingers of the row, and the neutraliser islands beside it
+# Each row of a neutralised tap has an island of its fingers at each end, clear of the row's diffusion.
+set island_gap 1.0
+proc row_geometry {k} {
+    global tap0_w tap0_l tap0_nf tap0_rows tap_w tap_l tap_nf tap_rows neutralised_taps island_gap
+    if {$k == 0} {
+        set l $tap0_l; set nf $tap0_nf; set rows $tap0_rows
+    } else {
+        set l $tap_l; set nf $tap_nf; set rows $tap_rows
+    }
+    set p [expr {$l + 0.29}]
+    set fingers [expr {2 * $nf / $rows + 2}]
+    set half [expr {$fingers * $p / 2.0 + 0.3}]
+    if {[lsearch $neutralised_taps $k] >= 0} {
+        set island_nf [expr {$nf / (2 * $rows)}]
+        set island_x [expr {$fingers * $p / 2.0 + $island_gap + $island_nf * $p / 2.0}]
+        set reach [expr {$island_x + $island_nf * $p / 2.0 + 0.3}]
+    } else {
+        set island_nf 0
+        set island_x 0
+        set reach $half
+    }
+    return [list $p $fingers $half $island_nf $island_x $reach]
+}
+
 # Gate columns on metal3 between the ladder and the tap pairs
-set strip_x [expr {($tap0_nf / $tap0_rows + 1) * ($tap0_l + 0.29) + 0.8}]
+set strip_x 0
+foreach k {0 1 2 3 4 5} {
+    set strip_x [expr {max($strip_x, [lindex [row_geometry $k] 5] + 0.5)}]
+}
 set sp_x [expr {-$strip_x - 0.3}]
 set gate_nets {inp inn tp1 tn1 tp2 tn2 tp3 tn3 tp4 tn4 tp5 tn5}
 set column_x [dict create]
@@ -143,6 +172,10 @@ dict for {net ys} $track_ys {
 # Tap pairs, one band each, rows alternating ABBA and BAAB
 # A fingers take the positive tap from the rail above their row, B fingers the negative one from the
 # rail below, so that both taps see the same rail length. Every pair of fingers shares its drain.
+# The drain buses swap places from row to row, so that each gate rail runs beside sp in one row and
+# beside sn in the next and couples into both equally.
+# A neutraliser island takes its gate from the rail of its letter and puts every strip on the far
+# drain bus: an A island on sn, a B island on sp, A on the left in even rows and on the right in odd.
 proc row_pattern {n row} {
     set groups {}
     for {set g 0} {$g < $n / 2} {incr g} {
@@ -182,11 +215,13 @@ for {set k 0} {$k <= 5} {incr k} {
     if {$per_row % 4} {
         error "tap $k: $per_row fingers a row do not split into ABBA groups"
     }
-    set fingers [expr {$per_row + 2}]
-    set p [expr {$l + 0.29}]
-    set half [expr {$fingers * $p / 2.0 + 0.3}]
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+    lassign [row_geometry $k] p fingers half island_nf island_x reach
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
         w $h l $l nf $fingers guard 0]
+    if {$island_nf} {
+        set island [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
+            w $h l $l nf $island_nf guard 0]
+    }
     set row_pitch [expr {$h + 2.2}]
     set bus_h [expr {($h - 1.2) / 3.0}]
     set xa [dict get $column_x $gate_p]
@@ -226,9 +261,12 @@ for {set k 0} {$k <= 5} {incr k} {
         set sp_y [expr {$yc + $h / 2.0 - 0.1 - $bus_h / 2.0}]
         set ik_y $yc
         set sn_y [expr {$yc - $h / 2.0 + 0.1 + $bus_h / 2.0}]
-        rect m2 [expr {$sp_x - 0.2}] [expr {$sp_y - $bus_h / 2.0}] $half [expr {$sp_y + $bus_h / 2.0}]
+        if {$r % 2} {
+            lassign [list $sn_y $sp_y] sp_y sn_y
+        }
+        rect m2 [expr {$sp_x - 0.2}] [expr {$sp_y - $bus_h / 2.0}] $reach [expr {$sp_y + $bus_h / 2.0}]
         rect m2 [expr {-$half}] [expr {$ik_y - $bus_h / 2.0}] $half [expr {$ik_y + $bus_h / 2.0}]
-        rect m2 [expr {-$half}] [expr {$sn_y - $bus_h / 2.0}] [expr {-$sp_x + 0.2}] [expr {$sn_y + $bus_h / 2.0}]
+        rect m2 [expr {-$reach}] [expr {$sn_y - $bus_h / 2.0}] [expr {-$sp_x + 0.2}] [expr {$sn_y + $bus_h / 2.0}]
         for {set j 0} {$j <= $fingers} {incr j} {
             set xs [expr {($j - $fingers / 2.0) * $p}]
             if {$j >= 2 && $j <= $per_row && $j % 2 == 0} {
@@ -242,6 +280,27 @@ for {set k 0} {$k <= 5} {incr k} {
         via2 $sp_x $sp_y [expr {$bus_h - 0.2}]
         via2 [expr {-$sp_x}] $sn_y [expr {$bus_h - 0.2}]
         via2 0 $ik_y [expr {$bus_h - 0.2}]
+
+        # Neutraliser islands, gates to their rail and every strip to the far drain bus
+        if {$island_nf} {
+            foreach side {-1 1} {
+                set xi [expr {$side * $island_x}]
+                place $island $xi $yc
+                set letter [expr {($side < 0) == ($r % 2 == 0) ? "A" : "B"}]
+                for {set i 0} {$i < $island_nf} {incr i} {
+                    set xf [expr {$xi + ($i - ($island_nf - 1) / 2.0) * $p}]
+                    if {$letter eq "A"} {
+                        via1 $xf [expr {$yc + $h / 2.0 + 0.29}]
+                    } else {
+                        via1 $xf [expr {$yc - $h / 2.0 - 0.29}]
+                    }
+                }
+                set y [expr {$letter eq "A" ? $sn_y : $sp_y}]
+                for {set j 0} {$j <= $island_nf} {incr j} {
+                    via1 [expr {$xi + ($j - $island_nf / 2.0) * $p}] $y [expr {$bus_h - 0.2}]
+                }
+            }
+        }
         lappend ik_ys $ik_y
         lappend sp_rows $sp_y
         lappend sn_rows $sn_y
@@ -251,8 +310,8 @@ for {set k 0} {$k <= 5} {incr k} {
     foreach yc $row_ys {
         set ya [expr {$yc + $h / 2.0 + 0.51}]
         set yb [expr {$yc - $h / 2.0 - 0.51}]
-        rect m2 [expr {$xa - 0.2}] [expr {$ya - 0.4}] $half [expr {$ya + 0.4}]
-        rect m2 [expr {$xb - 0.2}] [expr {$yb - 0.4}] $half [expr {$yb + 0.4}]
+        rect m2 [expr {$xa - 0.2}] [expr {$ya - 0.4}] $reach [expr {$ya + 0.4}]
+        rect m2 [expr {$xb - 0.2}] [expr {$yb - 0.4}] $reach [expr {$yb + 0.4}]
         via2 $xa $ya
         via2 $xb $yb
         lappend rail_a_ys $ya

@@ -182,8 +182,8 @@ N 1380 650 1380 630 {lab=vcm}
 C {lab_pin.sym} 1380 630 0 1 {name=l65 lab=vcm}
 N 1360 680 1340 680 {lab=vss}
 C {lab_pin.sym} 1340 680 0 0 {name=l66 lab=vss}
-T {tap 0 pair, flicker area, sixteen fingers for a common-centroid split} 1820 560 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1940 680 0 0 {name=M0P W=96 L=0.94 nf=16 ad=13.92 as=13.92 pd=201.28 ps=201.28 nrd='0.14/96' nrs='0.14/96' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {tap 0 pair, flicker area, sixteen fingers for a common-centroid split, low threshold for the input common-mode range} 1820 560 0 0 0.5 0.5 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1940 680 0 0 {name=M0P W=96 L=0.94 nf=16 ad=13.92 as=13.92 pd=201.28 ps=201.28 nrd='0.14/96' nrs='0.14/96' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 1960 650 1960 630 {lab=sp}
 C {lab_pin.sym} 1960 630 0 1 {name=l67 lab=sp}
 N 1920 680 1900 680 {lab=inp}
@@ -192,8 +192,8 @@ N 1960 710 1960 730 {lab=i0}
 C {lab_pin.sym} 1960 730 0 1 {name=l69 lab=i0}
 N 1960 680 2060 680 {lab=vss}
 C {lab_pin.sym} 2060 680 0 1 {name=l70 lab=vss}
-T {90 um2, weak inversion at 12 uA} 1880 742 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 2380 680 0 0 {name=M0N W=96 L=0.94 nf=16 ad=13.92 as=13.92 pd=201.28 ps=201.28 nrd='0.14/96' nrs='0.14/96' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {90 um2, weak inversion at 12 uA, flicker 0.4 nV at 1 MHz} 1880 742 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2380 680 0 0 {name=M0N W=96 L=0.94 nf=16 ad=13.92 as=13.92 pd=201.28 ps=201.28 nrd='0.14/96' nrs='0.14/96' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 2400 650 2400 630 {lab=sn}
 C {lab_pin.sym} 2400 630 0 1 {name=l71 lab=sn}
 N 2360 680 2340 680 {lab=inn}
@@ -202,9 +202,9 @@ N 2400 710 2400 730 {lab=i0}
 C {lab_pin.sym} 2400 730 0 1 {name=l73 lab=i0}
 N 2400 680 2500 680 {lab=vss}
 C {lab_pin.sym} 2500 680 0 1 {name=l74 lab=vss}
-T {90 um2, weak inversion at 12 uA} 2320 742 0 0 0.25 0.25 {layer=8}
-T {taps 1 to 5, same W/L as tap 0 so that gm/Id matches between taps} 2820 560 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2940 680 0 0 {name=M1P W=52 L=0.52 nf=8 ad=7.54 as=7.54 pd=108.64 ps=108.64 nrd='0.14/52' nrs='0.14/52' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {90 um2, weak inversion at 12 uA, flicker 0.4 nV at 1 MHz} 2320 742 0 0 0.25 0.25 {layer=8}
+T {taps 1 to 5, low threshold, same W/L as tap 0 so that gm/Id matches between taps} 2820 560 0 0 0.5 0.5 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2940 680 0 0 {name=M1P W=52 L=0.52 nf=8 ad=7.54 as=7.54 pd=108.64 ps=108.64 nrd='0.14/52' nrs='0.14/52' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 2960 650 2960 630 {lab=sp}
 C {lab_pin.sym} 2960 630 0 1 {name=l75 lab=sp}
 N 2920 680 2900 680 {lab=tp1}
@@ -214,7 +214,7 @@ C {lab_pin.sym} 2960 730 0 1 {name=l77 lab=i1}
 N 2960 680 3060 680 {lab=vss}
 C {lab_pin.sym} 3060 680 0 1 {name=l78 lab=vss}
 T {27 um2 for matching} 2880 742 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 3380 680 0 0 {name=M1N W=52 L=0.52 nf=8 ad=7.54 as=7.54 pd=108.64 ps=108.64 nrd='0.14/52' nrs='0.14/52' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3380 680 0 0 {name=M1N W=52 L=0.52 nf=8 ad=7.54 as=7.54 pd=108.64 ps=108.64 nrd='0.14/52' nrs='0.14/52' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 3400 650 3400 630 {lab=sn}
 C {lab_pin.sym} 3400 630 0 1 {name=l79 lab=sn}
 N 3360 680 3340 680 {lab=tn1}
@@ -224,7 +224,7 @@ C {lab_pin.sym} 3400 730 0 1 {name=l81 lab=i1}
 N 3400 680 3500 680 {lab=vss}
 C {lab_pin.sym} 3500 680 0 1 {name=l82 lab=vss}
 T {27 um2 for matching} 3320 742 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 680 0 0 {name=M2P W=52 L=0.52 nf=8 ad=7.54 as=7.54 pd=108.64 ps=108.64 nrd='0.14/52' nrs='0.14/52' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3820 680 0 0 {name=M2P W=52 L=0.52 nf=8 ad=7.54 as=7.54 pd=108.64 ps=108.64 nrd='0.14/52' nrs='0.14/52' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 3840 650 3840 630 {lab=sp}
 C {lab_pin.sym} 3840 630 0 1 {name=l83 lab=sp}
 N 3800 680 3780 680 {lab=tp2}
@@ -234,7 +234,7 @@ C {lab_pin.sym} 3840 730 0 1 {name=l85 lab=i2}
 N 3840 680 3940 680 {lab=vss}
 C {lab_pin.sym} 3940 680 0 1 {name=l86 lab=vss}
 T {27 um2 for matching} 3760 742 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 4260 680 0 0 {name=M2N W=52 L=0.52 nf=8 ad=7.54 as=7.54 pd=108.64 ps=108.64 nrd='0.14/52' nrs='0.14/52' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4260 680 0 0 {name=M2N W=52 L=0.52 nf=8 ad=7.54 as=7.54 pd=108.64 ps=108.64 nrd='0.14/52' nrs='0.14/52' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 4280 650 4280 630 {lab=sn}
 C {lab_pin.sym} 4280 630 0 1 {name=l87 lab=sn}
 N 4240 680 4220 680 {lab=tn2}
@@ -244,7 +244,7 @@ C {lab_pin.sym} 4280 730 0 1 {name=l89 lab=i2}
 N 4280 680 4380 680 {lab=vss}
 C {lab_pin.sym} 4380 680 0 1 {name=l90 lab=vss}
 T {27 um2 for matching} 4200 742 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 2940 880 0 0 {name=M3P W=52 L=0.52 nf=8 ad=7.54 as=7.54 pd=108.64 ps=108.64 nrd='0.14/52' nrs='0.14/52' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2940 880 0 0 {name=M3P W=52 L=0.52 nf=8 ad=7.54 as=7.54 pd=108.64 ps=108.64 nrd='0.14/52' nrs='0.14/52' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 2960 850 2960 830 {lab=sp}
 C {lab_pin.sym} 2960 830 0 1 {name=l91 lab=sp}
 N 2920 880 2900 880 {lab=tp3}
@@ -254,7 +254,7 @@ C {lab_pin.sym} 2960 930 0 1 {name=l93 lab=i3}
 N 2960 880 3060 880 {lab=vss}
 C {lab_pin.sym} 3060 880 0 1 {name=l94 lab=vss}
 T {27 um2 for matching} 2880 942 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 3380 880 0 0 {name=M3N W=52 L=0.52 nf=8 ad=7.54 as=7.54 pd=108.64 ps=108.64 nrd='0.14/52' nrs='0.14/52' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3380 880 0 0 {name=M3N W=52 L=0.52 nf=8 ad=7.54 as=7.54 pd=108.64 ps=108.64 nrd='0.14/52' nrs='0.14/52' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 3400 850 3400 830 {lab=sn}
 C {lab_pin.sym} 3400 830 0 1 {name=l95 lab=sn}
 N 3360 880 3340 880 {lab=tn3}
@@ -264,7 +264,7 @@ C {lab_pin.sym} 3400 930 0 1 {name=l97 lab=i3}
 N 3400 880 3500 880 {lab=vss}
 C {lab_pin.sym} 3500 880 0 1 {name=l98 lab=vss}
 T {27 um2 for matching} 3320 942 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 880 0 0 {name=M4P W=52 L=0.52 nf=8 ad=7.54 as=7.54 pd=108.64 ps=108.64 nrd='0.14/52' nrs='0.14/52' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3820 880 0 0 {name=M4P W=52 L=0.52 nf=8 ad=7.54 as=7.54 pd=108.64 ps=108.64 nrd='0.14/52' nrs='0.14/52' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 3840 850 3840 830 {lab=sp}
 C {lab_pin.sym} 3840 830 0 1 {name=l99 lab=sp}
 N 3800 880 3780 880 {lab=tp4}
@@ -274,7 +274,7 @@ C {lab_pin.sym} 3840 930 0 1 {name=l101 lab=i4}
 N 3840 880 3940 880 {lab=vss}
 C {lab_pin.sym} 3940 880 0 1 {name=l102 lab=vss}
 T {27 um2 for matching} 3760 942 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 4260 880 0 0 {name=M4N W=52 L=0.52 nf=8 ad=7.54 as=7.54 pd=108.64 ps=108.64 nrd='0.14/52' nrs='0.14/52' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4260 880 0 0 {name=M4N W=52 L=0.52 nf=8 ad=7.54 as=7.54 pd=108.64 ps=108.64 nrd='0.14/52' nrs='0.14/52' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 4280 850 4280 830 {lab=sn}
 C {lab_pin.sym} 4280 830 0 1 {name=l103 lab=sn}
 N 4240 880 4220 880 {lab=tn4}
@@ -284,7 +284,7 @@ C {lab_pin.sym} 4280 930 0 1 {name=l105 lab=i4}
 N 4280 880 4380 880 {lab=vss}
 C {lab_pin.sym} 4380 880 0 1 {name=l106 lab=vss}
 T {27 um2 for matching} 4200 942 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 2940 1080 0 0 {name=M5P W=52 L=0.52 nf=8 ad=7.54 as=7.54 pd=108.64 ps=108.64 nrd='0.14/52' nrs='0.14/52' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2940 1080 0 0 {name=M5P W=52 L=0.52 nf=8 ad=7.54 as=7.54 pd=108.64 ps=108.64 nrd='0.14/52' nrs='0.14/52' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 2960 1050 2960 1030 {lab=sp}
 C {lab_pin.sym} 2960 1030 0 1 {name=l107 lab=sp}
 N 2920 1080 2900 1080 {lab=tp5}
@@ -294,7 +294,7 @@ C {lab_pin.sym} 2960 1130 0 1 {name=l109 lab=i5}
 N 2960 1080 3060 1080 {lab=vss}
 C {lab_pin.sym} 3060 1080 0 1 {name=l110 lab=vss}
 T {27 um2 for matching} 2880 1142 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 3380 1080 0 0 {name=M5N W=52 L=0.52 nf=8 ad=7.54 as=7.54 pd=108.64 ps=108.64 nrd='0.14/52' nrs='0.14/52' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3380 1080 0 0 {name=M5N W=52 L=0.52 nf=8 ad=7.54 as=7.54 pd=108.64 ps=108.64 nrd='0.14/52' nrs='0.14/52' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 3400 1050 3400 1030 {lab=sn}
 C {lab_pin.sym} 3400 1030 0 1 {name=l111 lab=sn}
 N 3360 1080 3340 1080 {lab=tn5}
@@ -304,3 +304,69 @@ C {lab_pin.sym} 3400 1130 0 1 {name=l113 lab=i5}
 N 3400 1080 3500 1080 {lab=vss}
 C {lab_pin.sym} 3500 1080 0 1 {name=l114 lab=vss}
 T {27 um2 for matching} 3320 1142 0 0 0.25 0.25 {layer=8}
+T {neutralisers: taps 0 to 2 cross-coupled into the far summing node, drain and source on it} 1820 1160 0 0 0.5 0.5 {}
+T {An off upper tap's gate-drain capacitance feeds the input into sp and sn above the gain that tap 5 sets
+at the window bottom. Each neutraliser is off, and its two overlaps on half the pair's fingers match
+the pair device's gate-drain capacitance, overlap and intrinsic, at the window bottom (AC of the kit
+model at that bias, tt: 36.1 against 34.8 fF at tap 0, 16.5 and 17.4 against 16.3 fF at taps 1 and 2).
+Taps 3 and 4 are left, 25 dB and more down: neutralising them too gains 0.2 dB at 10 MHz.} 1820 1220 0 0 0.3 0.3 {layer=8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1940 1420 0 0 {name=MX0P W=48 L=0.94 nf=8 ad=6.96 as=6.96 pd=100.64 ps=100.64 nrd='0.14/48' nrs='0.14/48' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N 1960 1390 1960 1370 {lab=sn}
+C {lab_pin.sym} 1960 1370 0 1 {name=lMX0Pd lab=sn}
+N 1920 1420 1900 1420 {lab=inp}
+C {lab_pin.sym} 1900 1420 0 0 {name=lMX0Pg lab=inp}
+N 1960 1450 1960 1470 {lab=sn}
+C {lab_pin.sym} 1960 1470 0 1 {name=lMX0Ps lab=sn}
+N 1960 1420 2060 1420 {lab=vss}
+C {lab_pin.sym} 2060 1420 0 1 {name=lMX0Pb lab=vss}
+T {35 fF against M0P's 36 fF} 1880 1482 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2380 1420 0 0 {name=MX0N W=48 L=0.94 nf=8 ad=6.96 as=6.96 pd=100.64 ps=100.64 nrd='0.14/48' nrs='0.14/48' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N 2400 1390 2400 1370 {lab=sp}
+C {lab_pin.sym} 2400 1370 0 1 {name=lMX0Nd lab=sp}
+N 2360 1420 2340 1420 {lab=inn}
+C {lab_pin.sym} 2340 1420 0 0 {name=lMX0Ng lab=inn}
+N 2400 1450 2400 1470 {lab=sp}
+C {lab_pin.sym} 2400 1470 0 1 {name=lMX0Ns lab=sp}
+N 2400 1420 2500 1420 {lab=vss}
+C {lab_pin.sym} 2500 1420 0 1 {name=lMX0Nb lab=vss}
+T {35 fF against M0P's 36 fF} 2320 1482 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2940 1420 0 0 {name=MX1P W=26 L=0.52 nf=4 ad=3.77 as=3.77 pd=54.32 ps=54.32 nrd='0.14/26' nrs='0.14/26' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N 2960 1390 2960 1370 {lab=sn}
+C {lab_pin.sym} 2960 1370 0 1 {name=lMX1Pd lab=sn}
+N 2920 1420 2900 1420 {lab=tp1}
+C {lab_pin.sym} 2900 1420 0 0 {name=lMX1Pg lab=tp1}
+N 2960 1450 2960 1470 {lab=sn}
+C {lab_pin.sym} 2960 1470 0 1 {name=lMX1Ps lab=sn}
+N 2960 1420 3060 1420 {lab=vss}
+C {lab_pin.sym} 3060 1420 0 1 {name=lMX1Pb lab=vss}
+T {16 fF against M1P's 16 fF} 2880 1482 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3380 1420 0 0 {name=MX1N W=26 L=0.52 nf=4 ad=3.77 as=3.77 pd=54.32 ps=54.32 nrd='0.14/26' nrs='0.14/26' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N 3400 1390 3400 1370 {lab=sp}
+C {lab_pin.sym} 3400 1370 0 1 {name=lMX1Nd lab=sp}
+N 3360 1420 3340 1420 {lab=tn1}
+C {lab_pin.sym} 3340 1420 0 0 {name=lMX1Ng lab=tn1}
+N 3400 1450 3400 1470 {lab=sp}
+C {lab_pin.sym} 3400 1470 0 1 {name=lMX1Ns lab=sp}
+N 3400 1420 3500 1420 {lab=vss}
+C {lab_pin.sym} 3500 1420 0 1 {name=lMX1Nb lab=vss}
+T {16 fF against M1P's 16 fF} 3320 1482 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3820 1420 0 0 {name=MX2P W=26 L=0.52 nf=4 ad=3.77 as=3.77 pd=54.32 ps=54.32 nrd='0.14/26' nrs='0.14/26' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N 3840 1390 3840 1370 {lab=sn}
+C {lab_pin.sym} 3840 1370 0 1 {name=lMX2Pd lab=sn}
+N 3800 1420 3780 1420 {lab=tp2}
+C {lab_pin.sym} 3780 1420 0 0 {name=lMX2Pg lab=tp2}
+N 3840 1450 3840 1470 {lab=sn}
+C {lab_pin.sym} 3840 1470 0 1 {name=lMX2Ps lab=sn}
+N 3840 1420 3940 1420 {lab=vss}
+C {lab_pin.sym} 3940 1420 0 1 {name=lMX2Pb lab=vss}
+T {16 fF against M2P's 17 fF} 3760 1482 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4260 1420 0 0 {name=MX2N W=26 L=0.52 nf=4 ad=3.77 as=3.77 pd=54.32 ps=54.32 nrd='0.14/26' nrs='0.14/26' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N 4280 1390 4280 1370 {lab=sp}
+C {lab_pin.sym} 4280 1370 0 1 {name=lMX2Nd lab=sp}
+N 4240 1420 4220 1420 {lab=tn2}
+C {lab_pin.sym} 4220 1420 0 0 {name=lMX2Ng lab=tn2}
+N 4280 1450 4280 1470 {lab=sp}
+C {lab_pin.sym} 4280 1470 0 1 {name=lMX2Ns lab=sp}
+N 4280 1420 4380 1420 {lab=vss}
+C {lab_pin.sym} 4380 1420 0 1 {name=lMX2Nb lab=vss}
+T {16 fF against M2P's 17 fF} 4200 1482 0 0 0.25 0.25 {layer=8}
