@@ -79,5 +79,42 @@ noise v(outp,outn) Vdp dec 10 1e3 1e8
 setplot noise2
 let input_nv = onoise_spectrum/ac2.gdiff*1e9
 wrdata noise_spectrum.txt input_nv
+
+* tap stack headroom with the driver's common mode 0.1 V below and above vcm
+* Tap 0's gates move by the whole offset, so its tail and pair are judged at the window top, where
+* tail 0 carries all of Ie. At the window bottom tail 5 carries it, with its gates near vcm.
+* It runs last, since each analysis here takes a plot number.
+op
+let vcm_now = v(vcm)
+set vcm_nominal = "$&vcm_now"
+foreach offset -0.1 0.1
+  alter Vdp dc = $offset
+  alter Vdn dc = $offset
+  if $offset lt 0
+    set side = low
+  else
+    set side = high
+  end
+  alter Vc dc = 1.3
+  op
+  let gate_cm = (v(inp) + v(inn))/2 - $vcm_nominal
+  let vcm_move = (v(vcm) - $vcm_nominal)*1000
+  let tail_vds = @m.xvga.xinterp.xnt0.msky130_fd_pr__nfet_01v8[vds]
+  let tail_vdsat = @m.xvga.xinterp.xnt0.msky130_fd_pr__nfet_01v8[vdsat]
+  let tail_headroom = tail_vds - tail_vdsat
+  let tap_vds = v(xvga.sp) - v(xvga.i0)
+  echo "gate0_offset_{$side}_v = $&gate_cm"
+  echo "vcm_move_{$side}_mv = $&vcm_move"
+  echo "tail0_vdsat_{$side}_v = $&tail_vdsat"
+  echo "tail0_headroom_{$side}_v = $&tail_headroom"
+  echo "tap0_vds_{$side}_v = $&tap_vds"
+  alter Vc dc = 0.3
+  op
+  let tail_vdsat = @m.xvga.xinterp.xnt5.msky130_fd_pr__nfet_01v8[vdsat]
+  let tail_headroom = @m.xvga.xinterp.xnt5.msky130_fd_pr__nfet_01v8[vds] - tail_vdsat
+  let tap_vds = v(xvga.sp) - v(xvga.i5)
+  echo "tail5_headroom_{$side}_v = $&tail_headroom"
+  echo "tap5_vds_{$side}_v = $&tap_vds"
+end
 .endc
 .end

@@ -87,5 +87,15 @@ while k < npts-1
   let k = k + 1
 end
 echo "slope_use_min_db_per_v = $&suse"
+
+* window ends at 10 MHz, the beat band's top edge
+alter Vc dc = vcs[npts-1]
+ac lin 1 10e6 10e6
+let top10 = db(v(outp)-v(outn))
+echo "gain_top_10mhz_db = $&top10"
+alter Vc dc = vcs[0]
+ac lin 1 10e6 10e6
+let bottom10 = db(v(outp)-v(outn))
+echo "gain_bottom_10mhz_db = $&bottom10"
 .endc
 .end
