@@ -496,3 +496,13 @@ Common-mode loop phase at ff, 1.62 V, 85 C
   ff_hot_low_supply crossing refused vga_amp's common-mode loop: across a 33 dB peak near 0.8 MHz
   its phase rises by a whole turn, which would read about 437 degrees (the former folded reading
   gave about 77). Not mended yet; it is listed in signoff/pending.
+
+Input fed through the off tap pairs at 10 MHz
+  With vc at the window bottom only tap 5 conducts, and the gate-drain capacitance of the off
+  upper pairs (36 fF on tap 0, which sees the whole input) fed the input into sp and sn. The
+  window bottom read +2.3 dB at 10 MHz against -3.6 dB at 2 MHz (the vga_gain deck at tt, core
+  extracted, with one AC point added at 10 MHz). Each gate rail also ran beside the drain bus of
+  its own side in every row, which added about 10 fF of the same sign on tap 0. Taps 0 to 2 now
+  carry cross-coupled neutralisers (half the pair's fingers, drain and source on the far summing
+  node), and the drain buses swap places from row to row, so that each rail couples into sp and sn
+  equally. The bottom now reads -4.6 dB at 10 MHz at tt.
