@@ -80,9 +80,9 @@ setplot noise2
 let input_nv = onoise_spectrum/ac2.gdiff*1e9
 wrdata noise_spectrum.txt input_nv
 
-* tap stack headroom with the driver's common mode 0.1 V below and above vcm
-* Tap 0's gates move by the whole offset, so its tail and pair are judged at the window top, where
-* tail 0 carries all of Ie. At the window bottom tail 5 carries it, with its gates near vcm.
+* tap stack headroom with the driver's common mode 0.1 V below and above vcm, over the window
+* The least tail headroom is VDS minus VDSAT over the six tail copies. The least tap VDS counts
+* only taps whose tail carries 2 uA or more, since an off pair's drain can sit anywhere.
 * It runs last, since each analysis here takes a plot number.
 op
 let vcm_now = v(vcm)
@@ -95,26 +95,39 @@ foreach offset -0.1 0.1
   else
     set side = high
   end
-  alter Vc dc = 1.3
-  op
-  let gate_cm = (v(inp) + v(inn))/2 - $vcm_nominal
-  let vcm_move = (v(vcm) - $vcm_nominal)*1000
-  let tail_vds = @m.xvga.xinterp.xnt0.msky130_fd_pr__nfet_01v8[vds]
-  let tail_vdsat = @m.xvga.xinterp.xnt0.msky130_fd_pr__nfet_01v8[vdsat]
-  let tail_headroom = tail_vds - tail_vdsat
-  let tap_vds = v(xvga.sp) - v(xvga.i0)
-  echo "gate0_offset_{$side}_v = $&gate_cm"
-  echo "vcm_move_{$side}_mv = $&vcm_move"
-  echo "tail0_vdsat_{$side}_v = $&tail_vdsat"
-  echo "tail0_headroom_{$side}_v = $&tail_headroom"
-  echo "tap0_vds_{$side}_v = $&tap_vds"
-  alter Vc dc = 0.3
-  op
-  let tail_vdsat = @m.xvga.xinterp.xnt5.msky130_fd_pr__nfet_01v8[vdsat]
-  let tail_headroom = @m.xvga.xinterp.xnt5.msky130_fd_pr__nfet_01v8[vds] - tail_vdsat
-  let tap_vds = v(xvga.sp) - v(xvga.i5)
-  echo "tail5_headroom_{$side}_v = $&tail_headroom"
-  echo "tap5_vds_{$side}_v = $&tap_vds"
+  set tail_least = 10
+  set tap_least = 10
+  foreach vc_now 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00 1.05 1.10 1.15 1.20 1.25 1.30
+    alter Vc dc = $vc_now
+    op
+    if $vc_now eq 1.30
+      let gate_cm = (v(inp) + v(inn))/2 - $vcm_nominal
+      let vcm_move = (v(vcm) - $vcm_nominal)*1000
+      echo "gate0_offset_{$side}_v = $&gate_cm"
+      echo "vcm_move_{$side}_mv = $&vcm_move"
+    end
+    foreach k 0 1 2 3 4 5
+      let tail_id = @m.xvga.xinterp.xnt{$k}.msky130_fd_pr__nfet_01v8[id]
+      let tail_headroom = @m.xvga.xinterp.xnt{$k}.msky130_fd_pr__nfet_01v8[vds] - @m.xvga.xinterp.xnt{$k}.msky130_fd_pr__nfet_01v8[vdsat]
+      let tap_vds = v(xvga.sp) - v(xvga.i{$k})
+      if tail_headroom lt $tail_least
+        set tail_least = "$&tail_headroom"
+        set tail_where = "$k"
+        set tail_vc = $vc_now
+      end
+      if (tail_id ge 2e-6) & (tap_vds lt $tap_least)
+        set tap_least = "$&tap_vds"
+        set tap_where = "$k"
+        set tap_vc = $vc_now
+      end
+    end
+  end
+  echo "tail_headroom_{$side}_v = $tail_least"
+  echo "tail_headroom_{$side}_tap = $tail_where"
+  echo "tail_headroom_{$side}_vc = $tail_vc"
+  echo "tap_vds_{$side}_v = $tap_least"
+  echo "tap_vds_{$side}_tap = $tap_where"
+  echo "tap_vds_{$side}_vc = $tap_vc"
 end
 .endc
 .end
