@@ -79,12 +79,13 @@ EDGES_JOBS := 4
 edges: logic xschem layout model $(VENV_READY)
 	rm -rf build/edges
 	for corner in $(EDGES_CORNERS); do \
-	  signoff sim signoff/homagc.toml edges --corner $$corner --samples 0 -j $(EDGES_JOBS) \
-	    --at cm_shift=-0.1,0.1 --at level=0.004,0.224 --at beat_hz=2e6 \
+	  signoff sim signoff/homagc.toml common_mode --corner $$corner --samples 0 -j $(EDGES_JOBS) \
+	    --at cm_shift=-0.1,0.1 --at level=0.004,0.224 \
 	    --out build/edges/common_mode.$$corner > build/edges/common_mode.$$corner.log 2>&1 || true; \
-	  signoff sim signoff/homagc.toml edges --corner $$corner --samples 0 -j $(EDGES_JOBS) \
-	    --at beat_hz=5e5,1e7 --at level=0.004,0.224 --at cm_shift=0 \
-	    --out build/edges/beat.$$corner > build/edges/beat.$$corner.log 2>&1 || true; \
+	  for bench in beat_low beat_high; do \
+	    signoff sim signoff/homagc.toml $$bench --corner $$corner --samples 0 -j $(EDGES_JOBS) \
+	      --at level=0.004,0.224 --out build/edges/$$bench.$$corner > build/edges/$$bench.$$corner.log 2>&1 || true; \
+	  done; \
 	done
 	$(PYTHON) scripts/edges_table.py build/edges "$$(git rev-parse --short HEAD)" > doc/edges.rst
 

@@ -1,10 +1,11 @@
-HOMAGC whole loop at one level, beat frequency and driver common mode
+* Whole loop at one level, beat and driver common mode, for the common_mode and beat benches
 .include $ROOT/spice/vga.spice
 .include $ROOT/spice/homagc.spice
 .include $ROOT/benches/fixture.spice
 
-* The rows set level (Vpp), beat_hz and cm_shift.
+* The including deck or the rows set level (Vpp), beat_hz and cm_shift.
 .param fbeat={beat_hz} cm_offset={cm_shift}
+vshift shift 0 {cm_shift}
 vamp amp 0 {level}
 vbeat beat 0 {fbeat}
 
@@ -30,8 +31,14 @@ set num_threads=1
 * No code is loaded here, so the register's gated clock, whose flops made Gear the default, stays still.
 option method=trap
 
-save v(outp) v(outn) v(rssi) v(vcm) v(beat)
+save v(outp) v(outn) v(rssi) v(vcm) v(beat) v(shift) v(amp)
 run
+let beat_hz = v(beat)[0]
+let cm_shift_v = v(shift)[0]
+let level_vpp = v(amp)[0]
+echo "beat_hz = $&beat_hz"
+echo "cm_shift_v = $&cm_shift_v"
+echo "level_vpp = $&level_vpp"
 let vout = v(outp)-v(outn)
 let vc_wave = v(rssi)
 let vcm_wave = v(vcm)
@@ -42,7 +49,6 @@ meas tran vc_end avg v(rssi) from=38u to=40u
 * Each analysis opens a plot of its own, so the values cross over as variables.
 let vc_low = vc_end - 0.01
 let vc_high = vc_end + 0.01
-let beat_hz = v(beat)[0]
 set vc_low = "$&vc_low"
 set vc_high = "$&vc_high"
 set beat_hz = "$&beat_hz"
@@ -58,4 +64,3 @@ let gain_high = db((v(outp)-v(outn))/(v(inp)-v(inn)))
 let slope = (gain_high - $gain_low)/0.02
 echo "local_slope_db_per_v = $&slope"
 .endc
-.end
