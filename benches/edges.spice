@@ -25,11 +25,10 @@ iac_n 0 inn dc 0 ac -1m
 .control
 set num_threads=1
 
-* Trapezoidal integration: under Gear the detector's AC-coupled gates drifted 1.5 mV below their
-* bias through the coupling resistors, and with the driver 100 mV off vcm the loop settled 0.37 dB
-* low at ss_cold (0.11 dB at reltol 1e-4). Gear does not conserve charge when the step changes.
-* No code is loaded here, so the register's gated clock, whose flops made Gear the default, stays still.
-option method=trap
+* Under Gear at the default reltol the detector's AC-coupled gates drifted 1.5 mV below the bias
+* of their coupling resistors, and with the driver 100 mV off vcm the loop settled 0.37 dB low at
+* ss_cold. The drift follows the Newton tolerance: 0.11 dB at reltol 1e-4, 0.01 dB at 1e-5.
+option reltol=1e-5
 
 save v(outp) v(outn) v(rssi) v(vcm) v(beat) v(shift) v(amp)
 run

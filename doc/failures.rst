@@ -506,16 +506,17 @@ vcm buffer that only sank 20 uA
   ss_cold and -3.9 to +6.2 mV at ff_hot for +-70 uA; the PMOS diode stack needed its top device
   in its own well to fit at 1.62 V and -40 C, and the first stage's devices went to L=4 for gain.
 
-Gear integration at the detector's AC-coupled gates
+Newton tolerance at the detector's AC-coupled gates
   With the driver 100 mV off vcm, the loop at ss_cold settled 0.37 dB low at 4, 30 and
   224 mVpp, the same for either sign. Nothing in the circuit moved: the detector's coupled gates
   sat 1.5 mV below the bias of their coupling resistors, so a DC current of a few nA flowed where
-  there can be none. Gear integration does not conserve charge when the time step changes, and
-  the error depended on the step pattern (0.11 dB at reltol 1e-4, 0.015 dB in the loop bench at
-  ss_cold). The same run with trapezoidal integration ended within 0.03 dB. The edges deck uses
-  trapezoidal integration, and since it loads no code the register's gated clock stays still.
-  The other whole-loop decks still use Gear; the loop bench at ss_cold read -0.015 dB under Gear
-  and -0.001 dB under trapezoidal integration.
+  there can be none. At the default reltol the Newton tolerance on those gates is about 0.4 mV,
+  and the error shrank with it: 0.11 dB at reltol 1e-4 and 0.01 dB at 1e-5. Trapezoidal
+  integration read 0.03 dB here, but at a 10 MHz beat it did not converge with the step (-0.32 dB
+  at 2 and 1 ns, -0.49 dB at 0.5 ns), where Gear read -0.07, -0.05 and -0.045 dB. The edges
+  benches run Gear at reltol 1e-5, about 1.4 times the CPU time. The other whole-loop decks still
+  run at the default reltol (the regulation deck at 1e-4); the loop bench at ss_cold read
+  -0.015 dB there and -0.001 dB under trapezoidal integration.
 
 Input fed through the off tap pairs at 10 MHz
   With vc at the window bottom only tap 5 conducts, and the gate-drain capacitance of the off
