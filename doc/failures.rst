@@ -514,7 +514,8 @@ Newton tolerance at the detector's AC-coupled gates
   and the error shrank with it: 0.11 dB at reltol 1e-4 and 0.01 dB at 1e-5. Trapezoidal
   integration read 0.03 dB here, but at a 10 MHz beat it did not converge with the step (-0.32 dB
   at 2 and 1 ns, -0.49 dB at 0.5 ns), where Gear read -0.07, -0.05 and -0.045 dB. The edges
-  benches run Gear at reltol 1e-5, about 1.4 times the CPU time. The other whole-loop decks still
+  benches run Gear at reltol 1e-5: a 40 us run took 124 s of CPU at 2 MHz and 331 s at 10 MHz,
+  each beside other runs. The other whole-loop decks still
   run at the default reltol (the regulation deck at 1e-4); the loop bench at ss_cold read
   -0.015 dB there and -0.001 dB under trapezoidal integration.
 
