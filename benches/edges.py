@@ -13,7 +13,7 @@ from homagc.measure import (MeasureError, amplitude_per_cycle, mean_level, rippl
                             settled_amplitude)
 from homagc.spice import SpiceError, read_wrdata  # noqa: E402
 
-END = 40e-6
+END = 30e-6
 
 
 def printed(folder, names):

@@ -19,8 +19,8 @@ vhold hold 0 0
 iac_p 0 inp dc 0 ac 1m
 iac_n 0 inn dc 0 ac -1m
 
-* 50 points a beat period
-.tran {0.02/fbeat} 40u
+* 50 points a beat period; benches/edges.py holds the same stop time
+.tran {0.02/fbeat} 30u
 
 .control
 set num_threads=1
@@ -42,7 +42,7 @@ let vout = v(outp)-v(outn)
 let vc_wave = v(rssi)
 let vcm_wave = v(vcm)
 wrdata edges_wave.txt vout vc_wave vcm_wave
-meas tran vc_end avg v(rssi) from=38u to=40u
+meas tran vc_end avg v(rssi) from=28u to=30u
 
 * gain law 10 mV either side of the settled vc, at the beat
 * Each analysis opens a plot of its own, so the values cross over as variables.

@@ -55,7 +55,7 @@ def main():
         "=====================================================================",
         "",
         f"Runs of `make edges` on commit {commit}: the whole macro on its schematics with vga_core and",
-        "setpoint extracted, code 8, vc preset near its settled value, judged once settled over 40 us.",
+        "setpoint extracted, code 8, vc preset near its settled value, judged once settled over 30 us.",
         f"The error is the regulated output against 250 mVpp (+-{ERROR_DB} dB). The gain modulation is",
         "vc's peak-to-peak ripple times the local slope of the gain law at the settled vc, which the",
         f"deck measures at the beat with vc held 10 mV either side ({GAIN_MOD_DB} dB at 0.5 MHz).",
