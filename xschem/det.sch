@@ -40,15 +40,15 @@ N 940 90 940 70 {lab=rp1}
 C {lab_pin.sym} 940 70 0 1 {name=l6 lab=rp1}
 N 920 120 900 120 {lab=vss}
 C {lab_pin.sym} 900 120 0 0 {name=l7 lab=vss}
-T {290 kohm bias feed in two segments} 880 182 0 0 0.25 0.25 {layer=8}
+T {727 kohm bias feed in five segments} 880 182 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1380 120 0 0 {name=RP2 L=149.4 model=res_high_po_0p35 mult=1 spiceprefix=X}
 N 1380 150 1380 170 {lab=rp1}
 C {lab_pin.sym} 1380 170 0 1 {name=l8 lab=rp1}
-N 1380 90 1380 70 {lab=vb}
-C {lab_pin.sym} 1380 70 0 1 {name=l9 lab=vb}
+N 1380 90 1380 70 {lab=rp2}
+C {lab_pin.sym} 1380 70 0 1 {name=l9 lab=rp2}
 N 1360 120 1340 120 {lab=vss}
 C {lab_pin.sym} 1340 120 0 0 {name=l10 lab=vss}
-T {290 kohm bias feed in two segments} 1320 182 0 0 0.25 0.25 {layer=8}
+T {727 kohm bias feed in five segments} 1320 182 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/res_high_po_0p35.sym} 60 320 0 0 {name=RN1 L=149.4 model=res_high_po_0p35 mult=1 spiceprefix=X}
 N 60 350 60 370 {lab=gn}
 C {lab_pin.sym} 60 370 0 1 {name=l11 lab=gn}
@@ -60,8 +60,8 @@ T {copy of XRP1} 0 382 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/res_high_po_0p35.sym} 500 320 0 0 {name=RN2 L=149.4 model=res_high_po_0p35 mult=1 spiceprefix=X}
 N 500 350 500 370 {lab=rn1}
 C {lab_pin.sym} 500 370 0 1 {name=l14 lab=rn1}
-N 500 290 500 270 {lab=vb}
-C {lab_pin.sym} 500 270 0 1 {name=l15 lab=vb}
+N 500 290 500 270 {lab=rn2}
+C {lab_pin.sym} 500 270 0 1 {name=l15 lab=rn2}
 N 480 320 460 320 {lab=vss}
 C {lab_pin.sym} 460 320 0 0 {name=l16 lab=vss}
 T {copy of XRP2} 440 382 0 0 0.25 0.25 {layer=8}
@@ -152,16 +152,16 @@ C {lab_pin.sym} 4280 70 0 1 {name=l47 lab=sm}
 N 4280 120 4380 120 {lab=sm}
 C {lab_pin.sym} 4380 120 0 1 {name=l48 lab=sm}
 T {deep weak inversion for a sharp min, area for matching} 4200 182 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 4700 120 0 0 {name=M3 W=16 L=8 nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16 nrd='0.14/16' nrs='0.14/16' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4700 120 0 0 {name=M3 W=128 L=4 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9 nrd='0.14/128' nrs='0.14/128' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 4720 150 4720 170 {lab=sm}
 C {lab_pin.sym} 4720 170 0 1 {name=l49 lab=sm}
-N 4680 120 4660 120 {lab=pb}
-C {lab_pin.sym} 4660 120 0 0 {name=l50 lab=pb}
+N 4680 120 4660 120 {lab=pt}
+C {lab_pin.sym} 4660 120 0 0 {name=l50 lab=pt}
 N 4720 90 4720 70 {lab=vdd}
 C {lab_pin.sym} 4720 70 0 1 {name=l51 lab=vdd}
 N 4720 120 4820 120 {lab=vdd}
 C {lab_pin.sym} 4820 120 0 1 {name=l52 lab=vdd}
-T {unit tail 10 uA, long for matching} 4640 182 0 0 0.25 0.25 {layer=8}
+T {unit tail 10 uA, copy of M7} 4640 182 0 0 0.25 0.25 {layer=8}
 T {replica rectifier on the DC set-point} 5140 0 0 0 0.5 0.5 {}
 T {Twice the main pair at twice the current, so the same VGS with half the mismatch. Its gates are DC.} 5140 34 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 5260 142 0 0 {name=M4 W=320 L=0.5 nf=32 ad=23.2 as=23.9 pd=344 ps=356 nrd='0.14/320' nrs='0.14/320' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -184,55 +184,56 @@ C {lab_pin.sym} 5720 92 0 1 {name=l59 lab=sr}
 N 5720 142 5820 142 {lab=sr}
 C {lab_pin.sym} 5820 142 0 1 {name=l60 lab=sr}
 T {two main devices} 5640 204 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 6140 142 0 0 {name=M6 W=32 L=8 nf=4 ad=4.64 as=5.8 pd=37.16 ps=46.32 nrd='0.14/32' nrs='0.14/32' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6140 142 0 0 {name=M6 W=256 L=4 nf=16 ad=37.12 as=41.76 pd=260.64 ps=293.22 nrd='0.14/256' nrs='0.14/256' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 6160 172 6160 192 {lab=sr}
 C {lab_pin.sym} 6160 192 0 1 {name=l61 lab=sr}
-N 6120 142 6100 142 {lab=pb}
-C {lab_pin.sym} 6100 142 0 0 {name=l62 lab=pb}
+N 6120 142 6100 142 {lab=pt}
+C {lab_pin.sym} 6100 142 0 0 {name=l62 lab=pt}
 N 6160 112 6160 92 {lab=vdd}
 C {lab_pin.sym} 6160 92 0 1 {name=l63 lab=vdd}
 N 6160 142 6260 142 {lab=vdd}
 C {lab_pin.sym} 6260 142 0 1 {name=l64 lab=vdd}
-T {two main tails, 20 uA} 6080 204 0 0 0.25 0.25 {layer=8}
-T {main filter, poles near 350 kHz and 950 kHz with the integrator as load} -60 582 0 0 0.5 0.5 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 60 702 0 0 {name=R1N L=50 model=res_high_po_0p35 mult=1 spiceprefix=X}
+T {two units, 20 uA} 6080 204 0 0 0.25 0.25 {layer=8}
+T {main filter, two real poles near 180 kHz and 450 kHz with the integrator as load} -60 582 0 0 0.5 0.5 {}
+T {The integrator's zero sits far above both poles, so both filter the ripple at twice the beat on its way to vc.} -60 616 0 0 0.3 0.3 {layer=4}
+C {sky130_fd_pr/res_high_po_0p35.sym} 60 702 0 0 {name=R1N L=48 model=res_high_po_0p35 mult=1 spiceprefix=X}
 N 60 732 60 752 {lab=sm}
 C {lab_pin.sym} 60 752 0 1 {name=l65 lab=sm}
 N 60 672 60 652 {lab=fn}
 C {lab_pin.sym} 60 652 0 1 {name=l66 lab=fn}
 N 40 702 20 702 {lab=vss}
 C {lab_pin.sym} 20 702 0 0 {name=l67 lab=vss}
-T {50 kohm first pole} 0 764 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 702 0 0 {name=C1N W=67 L=67 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {48 kohm first pole} 0 764 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 702 0 0 {name=C1N W=85.4 L=85.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 500 672 500 652 {lab=fn}
 C {lab_pin.sym} 500 652 0 1 {name=l68 lab=fn}
 N 500 732 500 752 {lab=vss}
 C {lab_pin.sym} 500 752 0 1 {name=l69 lab=vss}
-T {9 pF first pole} 440 764 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 940 702 0 0 {name=R2N1 L=102.3 model=res_high_po_0p35 mult=1 spiceprefix=X}
+T {14.6 pF first pole} 440 764 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 940 702 0 0 {name=R2N1 L=103.7 model=res_high_po_0p35 mult=1 spiceprefix=X}
 N 940 732 940 752 {lab=fn}
 C {lab_pin.sym} 940 752 0 1 {name=l70 lab=fn}
 N 940 672 940 652 {lab=r2n}
 C {lab_pin.sym} 940 652 0 1 {name=l71 lab=r2n}
 N 920 702 900 702 {lab=vss}
 C {lab_pin.sym} 900 702 0 0 {name=l72 lab=vss}
-T {200 kohm ripple pole in two} 880 764 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1380 702 0 0 {name=R2N2 L=102.3 model=res_high_po_0p35 mult=1 spiceprefix=X}
+T {200 kohm second pole in two} 880 764 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1380 702 0 0 {name=R2N2 L=103.7 model=res_high_po_0p35 mult=1 spiceprefix=X}
 N 1380 732 1380 752 {lab=r2n}
 C {lab_pin.sym} 1380 752 0 1 {name=l73 lab=r2n}
 N 1380 672 1380 652 {lab=dn}
 C {lab_pin.sym} 1380 652 0 1 {name=l74 lab=dn}
 N 1360 702 1340 702 {lab=vss}
 C {lab_pin.sym} 1340 702 0 0 {name=l75 lab=vss}
-T {200 kohm ripple pole in two} 1320 764 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 60 902 0 0 {name=C2N W=26.8 L=26.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {200 kohm second pole in two} 1320 764 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 902 0 0 {name=C2N W=40.8 L=40.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 60 872 60 852 {lab=dn}
 C {lab_pin.sym} 60 852 0 1 {name=l76 lab=dn}
 N 60 932 60 952 {lab=vss}
 C {lab_pin.sym} 60 952 0 1 {name=l77 lab=vss}
-T {1.4 pF ripple pole} 0 964 0 0 0.25 0.25 {layer=8}
+T {3.3 pF second pole} 0 964 0 0 0.25 0.25 {layer=8}
 T {replica filter, same network for matched DC} 1820 582 0 0 0.5 0.5 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1940 702 0 0 {name=R1P L=50 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1940 702 0 0 {name=R1P L=48 model=res_high_po_0p35 mult=1 spiceprefix=X}
 N 1940 732 1940 752 {lab=sr}
 C {lab_pin.sym} 1940 752 0 1 {name=l78 lab=sr}
 N 1940 672 1940 652 {lab=fp}
@@ -240,13 +241,13 @@ C {lab_pin.sym} 1940 652 0 1 {name=l79 lab=fp}
 N 1920 702 1900 702 {lab=vss}
 C {lab_pin.sym} 1900 702 0 0 {name=l80 lab=vss}
 T {copy of XR1N} 1880 764 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2380 702 0 0 {name=C1P W=67 L=67 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2380 702 0 0 {name=C1P W=85.4 L=85.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 2380 672 2380 652 {lab=fp}
 C {lab_pin.sym} 2380 652 0 1 {name=l81 lab=fp}
 N 2380 732 2380 752 {lab=vss}
 C {lab_pin.sym} 2380 752 0 1 {name=l82 lab=vss}
 T {copy of XC1N} 2320 764 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2820 702 0 0 {name=R2P1 L=102.3 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2820 702 0 0 {name=R2P1 L=103.7 model=res_high_po_0p35 mult=1 spiceprefix=X}
 N 2820 732 2820 752 {lab=fp}
 C {lab_pin.sym} 2820 752 0 1 {name=l83 lab=fp}
 N 2820 672 2820 652 {lab=r2p}
@@ -254,7 +255,7 @@ C {lab_pin.sym} 2820 652 0 1 {name=l84 lab=r2p}
 N 2800 702 2780 702 {lab=vss}
 C {lab_pin.sym} 2780 702 0 0 {name=l85 lab=vss}
 T {copy of XR2N1} 2760 764 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3260 702 0 0 {name=R2P2 L=102.3 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3260 702 0 0 {name=R2P2 L=103.7 model=res_high_po_0p35 mult=1 spiceprefix=X}
 N 3260 732 3260 752 {lab=r2p}
 C {lab_pin.sym} 3260 752 0 1 {name=l86 lab=r2p}
 N 3260 672 3260 652 {lab=dp}
@@ -262,9 +263,83 @@ C {lab_pin.sym} 3260 652 0 1 {name=l87 lab=dp}
 N 3240 702 3220 702 {lab=vss}
 C {lab_pin.sym} 3220 702 0 0 {name=l88 lab=vss}
 T {copy of XR2N2} 3200 764 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1940 902 0 0 {name=C2P W=26.8 L=26.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1940 902 0 0 {name=C2P W=40.8 L=40.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 1940 872 1940 852 {lab=dp}
 C {lab_pin.sym} 1940 852 0 1 {name=l89 lab=dp}
 N 1940 932 1940 952 {lab=vss}
 C {lab_pin.sym} 1940 952 0 1 {name=l90 lab=vss}
 T {copy of XC2N} 1880 964 0 0 0.25 0.25 {layer=8}
+T {coupling bias feed, continued} -60 1082 0 0 0.5 0.5 {}
+T {The replica is DC, so the loop lifts the output by what the coupling loses at the beat. The corner stays
+under 50 kHz with res and cap both low at -40 C, 0.03 dB at 0.5 MHz, counting the followers' gates.} -60 1116 0 0 0.3 0.3 {layer=4}
+C {sky130_fd_pr/res_high_po_0p35.sym} 60 1202 0 0 {name=RP3 L=149.4 model=res_high_po_0p35 mult=1 spiceprefix=X}
+N 60 1232 60 1252 {lab=rp2}
+C {lab_pin.sym} 60 1252 0 1 {name=l91 lab=rp2}
+N 60 1172 60 1152 {lab=rp3}
+C {lab_pin.sym} 60 1152 0 1 {name=l92 lab=rp3}
+N 40 1202 20 1202 {lab=vss}
+C {lab_pin.sym} 20 1202 0 0 {name=l93 lab=vss}
+T {727 kohm bias feed in five segments} 0 1264 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 1202 0 0 {name=RP4 L=149.4 model=res_high_po_0p35 mult=1 spiceprefix=X}
+N 500 1232 500 1252 {lab=rp3}
+C {lab_pin.sym} 500 1252 0 1 {name=l94 lab=rp3}
+N 500 1172 500 1152 {lab=rp4}
+C {lab_pin.sym} 500 1152 0 1 {name=l95 lab=rp4}
+N 480 1202 460 1202 {lab=vss}
+C {lab_pin.sym} 460 1202 0 0 {name=l96 lab=vss}
+T {727 kohm bias feed in five segments} 440 1264 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 940 1202 0 0 {name=RP5 L=149.4 model=res_high_po_0p35 mult=1 spiceprefix=X}
+N 940 1232 940 1252 {lab=rp4}
+C {lab_pin.sym} 940 1252 0 1 {name=l97 lab=rp4}
+N 940 1172 940 1152 {lab=vb}
+C {lab_pin.sym} 940 1152 0 1 {name=l98 lab=vb}
+N 920 1202 900 1202 {lab=vss}
+C {lab_pin.sym} 900 1202 0 0 {name=l99 lab=vss}
+T {727 kohm bias feed in five segments} 880 1264 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 60 1402 0 0 {name=RN3 L=149.4 model=res_high_po_0p35 mult=1 spiceprefix=X}
+N 60 1432 60 1452 {lab=rn2}
+C {lab_pin.sym} 60 1452 0 1 {name=l100 lab=rn2}
+N 60 1372 60 1352 {lab=rn3}
+C {lab_pin.sym} 60 1352 0 1 {name=l101 lab=rn3}
+N 40 1402 20 1402 {lab=vss}
+C {lab_pin.sym} 20 1402 0 0 {name=l102 lab=vss}
+T {copy of XRP3} 0 1464 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 1402 0 0 {name=RN4 L=149.4 model=res_high_po_0p35 mult=1 spiceprefix=X}
+N 500 1432 500 1452 {lab=rn3}
+C {lab_pin.sym} 500 1452 0 1 {name=l103 lab=rn3}
+N 500 1372 500 1352 {lab=rn4}
+C {lab_pin.sym} 500 1352 0 1 {name=l104 lab=rn4}
+N 480 1402 460 1402 {lab=vss}
+C {lab_pin.sym} 460 1402 0 0 {name=l105 lab=vss}
+T {copy of XRP4} 440 1464 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 940 1402 0 0 {name=RN5 L=149.4 model=res_high_po_0p35 mult=1 spiceprefix=X}
+N 940 1432 940 1452 {lab=rn4}
+C {lab_pin.sym} 940 1452 0 1 {name=l106 lab=rn4}
+N 940 1372 940 1352 {lab=vb}
+C {lab_pin.sym} 940 1352 0 1 {name=l107 lab=vb}
+N 920 1402 900 1402 {lab=vss}
+C {lab_pin.sym} 900 1402 0 0 {name=l108 lab=vss}
+T {copy of XRP5} 880 1464 0 0 0.25 0.25 {layer=8}
+T {tail bias} 1820 1082 0 0 0.5 0.5 {}
+T {The tails run at a low density on their own diode, so they stay saturated with the 0.17 V that the output leaves them at ss_cold.
+A low-threshold diode leaves the unit sink its headroom. pb is not used.} 1820 1116 0 0 0.3 0.3 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 1940 1262 0 0 {name=M8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd='0.14/2' nrs='0.14/2' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1960 1292 1960 1312 {lab=vss}
+C {lab_pin.sym} 1960 1312 0 1 {name=l109 lab=vss}
+N 1920 1262 1900 1262 {lab=nb}
+C {lab_pin.sym} 1900 1262 0 0 {name=l110 lab=nb}
+N 1960 1232 1960 1212 {lab=pt}
+C {lab_pin.sym} 1960 1212 0 1 {name=l111 lab=pt}
+N 1960 1262 2060 1262 {lab=vss}
+C {lab_pin.sym} 2060 1262 0 1 {name=l112 lab=vss}
+T {unit sink 10 uA, copy of the nb diode} 1880 1324 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 1262 0 0 {name=M7 W=128 L=4 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9 nrd='0.14/128' nrs='0.14/128' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N 2400 1292 2400 1312 {lab=pt}
+C {lab_pin.sym} 2400 1312 0 1 {name=l113 lab=pt}
+N 2360 1262 2340 1262 {lab=pt}
+C {lab_pin.sym} 2340 1262 0 0 {name=l114 lab=pt}
+N 2400 1232 2400 1212 {lab=vdd}
+C {lab_pin.sym} 2400 1212 0 1 {name=l115 lab=vdd}
+N 2400 1262 2500 1262 {lab=vdd}
+C {lab_pin.sym} 2500 1262 0 1 {name=l116 lab=vdd}
+T {tail diode, VDSAT 0.09 V at ss_cold} 2320 1324 0 0 0.25 0.25 {layer=8}

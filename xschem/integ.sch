@@ -17,9 +17,9 @@ C {iopin.sym} -360 160 0 0 {name=p5 lab=vc}
 C {iopin.sym} -360 200 0 0 {name=p6 lab=nb}
 C {iopin.sym} -360 240 0 0 {name=p7 lab=pb}
 T {inverting side: dp to summing node, Cint and Rcomp to vc} -60 0 0 0 0.5 0.5 {}
-T {Rint and the detector's own 250 kohm in series, times Cint, make 0.32 us. With the detector's 25 mV per
-unit of relative amplitude and 42 dB/V that puts the loop's unity gain at 50 kHz at ss_cold.
-Rcomp*Cint is 0.46 us, the detector's first pole under this load. Both are 128.6 kohm segments.} -60 34 0 0 0.3 0.3 {layer=4}
+T {Rint times Cint is 0.23 us, which puts the loop's unity gain at 34 to 58 kHz over the gain law at tt.
+Rcomp*Cint is 0.1 us, a zero near 1.6 MHz, far above the detector's two poles, which stay uncancelled
+and filter the ripple. It keeps the loop model's fitted zero positive. Rint is in 128.6 kohm segments.} -60 34 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/res_high_po_0p35.sym} 60 186 0 0 {name=RIP1 L=132 model=res_high_po_0p35 mult=1 spiceprefix=X}
 N 60 216 60 236 {lab=dp}
 C {lab_pin.sym} 60 236 0 1 {name=l1 lab=dp}
@@ -44,74 +44,74 @@ C {lab_pin.sym} 940 136 0 1 {name=l8 lab=nm}
 N 920 186 900 186 {lab=vss}
 C {lab_pin.sym} 900 186 0 0 {name=l9 lab=vss}
 T {Rint 386 kohm} 880 248 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 186 0 0 {name=CIP W=15.8 L=15.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 186 0 0 {name=CIP W=17.3 L=17.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 1380 156 1380 136 {lab=nm}
 C {lab_pin.sym} 1380 136 0 1 {name=l10 lab=nm}
 N 1380 216 1380 236 {lab=zm}
 C {lab_pin.sym} 1380 236 0 1 {name=l11 lab=zm}
-T {Cint 0.51 pF} 1320 248 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 60 386 0 0 {name=RZP1 L=132 model=res_high_po_0p35 mult=1 spiceprefix=X}
+T {Cint 0.60 pF} 1320 248 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 60 386 0 0 {name=RZP1 L=23.1 model=res_high_po_0p35 mult=1 spiceprefix=X}
 N 60 416 60 436 {lab=zm}
 C {lab_pin.sym} 60 436 0 1 {name=l12 lab=zm}
 N 60 356 60 336 {lab=rz1}
 C {lab_pin.sym} 60 336 0 1 {name=l13 lab=rz1}
 N 40 386 20 386 {lab=vss}
 C {lab_pin.sym} 20 386 0 0 {name=l14 lab=vss}
-T {Rcomp 900 kohm} 0 448 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 386 0 0 {name=RZP2 L=132 model=res_high_po_0p35 mult=1 spiceprefix=X}
+T {Rcomp 161 kohm} 0 448 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 386 0 0 {name=RZP2 L=23.1 model=res_high_po_0p35 mult=1 spiceprefix=X}
 N 500 416 500 436 {lab=rz1}
 C {lab_pin.sym} 500 436 0 1 {name=l15 lab=rz1}
 N 500 356 500 336 {lab=rz2}
 C {lab_pin.sym} 500 336 0 1 {name=l16 lab=rz2}
 N 480 386 460 386 {lab=vss}
 C {lab_pin.sym} 460 386 0 0 {name=l17 lab=vss}
-T {Rcomp 900 kohm} 440 448 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 940 386 0 0 {name=RZP3 L=132 model=res_high_po_0p35 mult=1 spiceprefix=X}
+T {Rcomp 161 kohm} 440 448 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 940 386 0 0 {name=RZP3 L=23.1 model=res_high_po_0p35 mult=1 spiceprefix=X}
 N 940 416 940 436 {lab=rz2}
 C {lab_pin.sym} 940 436 0 1 {name=l18 lab=rz2}
 N 940 356 940 336 {lab=rz3}
 C {lab_pin.sym} 940 336 0 1 {name=l19 lab=rz3}
 N 920 386 900 386 {lab=vss}
 C {lab_pin.sym} 900 386 0 0 {name=l20 lab=vss}
-T {Rcomp 900 kohm} 880 448 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1380 386 0 0 {name=RZP4 L=132 model=res_high_po_0p35 mult=1 spiceprefix=X}
+T {Rcomp 161 kohm} 880 448 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1380 386 0 0 {name=RZP4 L=23.1 model=res_high_po_0p35 mult=1 spiceprefix=X}
 N 1380 416 1380 436 {lab=rz3}
 C {lab_pin.sym} 1380 436 0 1 {name=l21 lab=rz3}
 N 1380 356 1380 336 {lab=rz4}
 C {lab_pin.sym} 1380 336 0 1 {name=l22 lab=rz4}
 N 1360 386 1340 386 {lab=vss}
 C {lab_pin.sym} 1340 386 0 0 {name=l23 lab=vss}
-T {Rcomp 900 kohm} 1320 448 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 60 586 0 0 {name=RZP5 L=132 model=res_high_po_0p35 mult=1 spiceprefix=X}
+T {Rcomp 161 kohm} 1320 448 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 60 586 0 0 {name=RZP5 L=23.1 model=res_high_po_0p35 mult=1 spiceprefix=X}
 N 60 616 60 636 {lab=rz4}
 C {lab_pin.sym} 60 636 0 1 {name=l24 lab=rz4}
 N 60 556 60 536 {lab=rz5}
 C {lab_pin.sym} 60 536 0 1 {name=l25 lab=rz5}
 N 40 586 20 586 {lab=vss}
 C {lab_pin.sym} 20 586 0 0 {name=l26 lab=vss}
-T {Rcomp 900 kohm} 0 648 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 586 0 0 {name=RZP6 L=132 model=res_high_po_0p35 mult=1 spiceprefix=X}
+T {Rcomp 161 kohm} 0 648 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 586 0 0 {name=RZP6 L=23.1 model=res_high_po_0p35 mult=1 spiceprefix=X}
 N 500 616 500 636 {lab=rz5}
 C {lab_pin.sym} 500 636 0 1 {name=l27 lab=rz5}
 N 500 556 500 536 {lab=rz6}
 C {lab_pin.sym} 500 536 0 1 {name=l28 lab=rz6}
 N 480 586 460 586 {lab=vss}
 C {lab_pin.sym} 460 586 0 0 {name=l29 lab=vss}
-T {Rcomp 900 kohm} 440 648 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 940 586 0 0 {name=RZP7 L=132 model=res_high_po_0p35 mult=1 spiceprefix=X}
+T {Rcomp 161 kohm} 440 648 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 940 586 0 0 {name=RZP7 L=23.1 model=res_high_po_0p35 mult=1 spiceprefix=X}
 N 940 616 940 636 {lab=rz6}
 C {lab_pin.sym} 940 636 0 1 {name=l30 lab=rz6}
 N 940 556 940 536 {lab=vc}
 C {lab_pin.sym} 940 536 0 1 {name=l31 lab=vc}
 N 920 586 900 586 {lab=vss}
 C {lab_pin.sym} 900 586 0 0 {name=l32 lab=vss}
-T {Rcomp 900 kohm} 880 648 0 0 0.25 0.25 {layer=8}
+T {Rcomp 161 kohm} 880 648 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 586 0 0 {name=CFP W=11.2 L=11.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 1380 556 1380 536 {lab=zm}
 C {lab_pin.sym} 1380 536 0 1 {name=l33 lab=zm}
 N 1380 616 1380 636 {lab=vc}
 C {lab_pin.sym} 1380 636 0 1 {name=l34 lab=vc}
-T {0.25 pF lead for the input pair's 0.6 pF, a pole at 0.7 MHz with
+T {0.25 pF lead for the input pair's 0.6 pF, a pole at 3.8 MHz with
 Rcomp} 1320 648 0 0 0.25 0.25 {layer=8}
 T {non-inverting side: same network to vss} 1820 0 0 0 0.5 0.5 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1940 120 0 0 {name=RIN1 L=132 model=res_high_po_0p35 mult=1 spiceprefix=X}
@@ -138,13 +138,13 @@ C {lab_pin.sym} 2820 70 0 1 {name=l42 lab=np}
 N 2800 120 2780 120 {lab=vss}
 C {lab_pin.sym} 2780 120 0 0 {name=l43 lab=vss}
 T {copy of Rint} 2760 182 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3260 120 0 0 {name=CIN W=15.8 L=15.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3260 120 0 0 {name=CIN W=17.3 L=17.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 3260 90 3260 70 {lab=np}
 C {lab_pin.sym} 3260 70 0 1 {name=l44 lab=np}
 N 3260 150 3260 170 {lab=zp}
 C {lab_pin.sym} 3260 170 0 1 {name=l45 lab=zp}
 T {copy of Cint} 3200 182 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1940 320 0 0 {name=RZN1 L=132 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1940 320 0 0 {name=RZN1 L=23.1 model=res_high_po_0p35 mult=1 spiceprefix=X}
 N 1940 350 1940 370 {lab=zp}
 C {lab_pin.sym} 1940 370 0 1 {name=l46 lab=zp}
 N 1940 290 1940 270 {lab=sz1}
@@ -152,7 +152,7 @@ C {lab_pin.sym} 1940 270 0 1 {name=l47 lab=sz1}
 N 1920 320 1900 320 {lab=vss}
 C {lab_pin.sym} 1900 320 0 0 {name=l48 lab=vss}
 T {copy of Rcomp} 1880 382 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2380 320 0 0 {name=RZN2 L=132 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2380 320 0 0 {name=RZN2 L=23.1 model=res_high_po_0p35 mult=1 spiceprefix=X}
 N 2380 350 2380 370 {lab=sz1}
 C {lab_pin.sym} 2380 370 0 1 {name=l49 lab=sz1}
 N 2380 290 2380 270 {lab=sz2}
@@ -160,7 +160,7 @@ C {lab_pin.sym} 2380 270 0 1 {name=l50 lab=sz2}
 N 2360 320 2340 320 {lab=vss}
 C {lab_pin.sym} 2340 320 0 0 {name=l51 lab=vss}
 T {copy of Rcomp} 2320 382 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2820 320 0 0 {name=RZN3 L=132 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2820 320 0 0 {name=RZN3 L=23.1 model=res_high_po_0p35 mult=1 spiceprefix=X}
 N 2820 350 2820 370 {lab=sz2}
 C {lab_pin.sym} 2820 370 0 1 {name=l52 lab=sz2}
 N 2820 290 2820 270 {lab=sz3}
@@ -168,7 +168,7 @@ C {lab_pin.sym} 2820 270 0 1 {name=l53 lab=sz3}
 N 2800 320 2780 320 {lab=vss}
 C {lab_pin.sym} 2780 320 0 0 {name=l54 lab=vss}
 T {copy of Rcomp} 2760 382 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3260 320 0 0 {name=RZN4 L=132 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3260 320 0 0 {name=RZN4 L=23.1 model=res_high_po_0p35 mult=1 spiceprefix=X}
 N 3260 350 3260 370 {lab=sz3}
 C {lab_pin.sym} 3260 370 0 1 {name=l55 lab=sz3}
 N 3260 290 3260 270 {lab=sz4}
@@ -176,7 +176,7 @@ C {lab_pin.sym} 3260 270 0 1 {name=l56 lab=sz4}
 N 3240 320 3220 320 {lab=vss}
 C {lab_pin.sym} 3220 320 0 0 {name=l57 lab=vss}
 T {copy of Rcomp} 3200 382 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1940 520 0 0 {name=RZN5 L=132 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1940 520 0 0 {name=RZN5 L=23.1 model=res_high_po_0p35 mult=1 spiceprefix=X}
 N 1940 550 1940 570 {lab=sz4}
 C {lab_pin.sym} 1940 570 0 1 {name=l58 lab=sz4}
 N 1940 490 1940 470 {lab=sz5}
@@ -184,7 +184,7 @@ C {lab_pin.sym} 1940 470 0 1 {name=l59 lab=sz5}
 N 1920 520 1900 520 {lab=vss}
 C {lab_pin.sym} 1900 520 0 0 {name=l60 lab=vss}
 T {copy of Rcomp} 1880 582 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2380 520 0 0 {name=RZN6 L=132 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2380 520 0 0 {name=RZN6 L=23.1 model=res_high_po_0p35 mult=1 spiceprefix=X}
 N 2380 550 2380 570 {lab=sz5}
 C {lab_pin.sym} 2380 570 0 1 {name=l61 lab=sz5}
 N 2380 490 2380 470 {lab=sz6}
@@ -192,7 +192,7 @@ C {lab_pin.sym} 2380 470 0 1 {name=l62 lab=sz6}
 N 2360 520 2340 520 {lab=vss}
 C {lab_pin.sym} 2340 520 0 0 {name=l63 lab=vss}
 T {copy of Rcomp} 2320 582 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2820 520 0 0 {name=RZN7 L=132 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2820 520 0 0 {name=RZN7 L=23.1 model=res_high_po_0p35 mult=1 spiceprefix=X}
 N 2820 550 2820 570 {lab=sz6}
 C {lab_pin.sym} 2820 570 0 1 {name=l64 lab=sz6}
 N 2820 490 2820 470 {lab=vss}
