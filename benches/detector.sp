@@ -29,7 +29,8 @@ Xsetpoint vdd 0 vbg nb 0 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 spp spn setpoint
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(dp) v(dn) v(xdet.gp) v(xdet.gn)
+save v(outp) v(outn) v(dp) v(dn) v(xdet.gp) v(xdet.gn) v(vdd) v(xdet.sm) v(xdet.sr)
++ @m.xdet.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdet.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 * VGA gain at 2 MHz sets the input for 250 mVpp out
 ac lin 1 2e6 2e6
@@ -44,14 +45,24 @@ set vga_db = $&vga_gain_db
 set vin = $&vin
 set lo = $&lo
 set hi = $&hi
+
+* tails' saturation voltage at the operating point
+let vdsat_main = @m.xdet.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let vdsat_replica = @m.xdet.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+set vdsat_main = $&vdsat_main
+set vdsat_replica = $&vdsat_replica
 destroy all
 
-* AC coupling corner, 3 dB under the coupling's gain at 2 MHz
-ac dec 50 1e4 2e6
+* AC coupling corner, 3 dB under the coupling's gain at 2 MHz, and its loss at the beat band's low edge
+* The replica is DC, so the loop lifts the output by the loss at 0.5 MHz against the trim's 2 MHz.
+ac dec 50 1e3 2e6
 let coupled = db(v(xdet.gp)-v(xdet.gn))-db(v(outp)-v(outn)) - $coupled_ref
 meas ac coupling_corner_hz when coupled=-3
+meas ac coupled_500k find coupled at=5e5
 let coupling_khz = coupling_corner_hz/1000
+let coupling_loss_500k = -coupled_500k
 set coupling_khz = $&coupling_khz
+set coupling_loss_500k = $&coupling_loss_500k
 destroy all
 
 * three levels 1 dB apart, 8 us each after 8 us of settling
@@ -60,9 +71,13 @@ tran 5n 24u
 let vout = v(outp)-v(outn)
 let err = v(dp)-v(dn)
 let cm = 0.5*(v(dp)+v(dn))
+let vds_main_wave = v(vdd)-v(xdet.sm)
+let vds_replica_wave = v(vdd)-v(xdet.sr)
 meas tran vpp_mid pp vout from=6u to=8u
 meas tran err_mid avg err from=6u to=8u
 meas tran cm_mid avg cm from=6u to=8u
+meas tran vds_main avg vds_main_wave from=6u to=8u
+meas tran vds_replica avg vds_replica_wave from=6u to=8u
 meas tran vpp_lo pp vout from=14u to=16u
 meas tran err_lo avg err from=14u to=16u
 meas tran vpp_hi pp vout from=22u to=24u
@@ -92,5 +107,10 @@ echo "common_mode_v = $&cm_mid"
 echo "error_mid_mv = $&error_mid_mv"
 echo "vga_gain_db = $vga_db"
 echo "coupling_khz = $coupling_khz"
+echo "coupling_loss_500k_db = $coupling_loss_500k"
+echo "tail_vds_main_v = $&vds_main"
+echo "tail_vdsat_main_v = $vdsat_main"
+echo "tail_vds_replica_v = $&vds_replica"
+echo "tail_vdsat_replica_v = $vdsat_replica"
 .endc
 .end
