@@ -496,3 +496,19 @@ Common-mode loop phase at ff, 1.62 V, 85 C
   ff_hot_low_supply crossing refused vga_amp's common-mode loop: across a 33 dB peak near 0.8 MHz
   its phase rises by a whole turn, which would read about 437 degrees (the former folded reading
   gave about 77). Not mended yet; it is listed in signoff/pending.
+
+Detector at the beat band's low edge
+  At a 0.5 MHz beat the loop lifted the output by about 0.16 dB against 2 MHz, because the
+  coupling into the detector (290 kohm, 6 pF) had its corner near 84 kHz at tt and 103 kHz at
+  ff_hot while the replica is DC. The bias feed is now 727 kohm in five segments, which keeps the
+  corner under 46 kHz with res and cap both low at -40 C. The same beat left 6.1 mVpp of ripple
+  on vc (0.38 dB of gain at 63 dB/V), because the integrator's zero cancelled the detector's
+  first pole and only a 0.8 MHz pole filtered the ripple. The detector now has two uncancelled
+  poles (about 180 and 450 kHz at tt), the zero sits near 1.6 MHz and Cint is 0.60 pF, which
+  leaves 1.0 mVpp at tt and 1.5 mVpp at ff_hot with 64 degrees of model phase margin at ss_cold.
+
+Detector tails in triode at ss_cold
+  The tails shared pb with the unit diode, which needs about 1.5 V of gate drive at ss_cold, and
+  the detector's output left them 0.17 V, so they ran in triode near 7.9 uA instead of 10 uA. They
+  now run at low density on their own low-threshold diode, fed by a unit sink on nb, with about
+  0.09 V of saturation voltage there.
