@@ -82,6 +82,13 @@ def main():
                     "error_db": 20 * np.log10(out / SETPOINT_VPP)})
     for name in ("vc_v", "vcm_v", "vc_ripple_mv", "gain_mod_db", "error_db"):
         print(f"{name} = {figures[name]:.4f}")
+
+    # the same ripple at the steepest local slope of the window, where the deck sweeps the law
+    if "steepest_slope_db_per_v = " in (folder / "run.log").read_text():
+        steepest = printed(folder, ["steepest_slope_db_per_v"])["steepest_slope_db_per_v"]
+        figures["steepest_slope_db_per_v"] = steepest
+        figures["gain_mod_steepest_db"] = ripple * steepest
+        print(f"gain_mod_steepest_db = {figures['gain_mod_steepest_db']:.4f}")
     record()
 
 
