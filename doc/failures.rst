@@ -544,3 +544,13 @@ Detector tails in triode at ss_cold
   the detector's output left them 0.17 V, so they ran in triode near 7.9 uA instead of 10 uA. They
   now run at low density on their own low-threshold diode, fed by a unit sink on nb, with about
   0.09 V of saturation voltage there.
+
+Power-up with the slow detector coupling
+  With the coupling at 727 kohm (corner 28 kHz at ss_cold), the coupled gates' common mode
+  settles with about 7 us (727 kohm in halves plus the 452 kohm bias strings, into 12 pF) after
+  the supply ramp, and until it has settled the detector reads a false amplitude. At ss_cold vc
+  sat on its rail from 15 to 45 us, and neither power-up run of the acquisition bench settled in
+  its 90 us record. A precharge while rst_n was low (switches from the coupled gates to vb, and
+  from vb to both set-point taps) brought the runs to 54.5 and 39 us, but the taps' unequal
+  source resistances left the precharged common mode a few mV off, which read as 0.1 dB in the
+  loop bench at ss_cold. It was taken out. The power-up acquisition at ss_cold stays open.
