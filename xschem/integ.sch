@@ -551,3 +551,182 @@ C {lab_pin.sym} 1500 1678 0 1 {name=l196 lab=cz}
 N 1480 1728 1460 1728 {lab=vss}
 C {lab_pin.sym} 1460 1728 0 0 {name=l197 lab=vss}
 T {10 kohm nulls RHP zero} 1440 1790 0 0 0.25 0.25 {layer=8}
+T {clamp levels} -60 2000 0 0 0.5 0.5 {}
+T {A quarter unit into high_po poly: vbg times a poly ratio, so the levels stay put over process.} -60 2034 0 0 0.3 0.3 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 60 2160 0 0 {name=CR W=20 L=2 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32 nrd='0.14/20' nrs='0.14/20' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+N 80 2130 80 2110 {lab=vdd}
+C {lab_pin.sym} 80 2110 0 1 {name=l198 lab=vdd}
+N 80 2190 80 2210 {lab=vh}
+C {lab_pin.sym} 80 2210 0 1 {name=l199 lab=vh}
+N 40 2160 20 2160 {lab=pg}
+C {lab_pin.sym} 20 2160 0 0 {name=l200 lab=pg}
+N 80 2160 180 2160 {lab=vdd}
+C {lab_pin.sym} 180 2160 0 1 {name=l201 lab=vdd}
+T {copy of MB4, 2.7 uA} 0 2222 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 2160 0 0 {name=RH1 L=102.0 model=res_high_po_0p35 mult=1 spiceprefix=X}
+N 500 2130 500 2110 {lab=vh}
+C {lab_pin.sym} 500 2110 0 1 {name=l202 lab=vh}
+N 500 2190 500 2210 {lab=rh1}
+C {lab_pin.sym} 500 2210 0 1 {name=l203 lab=rh1}
+N 480 2160 460 2160 {lab=vss}
+C {lab_pin.sym} 460 2160 0 0 {name=l204 lab=vss}
+T {vh 1.36 V, 100 kohm} 440 2222 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 940 2160 0 0 {name=RH2 L=102.0 model=res_high_po_0p35 mult=1 spiceprefix=X}
+N 940 2130 940 2110 {lab=rh1}
+C {lab_pin.sym} 940 2110 0 1 {name=l205 lab=rh1}
+N 940 2190 940 2210 {lab=rh2}
+C {lab_pin.sym} 940 2210 0 1 {name=l206 lab=rh2}
+N 920 2160 900 2160 {lab=vss}
+C {lab_pin.sym} 900 2160 0 0 {name=l207 lab=vss}
+T {100 kohm} 880 2222 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1380 2160 0 0 {name=RH3 L=102.0 model=res_high_po_0p35 mult=1 spiceprefix=X}
+N 1380 2130 1380 2110 {lab=rh2}
+C {lab_pin.sym} 1380 2110 0 1 {name=l208 lab=rh2}
+N 1380 2190 1380 2210 {lab=rh3}
+C {lab_pin.sym} 1380 2210 0 1 {name=l209 lab=rh3}
+N 1360 2160 1340 2160 {lab=vss}
+C {lab_pin.sym} 1340 2160 0 0 {name=l210 lab=vss}
+T {100 kohm} 1320 2222 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1820 2160 0 0 {name=RH4 L=102.0 model=res_high_po_0p35 mult=1 spiceprefix=X}
+N 1820 2130 1820 2110 {lab=rh3}
+C {lab_pin.sym} 1820 2110 0 1 {name=l211 lab=rh3}
+N 1820 2190 1820 2210 {lab=vl}
+C {lab_pin.sym} 1820 2210 0 1 {name=l212 lab=vl}
+N 1800 2160 1780 2160 {lab=vss}
+C {lab_pin.sym} 1780 2160 0 0 {name=l213 lab=vss}
+T {100 kohm} 1760 2222 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2260 2160 0 0 {name=RL L=94.1 model=res_high_po_0p35 mult=1 spiceprefix=X}
+N 2260 2130 2260 2110 {lab=vl}
+C {lab_pin.sym} 2260 2110 0 1 {name=l214 lab=vl}
+N 2260 2190 2260 2210 {lab=vss}
+C {lab_pin.sym} 2260 2210 0 1 {name=l215 lab=vss}
+N 2240 2160 2220 2160 {lab=vss}
+C {lab_pin.sym} 2220 2160 0 0 {name=l216 lab=vss}
+T {vl 0.255 V, 92 kohm} 2200 2222 0 0 0.25 0.25 {layer=8}
+T {top clamp} -60 2400 0 0 0.5 0.5 {}
+T {vc above vh steers the tail into CT1. CTS takes the first quarter of it, so CTO delivers nothing
+until vc is within about 40 mV of vh and then lifts o1 against the first stage's 5 uA.} -60 2434 0 0 0.3 0.3 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 60 2600 0 0 {name=CTT W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd='0.14/2' nrs='0.14/2' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+N 80 2570 80 2550 {lab=ttail}
+C {lab_pin.sym} 80 2550 0 1 {name=l217 lab=ttail}
+N 80 2630 80 2650 {lab=vss}
+C {lab_pin.sym} 80 2650 0 1 {name=l218 lab=vss}
+N 40 2600 20 2600 {lab=nb}
+C {lab_pin.sym} 20 2600 0 0 {name=l219 lab=nb}
+N 80 2600 180 2600 {lab=vss}
+C {lab_pin.sym} 180 2600 0 1 {name=l220 lab=vss}
+T {unit tail 10 uA} 0 2662 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2600 0 0 {name=CT1 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 nrd='0.14/10' nrs='0.14/10' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+N 520 2570 520 2550 {lab=ka}
+C {lab_pin.sym} 520 2550 0 1 {name=l221 lab=ka}
+N 520 2630 520 2650 {lab=ttail}
+C {lab_pin.sym} 520 2650 0 1 {name=l222 lab=ttail}
+N 480 2600 460 2600 {lab=vc}
+C {lab_pin.sym} 460 2600 0 0 {name=l223 lab=vc}
+N 520 2600 620 2600 {lab=vss}
+C {lab_pin.sym} 620 2600 0 1 {name=l224 lab=vss}
+T {weak inversion pair} 440 2662 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 940 2600 0 0 {name=CT2 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 nrd='0.14/10' nrs='0.14/10' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+N 960 2570 960 2550 {lab=vdd}
+C {lab_pin.sym} 960 2550 0 1 {name=l225 lab=vdd}
+N 960 2630 960 2650 {lab=ttail}
+C {lab_pin.sym} 960 2650 0 1 {name=l226 lab=ttail}
+N 920 2600 900 2600 {lab=vh}
+C {lab_pin.sym} 900 2600 0 0 {name=l227 lab=vh}
+N 960 2600 1060 2600 {lab=vss}
+C {lab_pin.sym} 1060 2600 0 1 {name=l228 lab=vss}
+T {weak inversion pair} 880 2662 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 2600 0 0 {name=CTS W=20 L=2 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32 nrd='0.14/20' nrs='0.14/20' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1400 2570 1400 2550 {lab=vdd}
+C {lab_pin.sym} 1400 2550 0 1 {name=l229 lab=vdd}
+N 1400 2630 1400 2650 {lab=ka}
+C {lab_pin.sym} 1400 2650 0 1 {name=l230 lab=ka}
+N 1360 2600 1340 2600 {lab=pg}
+C {lab_pin.sym} 1340 2600 0 0 {name=l231 lab=pg}
+N 1400 2600 1500 2600 {lab=vdd}
+C {lab_pin.sym} 1500 2600 0 1 {name=l232 lab=vdd}
+T {threshold, copy of MB4} 1320 2662 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 2600 0 0 {name=CTD W=10 L=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 nrd='0.14/10' nrs='0.14/10' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N 1840 2570 1840 2550 {lab=vdd}
+C {lab_pin.sym} 1840 2550 0 1 {name=l233 lab=vdd}
+N 1840 2630 1840 2650 {lab=ka}
+C {lab_pin.sym} 1840 2650 0 1 {name=l234 lab=ka}
+N 1800 2600 1780 2600 {lab=ka}
+C {lab_pin.sym} 1780 2600 0 0 {name=l235 lab=ka}
+N 1840 2600 1940 2600 {lab=vdd}
+C {lab_pin.sym} 1940 2600 0 1 {name=l236 lab=vdd}
+T {low threshold, headroom at 1.62 V} 1760 2662 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2260 2600 0 0 {name=CTO W=10 L=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 nrd='0.14/10' nrs='0.14/10' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N 2280 2570 2280 2550 {lab=vdd}
+C {lab_pin.sym} 2280 2550 0 1 {name=l237 lab=vdd}
+N 2280 2630 2280 2650 {lab=o1}
+C {lab_pin.sym} 2280 2650 0 1 {name=l238 lab=o1}
+N 2240 2600 2220 2600 {lab=ka}
+C {lab_pin.sym} 2220 2600 0 0 {name=l239 lab=ka}
+N 2280 2600 2380 2600 {lab=vdd}
+C {lab_pin.sym} 2380 2600 0 1 {name=l240 lab=vdd}
+T {one to one, 7.5 uA at most, for phase margin} 2200 2662 0 0 0.25 0.25 {layer=8}
+T {bottom clamp} -60 2800 0 0 0.5 0.5 {}
+T {The same below vl, pulling o1 down, with half the tail as threshold and twice the copy for a sharper edge.
+Both clamps drive o1 like a second input stage, so the output stage's compensation holds them, and neither
+touches Cint. The stability bench runs each loop on its limit.} -60 2834 0 0 0.3 0.3 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 60 3000 0 0 {name=CBT W=80 L=2 nf=8 ad=11.6 as=14.5 pd=84.64 ps=105.8 nrd='0.14/80' nrs='0.14/80' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+N 80 2970 80 2950 {lab=vdd}
+C {lab_pin.sym} 80 2950 0 1 {name=l241 lab=vdd}
+N 80 3030 80 3050 {lab=btail}
+C {lab_pin.sym} 80 3050 0 1 {name=l242 lab=btail}
+N 40 3000 20 3000 {lab=pg}
+C {lab_pin.sym} 20 3000 0 0 {name=l243 lab=pg}
+N 80 3000 180 3000 {lab=vdd}
+C {lab_pin.sym} 180 3000 0 1 {name=l244 lab=vdd}
+T {four copies of MB4, 10 uA} 0 3062 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 500 3000 0 0 {name=CB1 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 nrd='0.14/10' nrs='0.14/10' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+N 520 2970 520 2950 {lab=btail}
+C {lab_pin.sym} 520 2950 0 1 {name=l245 lab=btail}
+N 520 3030 520 3050 {lab=kb}
+C {lab_pin.sym} 520 3050 0 1 {name=l246 lab=kb}
+N 480 3000 460 3000 {lab=vc}
+C {lab_pin.sym} 460 3000 0 0 {name=l247 lab=vc}
+N 520 3000 620 3000 {lab=vdd}
+C {lab_pin.sym} 620 3000 0 1 {name=l248 lab=vdd}
+T {weak inversion pair} 440 3062 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 940 3000 0 0 {name=CB2 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 nrd='0.14/10' nrs='0.14/10' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+N 960 2970 960 2950 {lab=btail}
+C {lab_pin.sym} 960 2950 0 1 {name=l249 lab=btail}
+N 960 3030 960 3050 {lab=vss}
+C {lab_pin.sym} 960 3050 0 1 {name=l250 lab=vss}
+N 920 3000 900 3000 {lab=vl}
+C {lab_pin.sym} 900 3000 0 0 {name=l251 lab=vl}
+N 960 3000 1060 3000 {lab=vdd}
+C {lab_pin.sym} 1060 3000 0 1 {name=l252 lab=vdd}
+T {weak inversion pair} 880 3062 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 3000 0 0 {name=CBS W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd='0.14/1' nrs='0.14/1' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1400 2970 1400 2950 {lab=kb}
+C {lab_pin.sym} 1400 2950 0 1 {name=l253 lab=kb}
+N 1400 3030 1400 3050 {lab=vss}
+C {lab_pin.sym} 1400 3050 0 1 {name=l254 lab=vss}
+N 1360 3000 1340 3000 {lab=nb}
+C {lab_pin.sym} 1340 3000 0 0 {name=l255 lab=nb}
+N 1400 3000 1500 3000 {lab=vss}
+C {lab_pin.sym} 1500 3000 0 1 {name=l256 lab=vss}
+T {threshold, half unit 5 uA} 1320 3062 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 3000 0 0 {name=CBD W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd='0.14/5' nrs='0.14/5' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1840 2970 1840 2950 {lab=kb}
+C {lab_pin.sym} 1840 2950 0 1 {name=l257 lab=kb}
+N 1840 3030 1840 3050 {lab=vss}
+C {lab_pin.sym} 1840 3050 0 1 {name=l258 lab=vss}
+N 1800 3000 1780 3000 {lab=kb}
+C {lab_pin.sym} 1780 3000 0 0 {name=l259 lab=kb}
+N 1840 3000 1940 3000 {lab=vss}
+C {lab_pin.sym} 1940 3000 0 1 {name=l260 lab=vss}
+T {mirror diode} 1760 3062 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 2260 3000 0 0 {name=CBO W=10 L=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 nrd='0.14/10' nrs='0.14/10' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2280 2970 2280 2950 {lab=o1}
+C {lab_pin.sym} 2280 2950 0 1 {name=l261 lab=o1}
+N 2280 3030 2280 3050 {lab=vss}
+C {lab_pin.sym} 2280 3050 0 1 {name=l262 lab=vss}
+N 2240 3000 2220 3000 {lab=kb}
+C {lab_pin.sym} 2220 3000 0 0 {name=l263 lab=kb}
+N 2280 3000 2380 3000 {lab=vss}
+C {lab_pin.sym} 2380 3000 0 1 {name=l264 lab=vss}
+T {twice the diode, 10 uA at most} 2200 3062 0 0 0.25 0.25 {layer=8}
