@@ -16,6 +16,24 @@ from homagc.spice import read_complex as spice_complex  # noqa: E402
 
 CONTROL = [("low", 0.4), ("mid", 0.85), ("high", 1.3)]
 
+# The vc clamps, each held on its limit by a target beyond it: loop, instance path, output device,
+# its gate node, target vc, the window end that it guards. Each loop is broken at its output
+# device's gate and run at its limit alone, since away from it the clamp has no loop gain.
+CLAMPS = [
+    ("clamp_top", "xdut.xinteg", "XCTO", "ka", 1.7, 1.3),
+    ("clamp_bottom", "xdut.xinteg", "XCBO", "kb", 0.0, 0.3),
+]
+
+# A clamp holds vc beyond its window end by no more than this (V).
+CLAMP_REACH = 0.2
+
+# Each clamp's output current at the window ends is printed, and fails above this (A): at the
+# window ends 2 uA is the loop's whole static-error budget.
+WINDOW_ENDS = [("window_low", 0.3), ("window_high", 1.3)]
+CLAMP_CURRENT_MAX = 1e-6
+CLAMP_CURRENTS = {"top": "@m.xdut.xinteg.xcto.msky130_fd_pr__pfet_01v8_lvt[id]",
+                  "bottom": "@m.xdut.xinteg.xcbo.msky130_fd_pr__nfet_01v8[id]"}
+
 SWEEP = "dec 20 0.1 10g"
 
 # single-ended breaks: loop, cell, instance path, devices, gate node
@@ -49,7 +67,9 @@ def fail(message):
 def probes():
     """Top-level probe elements, all 0 V DC with AC off."""
     lines = ["* loop probes: driver node, sense source, injection node, series source, broken gates"]
-    for name, _, path, _, node in LOOPS:
+    breaks = [(name, path, node) for name, _, path, _, node in LOOPS]
+    breaks += [(name, path, node) for name, path, _, node, *_ in CLAMPS]
+    for name, path, node in breaks:
         lines += [f"vsense_{name} m_{name} {path}.{node} 0",
                   f"vinj_{name} {path}.{node}_brk m_{name} dc 0 ac 0",
                   f"iinj_{name} 0 m_{name} dc 0 ac 0"]
@@ -73,6 +93,8 @@ def control():
     name, _, path, nodes = SERVO
     saves += [f"v({path}.{node})" for node in nodes.values()]
     saves += [f"v({path}.{node}_brk)" for node in nodes.values()]
+    for name, path, _, node, *_ in CLAMPS:
+        saves += [f"v({path}.{node})", f"v({path}.{node}_brk)", f"i(vsense_{name})", f"i(vinj_{name})"]
 
     selects = " ".join(f"v(xdut.sel{bit})" for bit in range(16))
     lines = [".control", "set num_threads=1", "save " + " ".join(saves)]
@@ -93,6 +115,21 @@ def control():
         lines += ["alter vservo_p acmag=0.5", "alter vservo_n acmag=0.5", f"ac {SWEEP}",
                   f"wrdata v_{name}_{label}.txt {columns}",
                   "alter vservo_p acmag=0", "alter vservo_n acmag=0", "destroy all"]
+
+    # clamp currents at the window ends, then each clamp's loop on its limit
+    currents = " ".join(CLAMP_CURRENTS.values())
+    for label, vc in WINDOW_ENDS:
+        lines += ["", f"* window end {vc} V", f"alter vtarget dc={vc}", "op",
+                  f"print v(rssi) {currents} > op_{label}.txt"]
+    for name, path, _, node, target, _ in CLAMPS:
+        lines += ["", f"* {name}, target {target} V", f"alter vtarget dc={target}", "op",
+                  f"print v(rssi) > op_{name}.txt",
+                  f"alter vinj_{name} acmag=1", f"ac {SWEEP}",
+                  f"wrdata v_{name}_{name}.txt v({path}.{node}) v({path}.{node}_brk)",
+                  f"alter vinj_{name} acmag=0", "destroy all",
+                  f"alter iinj_{name} acmag=1", f"ac {SWEEP}",
+                  f"wrdata i_{name}_{name}.txt i(vsense_{name}) i(vinj_{name})",
+                  f"alter iinj_{name} acmag=0", "destroy all"]
     lines += [".endc"]
     return "\n".join(lines) + "\n"
 
@@ -121,6 +158,7 @@ def simulate(folder):
         for device in [devices] if devices == EVERY_GATE else devices:
             breaks[(cell, device)] = node
     breaks.update({(SERVO[1], device): node for device, node in SERVO[3].items()})
+    breaks.update({("integ", device): node for _, _, device, node, *_ in CLAMPS})
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     try:
         (folder / "cells_broken.spice").write_text(break_gates(netlist, breaks))
@@ -204,6 +242,38 @@ def main():
             print(f"worst_vc_{name}_v = {vc:.3f}")
     for value in gain_db:
         print(f"dc_gain_db = {value:.2f}")
+
+    # clamps: output current at each window end, level and loop on each limit
+    for label, vc in WINDOW_ENDS:
+        point = read_point(folder / f"op_{label}.txt")
+        columns = ["v(rssi)"] + list(CLAMP_CURRENTS.values())
+        if sorted(point) != sorted(columns):
+            fail(f"op_{label}.txt does not hold {', '.join(columns)}")
+        if abs(point["v(rssi)"] - vc) > 0.01:
+            problems.append(f"the window end {vc} V is not held: the integrator stops at {point['v(rssi)']:.3f} V")
+        for side, vector in CLAMP_CURRENTS.items():
+            current = abs(point[vector])
+            print(f"clamp_{side}_at_{vc:g}_v_na = {current * 1e9:.4g}")
+            if current > CLAMP_CURRENT_MAX:
+                problems.append(f"the {side} clamp carries {current * 1e6:.3g} uA at vc {vc} V")
+    for name, _, _, _, target, end in CLAMPS:
+        level = read_point(folder / f"op_{name}.txt").get("v(rssi)")
+        if level is None:
+            fail(f"op_{name}.txt holds no v(rssi)")
+        print(f"vc_{name}_v = {level:.4f}")
+        beyond = (level - end) if target > end else (end - level)
+        if not 0 < beyond <= CLAMP_REACH:
+            problems.append(f"{name}: vc stops at {level:.3f} V, not within {CLAMP_REACH} V beyond {end} V")
+            continue
+        try:
+            frequency, gain = loop_gain(folder, name, name)
+            crossover, phase_margin = margin(frequency, gain, 0)
+        except LoopGainError as error:
+            problems.append(f"{name} at vc {level:.3f} V: {error}")
+            continue
+        print(f"pm_deg = {phase_margin:.2f}")
+        print(f"pm_{name}_deg = {phase_margin:.2f}")
+        print(f"fc_{name}_khz = {crossover / 1e3:.4g}")
     if problems:
         fail("; ".join(problems))
 
