@@ -1,4 +1,4 @@
-HOMAGC acquisition with no control-voltage preset: power-up at 4 and 224 mVpp, 224 mVpp after a pause
+HOMAGC acquisition with no control-voltage preset: power-up at 4 and 224 mVpp, 224 mVpp on the top clamp, 4 mVpp on the bottom clamp
 .include $ROOT/spice/vga.spice
 .include $ROOT/spice/homagc.spice
 .include $ROOT/benches/fixture.spice
@@ -17,25 +17,32 @@ alter @vramp[pwl] = [ 0 $&ramp_low 1e-6 $&ramp_low 6e-6 0 ]
 alter @vrst[pwl] = [ 0 0 8e-6 0 8.002e-6 1 ]
 
 * power-up with 4 mVpp
-tran 10n 90u
+tran 10n 70u
 let vout = v(outp)-v(outn)
 let vc_wave = v(rssi)
 wrdata acquisition_ramp4.txt vout vc_wave
 
 * power-up with 224 mVpp
 alter @vamp[pwl] = [ 0 0.224 1 0.224 ]
-tran 10n 90u
+tran 10n 70u
 let vout = v(outp)-v(outn)
 let vc_wave = v(rssi)
 wrdata acquisition_ramp224.txt vout vc_wave
 
-* supply steady, no input until 30 us, so vc runs to its top limit before 224 mVpp arrives
+* supply steady and no input, so vc starts on its top clamp, then 224 mVpp at 5 us
 alter @vramp[pwl] = [ 0 0 1 0 ]
 alter @vrst[pwl] = [ 0 0 1e-6 0 1.002e-6 1 ]
-alter @vamp[pwl] = [ 0 0 30e-6 0 30.002e-6 0.224 1 0.224 ]
-tran 10n 110u
+alter @vamp[pwl] = [ 0 0 5e-6 0 5.002e-6 0.224 1 0.224 ]
+tran 10n 40u
 let vout = v(outp)-v(outn)
 let vc_wave = v(rssi)
 wrdata acquisition_overload.txt vout vc_wave
+
+* a strong frame of 800 mVpp takes vc to its bottom clamp, then 4 mVpp at 8 us
+alter @vamp[pwl] = [ 0 0.8 8e-6 0.8 8.002e-6 0.004 1 0.004 ]
+tran 10n 56u
+let vout = v(outp)-v(outn)
+let vc_wave = v(rssi)
+wrdata acquisition_bottom.txt vout vc_wave
 .endc
 .end
