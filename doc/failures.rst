@@ -496,3 +496,10 @@ Common-mode loop phase at ff, 1.62 V, 85 C
   ff_hot_low_supply crossing refused vga_amp's common-mode loop: across a 33 dB peak near 0.8 MHz
   its phase rises by a whole turn, which would read about 437 degrees (the former folded reading
   gave about 77). Not mended yet; it is listed in signoff/pending.
+
+Top clamp's phase margin at ss_cold
+  With its output device at twice the mirror diode and half the tail as its threshold, the top vc
+  clamp held vc with 37.5 degrees of margin at ss_cold (stability bench, clamp loop broken at the
+  output device's gate), against 45. Its gm on o1 was twice the first stage's. The top clamp now
+  copies one to one with a quarter of the tail as threshold, which gives 53.8 degrees there, and
+  its level moved up to vh 1.36 V so that it still carries nothing at 1.3 V.
