@@ -501,5 +501,6 @@ Top clamp's phase margin at ss_cold
   With its output device at twice the mirror diode and half the tail as its threshold, the top vc
   clamp held vc with 37.5 degrees of margin at ss_cold (stability bench, clamp loop broken at the
   output device's gate), against 45. Its gm on o1 was twice the first stage's. The top clamp now
-  copies one to one with a quarter of the tail as threshold, which gives 53.8 degrees there, and
-  its level moved up to vh 1.36 V so that it still carries nothing at 1.3 V.
+  copies one to one with a quarter of the tail as threshold, which gives 53.8 degrees there, with
+  vh at 1.36 V. At ff_hot it still gives 42.1 degrees, and it carries 0.42 uA at vc 1.3 V, since vh
+  falls to about 1.35 V there and the clamp's edge is about 45 mV wide at 85 C. Not mended yet.
