@@ -504,3 +504,33 @@ Top clamp's phase margin at ss_cold
   copies one to one with a quarter of the tail as threshold, which gives 53.8 degrees there, with
   vh at 1.36 V. At ff_hot it still gives 42.1 degrees, and it carries 0.42 uA at vc 1.3 V, since vh
   falls to about 1.35 V there and the clamp's edge is about 45 mV wide at 85 C. Not mended yet.
+
+vcm buffer that only sank 20 uA
+  A driver 100 mV above vcm pushes about 35 uA into vcm through the ladder, and the buffer's
+  output sank only its 10 uA bias, so vcm rose with the driver and 4 mVpp ended -24.3 dB at
+  ss_cold. The output stage is now class AB: a floating pair (one low-threshold device of each
+  kind, biased by two diode stacks) drives both output devices from the first stage, with 20 uA
+  of quiescent current. In a hand sweep vcm moved -1.2 to +1.3 mV at tt, -0.9 to +1.0 mV at
+  ss_cold and -3.9 to +6.2 mV at ff_hot for +-70 uA; the PMOS diode stack needed its top device
+  in its own well to fit at 1.62 V and -40 C, and the first stage's devices went to L=4 for gain.
+
+Gear integration at the detector's AC-coupled gates
+  With the driver 100 mV off vcm, the loop at ss_cold settled 0.37 dB low at 4, 30 and
+  224 mVpp, the same for either sign. Nothing in the circuit moved: the detector's coupled gates
+  sat 1.5 mV below the bias of their coupling resistors, so a DC current of a few nA flowed where
+  there can be none. Gear integration does not conserve charge when the time step changes, and
+  the error depended on the step pattern (0.11 dB at reltol 1e-4, 0.015 dB in the loop bench at
+  ss_cold). The same run with trapezoidal integration ended within 0.03 dB. The edges deck uses
+  trapezoidal integration, and since it loads no code the register's gated clock stays still.
+  The other whole-loop decks still use Gear; the loop bench at ss_cold read -0.015 dB under Gear
+  and -0.001 dB under trapezoidal integration.
+
+Input fed through the off tap pairs at 10 MHz
+  With vc at the window bottom only tap 5 conducts, and the gate-drain capacitance of the off
+  upper pairs (36 fF on tap 0, which sees the whole input) fed the input into sp and sn. The
+  window bottom read +2.3 dB at 10 MHz against -3.6 dB at 2 MHz (the vga_gain deck at tt, core
+  extracted, with one AC point added at 10 MHz). Each gate rail also ran beside the drain bus of
+  its own side in every row, which added about 10 fF of the same sign on tap 0. Taps 0 to 2 now
+  carry cross-coupled neutralisers (half the pair's fingers, drain and source on the far summing
+  node), and the drain buses swap places from row to row, so that each rail couples into sp and sn
+  equally. The bottom now reads -4.6 dB at 10 MHz at tt.
