@@ -20,18 +20,18 @@ CONTROL = [("low", 0.4), ("mid", 0.85), ("high", 1.3)]
 # its gate node, target vc, the window end that it guards. Each loop is broken at its output
 # device's gate and run at its limit alone, since away from it the clamp has no loop gain.
 CLAMPS = [
-    ("clamp_top", "xdut.xinteg", "XCTO", "ka", 1.7, 1.3),
+    ("clamp_top", "xdut.xinteg", "XCTO", "kg", 1.7, 1.3),
     ("clamp_bottom", "xdut.xinteg", "XCBO", "kb", 0.0, 0.3),
 ]
 
 # A clamp holds vc beyond its window end by no more than this (V).
-CLAMP_REACH = 0.2
+CLAMP_REACH = 0.15
 
-# Each clamp's output current at the window ends is printed, and fails above this (A): at the
-# window ends 2 uA is the loop's whole static-error budget.
+# Each clamp's output current at the window ends is printed, and fails above this (A). A clamp
+# still turning on there varies steeply with vc, and its gm on o1 divides the integrator's DC gain.
 WINDOW_ENDS = [("window_low", 0.3), ("window_high", 1.3)]
-CLAMP_CURRENT_MAX = 1e-6
-CLAMP_CURRENTS = {"top": "@m.xdut.xinteg.xcto.msky130_fd_pr__pfet_01v8_lvt[id]",
+CLAMP_CURRENT_MAX = 10e-9
+CLAMP_CURRENTS = {"top": "@m.xdut.xinteg.xcto.msky130_fd_pr__pfet_01v8[id]",
                   "bottom": "@m.xdut.xinteg.xcbo.msky130_fd_pr__nfet_01v8[id]"}
 
 SWEEP = "dec 20 0.1 10g"
@@ -255,7 +255,7 @@ def main():
             current = abs(point[vector])
             print(f"clamp_{side}_at_{vc:g}_v_na = {current * 1e9:.4g}")
             if current > CLAMP_CURRENT_MAX:
-                problems.append(f"the {side} clamp carries {current * 1e6:.3g} uA at vc {vc} V")
+                problems.append(f"the {side} clamp carries {current * 1e9:.3g} nA at vc {vc} V")
     for name, _, _, _, target, end in CLAMPS:
         level = read_point(folder / f"op_{name}.txt").get("v(rssi)")
         if level is None:
