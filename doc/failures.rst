@@ -502,8 +502,22 @@ Top clamp's phase margin at ss_cold
   clamp held vc with 37.5 degrees of margin at ss_cold (stability bench, clamp loop broken at the
   output device's gate), against 45. Its gm on o1 was twice the first stage's. The top clamp now
   copies one to one with a quarter of the tail as threshold, which gives 53.8 degrees there, with
-  vh at 1.36 V. At ff_hot it still gives 42.1 degrees, and it carries 0.42 uA at vc 1.3 V, since vh
-  falls to about 1.35 V there and the clamp's edge is about 45 mV wide at 85 C. Not mended yet.
+  vh at 1.36 V. At ff_hot it still gave 42.1 degrees, and it carried 0.42 uA at vc 1.3 V.
+
+Top clamp at 85 C
+  The top clamp's mirror was of low-threshold PMOS, for headroom at 1.62 V. At ff_hot it conducted
+  10 to 100 nA while CTS held its gate a few tens of mV below vdd, and that current still followed
+  vc, so its gm on o1 cut the integrator's DC gain at vc 1.3 V to 0.6 dB (stability bench, ff_hot,
+  schematic). vh also moved from 1.35 V at ff_hot to 1.40 V at ss_cold, because its current came
+  through an L=8 copy of nb's L=2 diode. We made four changes. The mirror is of regular threshold,
+  and a low-threshold follower in its own p-well drives its gates one small vgs below ka, so it fits
+  at 1.62 V and stays off until CTS leaves saturation. The top pair is four times wider, deeper in
+  weak inversion, for a sharper edge. vh and vl come from a copy of nb's unit through an L=2 device
+  with a cascode, into the same 1.41 um poly segments as the bandgap's output string. The Miller
+  capacitor is doubled, which puts each clamp's crossover near 5.5 MHz. At ff_hot the top clamp now
+  carries 0.14 nA at vc 1.3 V, the DC gain there is 80.5 dB, and the clamps' margins are 68.4 and
+  86.4 degrees. The copies' drain voltages still move with the supply, so vh is 1.370 V at tt,
+  1.345 V at ss_cold and 1.381 V at ff_hot (vbg 0.900, 0.894 and 0.903 V).
 
 vcm buffer that only sank 20 uA
   A driver 100 mV above vcm pushes about 35 uA into vcm through the ladder, and the buffer's
