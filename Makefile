@@ -72,21 +72,22 @@ crossings: logic xschem layout $(VENV_READY)
 	grep -h "^row\|failed" build/crossings/*.log || true
 
 # The loop at both ends of the common-mode range and of the beat band, at 4 and 224 mVpp and every
-# corner; CI runs each row at its worst corner only. A failed run is kept in the table.
+# corner; CI runs each row at its worst corner only. A failed run is kept in the table. The three
+# benches run side by side, each through the corners in turn.
 EDGES_CORNERS := tt ss_cold ff_hot
-EDGES_JOBS := 4
+EDGES_JOBS := 2
 
 edges: logic xschem layout model $(VENV_READY)
 	rm -rf build/edges
-	for corner in $(EDGES_CORNERS); do \
-	  signoff sim signoff/homagc.toml common_mode --corner $$corner --samples 0 -j $(EDGES_JOBS) \
-	    --at cm_shift=-0.1,0.1 --at level=0.004,0.224 \
-	    --out build/edges/common_mode.$$corner > build/edges/common_mode.$$corner.log 2>&1 || true; \
-	  for bench in beat_low beat_high; do \
-	    signoff sim signoff/homagc.toml $$bench --corner $$corner --samples 0 -j $(EDGES_JOBS) \
-	      --at level=0.004,0.224 --out build/edges/$$bench.$$corner > build/edges/$$bench.$$corner.log 2>&1 || true; \
-	  done; \
-	done
+	mkdir -p build/edges
+	for bench in common_mode beat_low beat_high; do \
+	  if [ $$bench = common_mode ]; then shift="--at cm_shift=-0.1,0.1"; else shift=""; fi; \
+	  ( for corner in $(EDGES_CORNERS); do \
+	      signoff sim signoff/homagc.toml $$bench --corner $$corner --samples 0 -j $(EDGES_JOBS) \
+	        $$shift --at level=0.004,0.224 --out build/edges/$$bench.$$corner \
+	        > build/edges/$$bench.$$corner.log 2>&1 || echo "$$bench $$corner: failed"; \
+	    done ) & \
+	done; wait
 	$(PYTHON) scripts/edges_table.py build/edges "$$(git rev-parse --short HEAD)" > doc/edges.rst
 
 clean:
