@@ -80,6 +80,7 @@ EDGES_JOBS := 2
 edges: logic xschem layout model $(VENV_READY)
 	rm -rf build/edges
 	mkdir -p build/edges
+	git describe --always --dirty > build/edges/commit
 	for bench in common_mode beat_low beat_high; do \
 	  if [ $$bench = common_mode ]; then shift="--at cm_shift=-0.1,0.1"; else shift=""; fi; \
 	  ( for corner in $(EDGES_CORNERS); do \
@@ -88,7 +89,7 @@ edges: logic xschem layout model $(VENV_READY)
 	        > build/edges/$$bench.$$corner.log 2>&1 || echo "$$bench $$corner: failed"; \
 	    done ) & \
 	done; wait
-	$(PYTHON) scripts/edges_table.py build/edges "$$(git rev-parse --short HEAD)" > doc/edges.rst
+	$(PYTHON) scripts/edges_table.py build/edges "$$(cat build/edges/commit)" > doc/edges.rst
 
 clean:
 	rm -rf build

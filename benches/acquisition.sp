@@ -40,7 +40,7 @@ wrdata acquisition_overload.txt vout vc_wave
 
 * a strong frame of 800 mVpp takes vc to its bottom clamp, then 4 mVpp at 8 us
 alter @vamp[pwl] = [ 0 0.8 8e-6 0.8 8.002e-6 0.004 1 0.004 ]
-tran 10n 56u
+tran 10n 70u
 let vout = v(outp)-v(outn)
 let vc_wave = v(rssi)
 wrdata acquisition_bottom.txt vout vc_wave

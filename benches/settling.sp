@@ -8,11 +8,11 @@ vamp amp 0 pwl(0 4m
 + 50u 4m 50.002u 8m
 + 90u 8m 90.002u 4m
 + 130u 4m 130.002u 30m
-+ 160u 30m 160.002u 60m
-+ 200u 60m 200.002u 30m
-+ 240u 30m 240.002u 112m
-+ 270u 112m 270.002u 224m
-+ 310u 224m 310.002u 112m)
++ 170u 30m 170.002u 60m
++ 210u 60m 210.002u 30m
++ 250u 30m 250.002u 112m
++ 280u 112m 280.002u 224m
++ 320u 224m 320.002u 112m)
 
 * start near the control voltage for 4 mVpp
 .ic v(rssi)=1.1
@@ -20,7 +20,7 @@ vamp amp 0 pwl(0 4m
 .control
 set num_threads=1
 save v(outp) v(outn) v(rssi)
-tran 10n 350u
+tran 10n 360u
 let vout = v(outp)-v(outn)
 let vc_wave = v(rssi)
 wrdata settling_wave.txt vout vc_wave

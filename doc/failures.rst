@@ -576,3 +576,12 @@ Power-up with the slow detector coupling
   from vb to both set-point taps) brought the runs to 54.5 and 39 us, but the taps' unequal
   source resistances left the precharged common mode a few mV off, which read as 0.1 dB in the
   loop bench at ss_cold. It was taken out. The power-up acquisition at ss_cold stays open.
+
+Detector coupling back at 290 kohm
+  With the ripple filter's two poles and the clamps in, the 727 kohm coupling left the
+  acquisition bench at ss_cold unable to settle: after the supply ramp both power-up runs still
+  drifted 0.31 dB at 70 us, and the run after 224 mVpp on the top clamp 0.10 dB at 40 us. At
+  290 kohm the power-up runs take 41.5 us and the overload run 22.5 us. The coupling corner is
+  about 84 kHz at tt and 103 kHz at ff_hot again, and the low edge of the beat band reads
+  +0.19 dB at ff_hot instead of +0.05. The 50 kHz corner waits for a common-mode restore of the
+  coupled gates, which the precharge above did not give.

@@ -55,9 +55,9 @@ def regulated_time(ends, amplitude, start):
 
 # The settling deck's input schedule: (time in s, level in Vpp) from t = 0, and the indices of
 # the 6 dB steps that are judged. benches/settling.sp holds the same schedule in its source.
-SETTLING_SCHEDULE = [(0, 0.004), (50e-6, 0.008), (90e-6, 0.004), (130e-6, 0.030), (160e-6, 0.060),
-                     (200e-6, 0.030), (240e-6, 0.112), (270e-6, 0.224), (310e-6, 0.112)]
-SETTLING_STOP = 350e-6
+SETTLING_SCHEDULE = [(0, 0.004), (50e-6, 0.008), (90e-6, 0.004), (130e-6, 0.030), (170e-6, 0.060),
+                     (210e-6, 0.030), (250e-6, 0.112), (280e-6, 0.224), (320e-6, 0.112)]
+SETTLING_STOP = 360e-6
 SETTLING_STEPS = [1, 2, 4, 5, 7, 8]
 
 

@@ -143,4 +143,4 @@ def test_settling_schedule_matches_the_deck():
     assert levels == pytest.approx([level for _, level in SETTLING_SCHEDULE])
     assert times == pytest.approx([time for time, _ in SETTLING_SCHEDULE])
     assert settling_steps()[0] == pytest.approx((50e-6, 90e-6, 0.004, 0.008))
-    assert settling_steps()[-1] == pytest.approx((310e-6, 350e-6, 0.224, 0.112))
+    assert settling_steps()[-1] == pytest.approx((320e-6, 360e-6, 0.224, 0.112))

@@ -40,15 +40,16 @@ N 940 90 940 70 {lab=rp1}
 C {lab_pin.sym} 940 70 0 1 {name=l6 lab=rp1}
 N 920 120 900 120 {lab=vss}
 C {lab_pin.sym} 900 120 0 0 {name=l7 lab=vss}
-T {727 kohm bias feed in five segments} 880 182 0 0 0.25 0.25 {layer=8}
+T {290 kohm bias feed in two segments, corner about 84 kHz at tt; the 727 kohm feed for 50 kHz
+slowed the coupling's common mode after power-up past the acquisition records} 880 182 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1380 120 0 0 {name=RP2 L=149.4 model=res_high_po_0p35 mult=1 spiceprefix=X}
 N 1380 150 1380 170 {lab=rp1}
 C {lab_pin.sym} 1380 170 0 1 {name=l8 lab=rp1}
-N 1380 90 1380 70 {lab=rp2}
-C {lab_pin.sym} 1380 70 0 1 {name=l9 lab=rp2}
+N 1380 90 1380 70 {lab=vb}
+C {lab_pin.sym} 1380 70 0 1 {name=l9 lab=vb}
 N 1360 120 1340 120 {lab=vss}
 C {lab_pin.sym} 1340 120 0 0 {name=l10 lab=vss}
-T {727 kohm bias feed in five segments} 1320 182 0 0 0.25 0.25 {layer=8}
+T {290 kohm bias feed in two segments} 1320 182 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/res_high_po_0p35.sym} 60 320 0 0 {name=RN1 L=149.4 model=res_high_po_0p35 mult=1 spiceprefix=X}
 N 60 350 60 370 {lab=gn}
 C {lab_pin.sym} 60 370 0 1 {name=l11 lab=gn}
@@ -60,8 +61,8 @@ T {copy of XRP1} 0 382 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/res_high_po_0p35.sym} 500 320 0 0 {name=RN2 L=149.4 model=res_high_po_0p35 mult=1 spiceprefix=X}
 N 500 350 500 370 {lab=rn1}
 C {lab_pin.sym} 500 370 0 1 {name=l14 lab=rn1}
-N 500 290 500 270 {lab=rn2}
-C {lab_pin.sym} 500 270 0 1 {name=l15 lab=rn2}
+N 500 290 500 270 {lab=vb}
+C {lab_pin.sym} 500 270 0 1 {name=l15 lab=vb}
 N 480 320 460 320 {lab=vss}
 C {lab_pin.sym} 460 320 0 0 {name=l16 lab=vss}
 T {copy of XRP2} 440 382 0 0 0.25 0.25 {layer=8}
@@ -269,57 +270,6 @@ C {lab_pin.sym} 1940 852 0 1 {name=l89 lab=dp}
 N 1940 932 1940 952 {lab=vss}
 C {lab_pin.sym} 1940 952 0 1 {name=l90 lab=vss}
 T {copy of XC2N} 1880 964 0 0 0.25 0.25 {layer=8}
-T {coupling bias feed, continued} -60 1082 0 0 0.5 0.5 {}
-T {The replica is DC, so the loop lifts the output by what the coupling loses at the beat. The corner stays
-under 50 kHz with res and cap both low at -40 C, 0.03 dB at 0.5 MHz, counting the followers' gates.} -60 1116 0 0 0.3 0.3 {layer=4}
-C {sky130_fd_pr/res_high_po_0p35.sym} 60 1202 0 0 {name=RP3 L=149.4 model=res_high_po_0p35 mult=1 spiceprefix=X}
-N 60 1232 60 1252 {lab=rp2}
-C {lab_pin.sym} 60 1252 0 1 {name=l91 lab=rp2}
-N 60 1172 60 1152 {lab=rp3}
-C {lab_pin.sym} 60 1152 0 1 {name=l92 lab=rp3}
-N 40 1202 20 1202 {lab=vss}
-C {lab_pin.sym} 20 1202 0 0 {name=l93 lab=vss}
-T {727 kohm bias feed in five segments} 0 1264 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 1202 0 0 {name=RP4 L=149.4 model=res_high_po_0p35 mult=1 spiceprefix=X}
-N 500 1232 500 1252 {lab=rp3}
-C {lab_pin.sym} 500 1252 0 1 {name=l94 lab=rp3}
-N 500 1172 500 1152 {lab=rp4}
-C {lab_pin.sym} 500 1152 0 1 {name=l95 lab=rp4}
-N 480 1202 460 1202 {lab=vss}
-C {lab_pin.sym} 460 1202 0 0 {name=l96 lab=vss}
-T {727 kohm bias feed in five segments} 440 1264 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 940 1202 0 0 {name=RP5 L=149.4 model=res_high_po_0p35 mult=1 spiceprefix=X}
-N 940 1232 940 1252 {lab=rp4}
-C {lab_pin.sym} 940 1252 0 1 {name=l97 lab=rp4}
-N 940 1172 940 1152 {lab=vb}
-C {lab_pin.sym} 940 1152 0 1 {name=l98 lab=vb}
-N 920 1202 900 1202 {lab=vss}
-C {lab_pin.sym} 900 1202 0 0 {name=l99 lab=vss}
-T {727 kohm bias feed in five segments} 880 1264 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 60 1402 0 0 {name=RN3 L=149.4 model=res_high_po_0p35 mult=1 spiceprefix=X}
-N 60 1432 60 1452 {lab=rn2}
-C {lab_pin.sym} 60 1452 0 1 {name=l100 lab=rn2}
-N 60 1372 60 1352 {lab=rn3}
-C {lab_pin.sym} 60 1352 0 1 {name=l101 lab=rn3}
-N 40 1402 20 1402 {lab=vss}
-C {lab_pin.sym} 20 1402 0 0 {name=l102 lab=vss}
-T {copy of XRP3} 0 1464 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 1402 0 0 {name=RN4 L=149.4 model=res_high_po_0p35 mult=1 spiceprefix=X}
-N 500 1432 500 1452 {lab=rn3}
-C {lab_pin.sym} 500 1452 0 1 {name=l103 lab=rn3}
-N 500 1372 500 1352 {lab=rn4}
-C {lab_pin.sym} 500 1352 0 1 {name=l104 lab=rn4}
-N 480 1402 460 1402 {lab=vss}
-C {lab_pin.sym} 460 1402 0 0 {name=l105 lab=vss}
-T {copy of XRP4} 440 1464 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 940 1402 0 0 {name=RN5 L=149.4 model=res_high_po_0p35 mult=1 spiceprefix=X}
-N 940 1432 940 1452 {lab=rn4}
-C {lab_pin.sym} 940 1452 0 1 {name=l106 lab=rn4}
-N 940 1372 940 1352 {lab=vb}
-C {lab_pin.sym} 940 1352 0 1 {name=l107 lab=vb}
-N 920 1402 900 1402 {lab=vss}
-C {lab_pin.sym} 900 1402 0 0 {name=l108 lab=vss}
-T {copy of XRP5} 880 1464 0 0 0.25 0.25 {layer=8}
 T {tail bias} 1820 1082 0 0 0.5 0.5 {}
 T {The tails run at a low density on their own diode, so they stay saturated with the 0.17 V that the output leaves them at ss_cold.
 A low-threshold diode leaves the unit sink its headroom. pb is not used.} 1820 1116 0 0 0.3 0.3 {layer=4}

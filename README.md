@@ -149,7 +149,7 @@ In the CI run of c8117ff (the run folders' times), one whole-loop transient of 4
 70 s on one thread under a full CI load. A
 regulation run (a closed trim of one to three 35 us readings and three levels in 110 us, at the
 Newton tolerance that the register needs and the default step control) takes 5 to 7 minutes
-under that load, a settling run (350 us) about 11 minutes, the model bench about 3 minutes and the
+under that load, a settling run (360 us) about 11 minutes, the model bench about 3 minutes and the
 agreement bench about 8 minutes. On 8 cores the whole CI run (`.ci/run` on a clean clone of
 c9ee81f with an empty HOME, the stock flow included) took 1783 s (29.7 minutes), with 1739 s in
 `signoff run signoff/homagc.toml` and 11 s and 8 s for the two drawn blocks, and 180 CPU-minutes
