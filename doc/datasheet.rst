@@ -33,12 +33,15 @@ width and the threshold spacing are both PTAT, the law keeps its shape over temp
 
 The detector is AC-coupled from the output. A min-follower rectifier on both output phases gives
 the mean absolute value, and a replica rectifier on the set-point voltage gives the reference.
-Two filter poles (about 330 and 790 kHz with the integrator as load, model fit at tt) remove the
-ripple at twice the beat frequency. The integrator is a folded-cascode op-amp (101 to 111 dB of
-DC gain in the loop) with a series zero that cancels the detector's first pole, and its output is
-vc. The set-point is the bandgap voltage through a 16-tap log-spaced poly string, 0.25 dB per
+Two real filter poles (about 180 and 420 kHz with the integrator as load, model fit at tt) remove
+the ripple at twice the beat frequency. The integrator is a folded-cascode op-amp (80 to 109 dB
+of DC gain in the loop) with a series zero far above the poles (3.9 MHz in the fit at tt), and its
+output is vc. Two clamps, small amplifiers on the op-amp's first-stage output, hold vc within
+about 0.16 to 0.19 V and 1.36 to 1.43 V. The set-point is the bandgap voltage through a 16-tap log-spaced poly string, 0.25 dB per
 tap, selected one-hot by trim_logic. The bias cell is a Banba bandgap on the kit's pnp (0.90 V),
-with poly-referenced flat currents, a PTAT unit, vcm and the pivot.
+with poly-referenced flat currents, a PTAT unit, the pivot (0.911 of vbg, 0.82 V) and vcm at 1.25
+times the pivot. The vcm amplifier's output is class AB, so that it sinks and sources the driver's
+common-mode current through the ladder.
 
 The loop regulates where the detector's output equals the replica's, so the output amplitude is
 set by the set-point alone and the input level appears as vc.
@@ -51,7 +54,7 @@ Pin            Direction  Function
 =============  =========  ===============================================================================
 vdd, vss       supply     1.62 to 1.98 V
 inp, inn       in         beat signal, 4 to 224 mVpp differential, DC-coupled at the common mode vcm
-vcm            out        common-mode reference for the input driver (about 1.0 V)
+vcm            out        common-mode reference for the input driver (about 1.03 V), sinks and sources 70 uA
 outp, outn     out        250 mVpp differential to the ADC, common mode about 0.9 V, up to 1 pF per side
 rssi           out        the control voltage vc, falling 23 mV per dB of input, up to 1 pF
 trim0..trim3   in         set-point code, 0.25 dB per code, code 8 nominal
@@ -69,8 +72,8 @@ Condition                Range
 Supply                   1.62 to 1.98 V
 Temperature              -40 to 85 C
 Input level              4 to 224 mVpp differential (35 dB)
-Beat frequency           2 MHz in every judged run
-Input source             100 ohm per side, following vcm
+Beat frequency           0.5 to 10 MHz (the specification's rows at 2 MHz)
+Input source             100 ohm per side, common mode within 100 mV of vcm
 Output load              1 pF per side (the ADC), plus the detector inside the macro
 RSSI load                up to 1 pF
 =======================  ==============================================================
@@ -171,19 +174,47 @@ uses).
 
 .. include:: datasheet_model.rst
 
-The loop's unity-gain frequency follows the local slope of the gain law, between about 40 and
-80 kHz over the input range and the corners, so the 23 kHz that a 20 us settling needs holds at
-every level. The phase margin is 82 to 86 degrees at every level and corner, because the
-integrator's zero cancels the detector's first pole and the other poles lie at 0.64 MHz and above.
+The loop's unity-gain frequency follows the local slope of the gain law, between about 34 and
+65 kHz over the input range and the corners, so the 23 kHz that a 20 us settling needs holds at
+every level. The phase margin is 63.5 to 77.7 degrees over the levels and corners: the ripple
+filter's two poles cost about 20 degrees at the fastest level, which is what holds the gain
+modulation at a 0.5 MHz beat within 0.1 dB.
 The agreement bench compares the model's settled vc with the whole macro on transistors at 4, 30
 and 224 mVpp at each corner. The difference, in dB of gain through the local slope, is within
--0.16 to +0.30 dB (the rows table has each figure). The model also runs the settling bench's
-steps, and settles in 4.4 to 9.7 us where the transistors take 4 to 12 us.
+-0.18 to +0.13 dB (the rows table has each figure). The model also runs the settling bench's
+steps, and settles in 3.8 to 9.4 us where the transistors take 7 to 11.5 us.
 
-A 6 dB step settles to within 0.5 dB in 4 to 12 us at every corner (settling bench, schematic).
+A 6 dB step settles to within 0.5 dB in 7 to 11.5 us at every corner (settling bench, schematic).
 The plot shows the step from 30 to 60 mVpp.
 
 .. image:: settling.png
+
+Beat band and input common mode
+-------------------------------
+
+The specification judges the loop at 2 MHz with a driver that follows vcm. A radar's beat can sit
+anywhere in a band, and a real driver's common mode sits some way off vcm, so three benches run
+the whole macro at code 8 at 4 and 224 mVpp: common_mode (2 MHz, driver 100 mV above and below
+vcm), beat_low (0.5 MHz) and beat_high (10 MHz). CI runs each row at its tightest corner, and
+``make edges`` runs every corner into ``edges.rst``. In that run (schematic, drawn blocks
+extracted) the regulated output stays within +0.02 to +0.04 dB of 250 mVpp with the common mode
+off vcm, +0.11 to +0.19 dB at 0.5 MHz and within 0.03 dB at 10 MHz.
+
+The vcm amplifier sinks and sources the driver's common-mode current through the ladder, about
+35 uA for 100 mV, with vcm moving -2.4 to +3.0 mV (vga_ac, schematic). The tap pairs are
+low-threshold, so the tap stack keeps its headroom at ss_cold with tap 0's gates 0.1 V either
+side of vcm (vga_ac prints the tail copies' and tap pairs' margins).
+
+At 0.5 MHz the detector's AC coupling loses amplitude that its DC replica does not, and the loop
+lifts the output by that loss: +0.19 dB at ff_hot, where the coupling corner is highest (about
+103 kHz). The ripple at twice the beat reaches vc through the detector's two filter poles. Its
+gain modulation, vc's peak-to-peak ripple times the steepest local slope of the window at the beat
+(about 55 dB/V), is 0.075 dB at ff_hot and less at the other corners. At 10 MHz the off tap pairs'
+overlap capacitance would feed the input into the summing nodes; cross-coupled neutralisers on
+taps 0 to 2 cancel it, so the window bottom reads -4.0 to -5.9 dB at 10 MHz over the corners, and
+the window top 38.3 dB or more (vga_gain, schematic with the core extracted).
+
+.. include:: edges.rst
 
 Start-up and acquisition
 ------------------------
@@ -191,21 +222,41 @@ Start-up and acquisition
 Inside the macro, with every block as its load, the bandgap and the PTAT unit are within their
 ranges and within 5 % of their final values no later than 1.34 us after the supply reaches its
 value, for ramps of 1 and 20 us, at every corner (startup bench, schematic). vbg settles at 0.894
-to 0.903 V and the PTAT unit within +2.1 to +5.5 % of its law over the corners. After power-up with
-4 or 224 mVpp already present, the loop reaches 250 mVpp within 0.5 dB in 16.5 to 45 us, and 224
-mVpp arriving while vc sits at its top limit after a pause is acquired in the same time (acquisition
-bench, all three runs at every corner). None of the loops latches, and the final error is within
--0.01 to +0.04 dB. Each run's end is judged settled before its error is read.
+to 0.903 V and the PTAT unit within +2.1 to +5.5 % of its law over the corners.
+
+vc is clamped just beyond the control window. Each clamp is a small amplifier that compares vc
+with a tap of a poly string fed from nb's unit and drives the integrator's first-stage output, so
+no clamp current reaches the integrating capacitor. The clamps stop vc at about 0.16 to 0.19 V and
+1.36 to 1.43 V over the corners and carry 1 nA or less at the window ends of 0.3 and 1.3 V
+(stability bench, schematic, which also shows each clamp's loop stable on its limit).
+
+The acquisition bench starts the loop with no vc preset. The loop reaches 250 mVpp within 0.5 dB
+in these times (schematic, CI run of c1cb78c):
+
+=====================================================  ========  ========  ========
+Run                                                    tt        ss_cold   ff_hot
+=====================================================  ========  ========  ========
+supply ramp with 4 mVpp present                        35 us     41.5 us   28 us
+supply ramp with 224 mVpp present                      34.5 us   41.5 us   27 us
+224 mVpp arriving, vc on its top clamp                 21 us     23 us     18 us
+4 mVpp arriving, vc on its bottom clamp after 800 mVpp 37 us     37 us     34 us
+=====================================================  ========  ========  ========
+
+None of the loops latches, and the final error is within +0.01 to +0.06 dB. Each run's end is
+judged settled before its error is read. The 35 us of our own row is missed at tt and ss_cold.
+From the bottom clamp the detector's error is at most about its sensitivity D, so vc walks up at
+the integrator's rate for that error. After a supply ramp at ss_cold the detector's coupled gates
+take most of the time to settle to their bias.
 
 Noise and bandwidth
 -------------------
 
-At maximum gain the input-referred noise at 1 MHz is 18.3 nV/rtHz at tt, 16.5 at ss_cold and
-19.7 at ff_hot, with both drawn blocks extracted. At tt the tap pair gives 17.3 nV/rtHz of it, the tap
-load 3.6, the ladder and the source 2.1 and vga_amp 4.1. The stretch of 15 nV/rtHz is not met.
-Below the offset servo's corner (70 to 120 kHz) the gain falls, so the input-referred noise
-rises there. The -3 dB bandwidth at maximum gain is 22.2 MHz at tt, 20.4 MHz at ss_cold and
-24.8 MHz at ff_hot.
+At maximum gain the input-referred noise at 1 MHz is 16.2 nV/rtHz at tt, 14.1 at ss_cold and
+17.9 at ff_hot, with both drawn blocks extracted. At tt the tap pair gives 15.1 nV/rtHz of it, the
+tap load 3.6, the ladder and the source 2.3 and vga_amp 4.1. The stretch of 15 nV/rtHz is met at
+ss_cold only. Below the offset servo's corner (68 to 111 kHz) the gain falls, so the
+input-referred noise rises there. The -3 dB bandwidth at maximum gain is 20.5 MHz at tt, 18.7 MHz
+at ss_cold and 22.8 MHz at ff_hot.
 
 .. image:: noise.png
 
@@ -219,7 +270,9 @@ Layout
 
 Two blocks are drawn in Magic by Tcl scripts, and every whole-circuit run simulates them from
 their extracted layout (capacitance only). The ladder and the six tap pairs (``vga_core``,
-``layout/vga_core.tcl``, 9964 um2) have the tap pairs in common-centroid ABBA rows and the ladder
+``layout/vga_core.tcl``, 11042 um2) have the low-threshold tap pairs in common-centroid ABBA rows,
+the neutralisers of taps 0 to 2 beside their pairs, the drain buses swapped from row to row so that
+each gate rail couples into both summing nodes alike, and the ladder
 in one column of 1.47 kohm units on 5.73 um poly (about 0.2 % sigma each) with a dummy at each
 end. The extracted core gives 43.167 dB from the input to tap 5
 against 43.17 dB by design. The set-point (``setpoint``, ``layout/setpoint.tcl``, 9996 um2) has
@@ -236,11 +289,16 @@ match against its schematic, and its row on the extracted block.
 Known limits
 ------------
 
-The noise stretch of 15 nV/rtHz is missed. On the eight mismatch samples the gain law's error
-against its line is -0.81 to +0.91 dB, against +-1 dB (a row of our own, vga_gain, schematic with
-the core extracted): 0.09 dB of margin, mostly the interpolation's tap-to-tap ripple with the tap
-copies' own spread. The pivot, at 9/10 of vbg (5.2 mV sigma untrimmed), moves the law in vc, and
-the RSSI reading with it. The off tap pairs couple the
-input into the summing node, which lifts the gain at the window bottom by 0.6 to 1.0 dB at 2 MHz.
-The model works on the signal's envelope. It leaves out the ripple at twice the beat frequency,
-the output offset and the servo, and the static mismatch, which the transistor rows carry.
+Two rows of our own are missed. The acquisition time of 35 us is missed at tt (37 us from the
+bottom clamp) and ss_cold (41.5 us after a supply ramp, 37 us from the bottom clamp), for the
+reasons under Start-up and acquisition. The output offset 20 us after the step to 224 mVpp reads
+-33.2 mV on one of the eight mismatch samples against +-20 mV, while settled it is within 3 mV:
+the low-threshold tap pairs have 1.6 times the VT mismatch of the former ones, and the loop is
+slower with the two-pole ripple filter, so the servo's residue after a gain step is larger. The
+detector's coupling corner is about 84 kHz at tt and 103 kHz at ff_hot rather than the 50 kHz
+planned, which costs +0.19 dB at the beat band's low edge at ff_hot. On the eight mismatch samples
+the gain law's error against its line is -0.97 to +0.72 dB against +-1 dB (vga_gain, schematic
+with the core extracted), with sample 3 flattening at the window top. The noise stretch of
+15 nV/rtHz is met at ss_cold only. The model works on the signal's envelope. It leaves out the
+ripple at twice the beat frequency, the output offset and the servo, the clamps and the static
+mismatch, which the transistor rows carry.

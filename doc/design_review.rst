@@ -46,31 +46,45 @@ used, and from reading its netlists and benches. Those marked open have no run y
 =====  ========  =======================================================  ==========================================================  ============================================================
 Item   Severity  Failing case                                             Fix                                                         Covered by
 =====  ========  =======================================================  ==========================================================  ============================================================
-R27    serious   gain law -2.85/+1.37 dB on the samples, slope 5.4 dB/V   strong-inversion tail copies, 16 um2 steering pairs,        vga_gain on 8 samples: gain_error_mismatch (-0.81/+0.91
-                                                                          ladder on 5.73 um poly, bandgap and PTAT cores sized for    dB), slope_in_use and slope_in_use_mismatch
-                                                                          matching (vbg 5.2 mV, PTAT 0.69 % sigma), pivot at 9/10
+R27    serious   gain law -2.85/+1.37 dB on the samples, slope 5.4 dB/V   strong-inversion tail copies, 16 um2 steering pairs,        vga_gain on 8 samples: gain_error_mismatch (-0.97/+0.72 dB),
+                                                                          ladder on 5.73 um poly, bandgap and PTAT cores sized for    slope_in_use and slope_in_use_mismatch
+                                                                          matching (vbg 5.2 mV, PTAT 0.69 % sigma), pivot at 0.911
+                                                                          of vbg
 R28    serious   margin folded into one turn, last crossing only          phase anchored at each loop's low-frequency value, worst    tests/test_loopgain.py (-400 deg reads -220, earlier
                                                                           over every crossing, a half-turn climb fails                crossing wins); stability; model
 R29    serious   start-up bench reads 0 us for a dead bandgap             whole macro on two ramps, vbg and np against ranges         startup: bias_startup, bandgap_voltage, ptat_unit; fault
                                                                                                                                       bias_startup_kick_on_pb
 R30    serious   unsettled records judged as settled                      drift over 6.9 us before each judged point, bound 0.086 dB  loop, regulation (trim readings too), settling, acquisition
 R31    serious   model residuals unbounded, model linear                  open                                                        open: model is still linear with unbounded vc
-R32    serious   +1.86 dB at 224 mVpp and 10 MHz                          open                                                        open: no beat-band run
-R33    serious   driver 100 mV off vcm loses 4 mVpp                       open                                                        open: no common-mode run
-R34    serious   vc runs to the supply rail                               open                                                        open: no clamp
+R32    serious   +1.86 dB at 224 mVpp and 10 MHz                          low-threshold tap pairs, cross-coupled neutralisers on      beat_high: high_beat_error at ss_cold; make edges at every
+                                                                          taps 0 to 2 (half the pair's fingers, drain and source on   corner (doc/edges.rst); vga_gain gain_bottom_10mhz_db
+                                                                          the far summing node), drain buses swapped row to row
+R33    serious   driver 100 mV off vcm loses 4 mVpp                       vcm amplifier with a class-AB output (floating pair, 20 uA  common_mode: common_mode_error at ss_cold; make edges at
+                                                                          quiescent), vcm within 3.0 mV for +-35 uA                   every corner; vga_ac vcm_move prints
+R34    serious   vc runs to the supply rail                               vc clamps on the op-amp's first-stage output, about 0.16    stability: each clamp's loop, level, reach and current at
+                                                                          to 0.19 and 1.36 to 1.43 V, under 1 nA at the window ends   the window ends; acquisition
 R35    serious   open-loop trim ends 0.39 dB off                          closed trim, larger bandgap pair and core mirrors           tests/test_trim.py; regulation and regulation_mismatch
-R36    minor     detector tails in triode at ss_cold                      open                                                        open: detector does not print the tails' VDS yet
-R37    minor     beat band not stated                                     open                                                        open: no beat-band run
+R36    minor     detector tails in triode at ss_cold                      low-threshold tails at low density on their own low-        detector: tails' VDS and VDSAT printed
+                                                                          threshold diode
+R37    minor     beat band not stated                                     band of 0.5 to 10 MHz stated; ripple filter of two real     beat_low: low_beat_modulation at ff_hot at the window's
+                                                                          poles with the integrator's zero above them                 steepest slope; make edges
 R38    minor     stale figures, model.py imports a bench                  figures name their run, gain_range is top minus bottom,     this table; vga_gain range_db; homagc/breaks.py
                                                                           loop breaks in homagc/breaks.py
 R39    minor     leaf schematics are grids of labels                      open                                                        open: sheets not redrawn yet
-R40    serious   AC coupling adds +0.60 dB at 0.5 MHz                     open                                                        open: no beat-band run
-R41    serious   window top below 37 dB at 10 MHz at ss_cold              open                                                        open: no beat-band run
-R42    serious   tap stack does not fit with the common-mode range        open                                                        open: no common-mode run
-R43    serious   acquisition from the bottom clamp never run              open                                                        open: no clamp
-R44    minor     ripple filter, droop, trim in hold, steering offset      steering pairs at 16 um2 (0.07 dB at 27 C); rest open       vga_gain on the samples; the rest open
-R45    serious   CI CPU time past 200 minutes with the new runs           CPU time per bench printed by .ci/run; regulation at the    180 CPU-minutes, 29.7 min on 8 cores (30.9 min on the run
-                                                                          default step control (308 to 227 s a run)                   before); .ci/run (scripts/cpu_time.py)
+R40    serious   AC coupling adds +0.60 dB at 0.5 MHz                     open: a 727 kohm feed put the corner under 50 kHz but       low_beat_error at ff_hot (about +0.19 dB); open:
+                                                                          slowed the coupled gates' common mode after power-up; back  review_R40_coupling_corner
+                                                                          at 290 kohm
+R41    serious   window top below 37 dB at 10 MHz at ss_cold              low-threshold tap pairs; the window top at 10 MHz printed   beat_high: high_beat_error at ss_cold; vga_gain
+                                                                          by vga_gain                                                 gain_top_10mhz_db; make edges
+R42    serious   tap stack does not fit with the common-mode range        low-threshold tap pairs, steering on its replica, vcm at    vga_ac headroom prints with the gates 0.1 V either side of
+                                                                          1.25 times the pivot (about 1.025 V)                        vcm; common_mode at ss_cold
+R43    serious   acquisition from the bottom clamp never run              bottom-clamp run in acquisition, row at 35 us               acquisition; open: acquisition_time missed at tt and ss_cold
+                                                                                                                                      (homagc:spec:acquisition_time)
+R44    minor     ripple filter, droop, trim in hold, steering offset      steering pairs at 16 um2 (0.07 dB at 27 C); ripple filter   vga_gain on the samples; beat_low; the rest open
+                                                                          of two real poles; droop and trim in hold open
+R45    serious   CI CPU time past 200 minutes with the new runs           CPU time per bench printed by .ci/run; regulation at the    open: 245 CPU-minutes, 37.1 min on 8 cores in the run of
+                                                                          default step control (308 to 227 s a run)                   c1cb78c (ci_time in signoff/pending); .ci/run
+                                                                                                                                      (scripts/cpu_time.py)
 R46    serious   ADC kickback read by the detector                        open                                                        open: no sampled bench
 R47    minor     repeated time stamps stop a bench                        one reader merges equal stamps, fails on backward time      tests/test_spice.py; every whole-loop bench
 R48    serious   what follows the detector's tap is outside the loop      open                                                        open: no sampled bench

@@ -3,6 +3,7 @@
 import argparse
 import csv
 import fnmatch
+import itertools
 import json
 import math
 import sys
@@ -158,6 +159,11 @@ def places(spec, config):
     corners = spec.get("corners")
     if corners is None:
         corners = [typical_corner(config)] if samples else [corner["name"] for corner in config.corners]
+    if spec.get("at"):
+        names = sorted(spec["at"])
+        combos = itertools.product(*(spec["at"][name] for name in names))
+        settings = [" ".join(f"{name}={value:g}" for name, value in zip(names, combo)) for combo in combos]
+        return [(corner, [f"{corner} {setting}" for setting in settings]) for corner in corners]
     if not samples:
         return [(corner, [corner]) for corner in corners]
     return [(corner, [f"{corner} sample {index}" for index in range(1, samples + 1)])
@@ -196,7 +202,8 @@ def row_lines(spec, config, values, pending, report_text):
         where, (value, _, _) = worst(found, low, high, value=lambda item: item[1][0])
         if len(wheres) > 1:
             sampled = len({sample for sample, _ in found})
-            shown = f"{where}, worst of {sampled} samples"
+            kind = "runs" if spec.get("at") else "samples"
+            shown = f"{where}, worst of {sampled} {kind}"
             if sampled < len(wheres):
                 shown += f", {len(wheres) - sampled} without a value"
         else:

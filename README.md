@@ -16,13 +16,15 @@ ADC for inputs from 4 to 224 mVpp (35 dB), and its control voltage is brought ou
 ## Status
 
 Every block is transistors and kit resistors and capacitors, and the ladder and tap pairs
-(`vga_core`) and the set-point (`setpoint`) are drawn in Magic and simulated extracted. Every
-row of the specification is met at tt, ss_cold and ff_hot and, where it has samples, on the
-eight mismatch samples. That holds for the rows judged on transistors and for the three rows of
-the Verilog-A loop model (phase margin across the gain range, the full regulation sweep, and the
-model's agreement with the transistors), and for every row of our own, the gain law's error on
-the mismatch samples included (-0.81 to +0.91 dB against +-1 dB). The noise stretch of
-15 nV/rtHz is missed. `doc/datasheet.rst` is the datasheet.
+(`vga_core`) and the set-point (`setpoint`) are drawn in Magic and simulated extracted. The rows
+of the specification are met at tt, ss_cold and ff_hot and, where they have samples, on the eight
+mismatch samples, and so are the three rows of the Verilog-A loop model. The loop holds its level
+at both ends of a 0.5 to 10 MHz beat band and with the driver's common mode 100 mV either side of
+vcm, by rows of our own. Two rows of our own are missed and listed in `signoff/pending`: the
+acquisition time, tightened to 35 us (37 us at tt and 41.5 us at ss_cold), and the output offset
+20 us after a gain step on one mismatch sample (-33.2 mV against +-20 mV). The last CI run took
+37 minutes and 245 CPU-minutes, beyond the 30 minutes and about 200 CPU-minutes that CI aims at.
+`doc/datasheet.rst` is the datasheet.
 
 The eight analog leaf cells are xschem schematics in `xschem/` (a symbol and a schematic each,
 with the reason for each size beside the device), netlisted by `make xschem` into
@@ -35,52 +37,55 @@ kit's SPICE of its cells has no junction areas).
 
 | Block | What it is |
 |---|---|
-| vga_core | golden-ratio ladder (1.47 kohm units on 5.73 um high_po poly, about 0.2 % sigma each, in one column with a dummy at each end; last section R-0.5R with its centre at vcm) and six NMOS tap pairs in weak inversion, drawn common-centroid (9964 um2) |
+| vga_core | golden-ratio ladder (1.47 kohm units on 5.73 um high_po poly, about 0.2 % sigma each, in one column with a dummy at each end; last section R-0.5R with its centre at vcm), six low-threshold NMOS tap pairs in weak inversion and cross-coupled neutralisers on taps 0 to 2, drawn common-centroid with the drain buses swapped row to row (11042 um2) |
 | vga_interp | five weak-inversion steering pairs (16 um2 per device) in a cascade on a PTAT replica current, thresholds on PTAT-fed poly strings, tap tails copied up in strong inversion (0.25 V or more of overdrive at ss_cold, Ie 24 uA PTAT), leakage return |
 | vga_ctrl | vc to vcp/vcn about the pivot through poly and a translinear cell with a PTAT over flat current gain, common-mode loop on vcp/vcn |
 | vga_amp | cascoded 48 kohm tap loads (tap-stage gain 12), two resistor-ratio stages on PTAT tails, split-load common-mode loop, offset servo (70 to 120 kHz corner) on stacked sense tails |
-| det | AC coupling, min-follower full-wave rectifier and its replica on the set-point, two filter poles, sized for matching |
+| det | AC coupling (290 kohm and 6 pF), min-follower full-wave rectifier and its replica on the set-point, a ripple filter of two real poles, tails at low density on their own low-threshold diode, sized for matching |
 | setpoint | buffered bandgap voltage into a 16-tap poly string, 0.25 dB per tap, drawn in Magic (9996 um2) |
-| integ | folded-cascode op-amp integrator (100 dB at the detector's common mode) with a series zero |
-| bias | Banba bandgap on the kit pnp (0.90 V, 5.2 mV sigma over 200 seeds: low-threshold core mirrors at L=8 with source degeneration, input pair of 640 um2, 1.41 um poly), poly-referenced 10 uA mirrors, PTAT unit from a second pnp core built the same way (0.69 % sigma), vcm amplifier with a nulled Miller zero, pivot at 9/10 of vbg |
+| integ | folded-cascode op-amp integrator (98 dB or more at the detector's common mode) with a series zero near 1.6 MHz, and vc clamps at about 0.16 to 0.19 V and 1.36 to 1.43 V that act on the first stage's output, never on Cint |
+| bias | Banba bandgap on the kit pnp (0.90 V, 5.2 mV sigma over 200 seeds: low-threshold core mirrors at L=8 with source degeneration, input pair of 640 um2, 1.41 um poly), poly-referenced 10 uA mirrors, PTAT unit from a second pnp core built the same way (0.69 % sigma), vcm amplifier with a class-AB output for the driver's common-mode current and a nulled Miller zero, pivot at 0.911 of vbg |
 | trim_logic | trim register behind a clock gate, one-hot decoder to the set-point switches |
 
 ## Results
 
 `doc/datasheet.rst` is the datasheet, with every row at every corner, its margin and its source
 in a table generated from the sign-off runs. The figures below come from the same runs:
-`signoff run` of each configuration in `.ci/run` on a clean clone of this tree at commit c9ee81f
-(the run of c8117ff before it, with the same circuits and benches, gave the same figures). `vga_core` and
+`signoff run` of each configuration in `.ci/run` on a clean clone of this tree at commit c1cb78c. `vga_core` and
 `setpoint` are their extracted layouts (capacitance only) in every run and the other blocks are
 schematic, so `signoff` labels the figures "schematic"; the three rows of the model bench and
 the agreement bench come from the Verilog-A model.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt, regulated output (30 mVpp, code 8) | +-1 dB | +0.00 dB | | | met |
-| function | +-1.5 dB | +0.00 dB | -0.04 dB | +0.02 dB | met |
-| supply_current | 1.2 mA | 0.586 mA | | | met |
-| gain_range, window top minus bottom | 40 dB | 42.93 dB | 43.37 dB | 42.25 dB | met |
-| gain_error | +-1 dB | -0.62/+0.62 dB | -0.67/+0.79 dB | -0.70/+0.76 dB | met |
-| gain_error_mismatch (own row), 8 samples at tt | +-1 dB | -0.81/+0.91 dB | | | met |
-| slope_in_use (own row), 4 to 224 mVpp | 20 dB/V | 30.9 dB/V | 34.9 dB/V | 28.8 dB/V | met |
-| slope_in_use_mismatch (own row), 8 samples at tt | 20 dB/V | 28.4 to 33.6 dB/V | | | met |
-| noise, core extracted | 25 nV/rtHz | 18.6 | 16.4 | 20.5 | met (stretch 15 missed) |
-| bandwidth, core extracted | 10 MHz | 22.2 MHz | 20.4 MHz | 24.6 MHz | met |
-| regulation, 4/30/224 mVpp after the closed trim | +-0.5 dB | +0.00 to +0.03 dB | -0.01 to -0.00 dB | +0.01 to +0.03 dB | met |
-| regulation_mismatch, 8 samples at tt | +-0.5 dB | -0.12 to +0.14 dB | | | met |
-| output_offset (own row), 8 samples at tt | +-20 mV | -6.7 to +4.7 mV | | | met |
-| settling, 6 dB steps at 4, 30 and 112 mVpp | 20 us | 4.5 to 11 us | 4.5 to 11.5 us | 4 to 10.5 us | met |
-| acquisition_error (own row) | +-1.5 dB | +0.02 to +0.04 dB | -0.01 to +0.01 dB | +0.01 to +0.03 dB | met |
-| acquisition_time (own row) | 100 us | 18 to 38.5 us | 16.5 to 45 us | 25.5 to 34.5 us | met |
-| amplifier_stability | 45 deg | 68.3 deg (ptat) | 63.8 deg (bandgap) | 67.0 deg (buffer) | met |
-| integrator_dc_gain (own row) | 72 dB | 107.5 dB | 101.0 dB | 103.7 dB | met |
-| bias_startup, whole macro on two ramps | 10 us | 1.21 us | 1.14 us | 1.34 us | met |
+| function_tt, regulated output (30 mVpp, code 8) | +-1 dB | +0.03 dB | | | met |
+| function | +-1.5 dB | +0.03 dB | -0.02 dB | +0.03 dB | met |
+| supply_current | 1.2 mA | 0.667 mA | | | met |
+| gain_range, window top minus bottom | 40 dB | 43.63 dB | 44.10 dB | 42.87 dB | met |
+| gain_error | +-1 dB | -0.58/+0.66 dB | -0.64/+0.51 dB | -0.69/+0.83 dB | met |
+| gain_error_mismatch (own row), 8 samples at tt | +-1 dB | -0.97/+0.72 dB | | | met |
+| slope_in_use (own row), 4 to 224 mVpp | 20 dB/V | 32.0 dB/V | 36.5 dB/V | 29.1 dB/V | met |
+| slope_in_use_mismatch (own row), 8 samples at tt | 20 dB/V | 30.4 to 33.8 dB/V | | | met |
+| noise, core extracted | 25 nV/rtHz | 16.2 | 14.1 | 17.9 | met (stretch 15 met at ss_cold only) |
+| bandwidth, core extracted | 10 MHz | 20.5 MHz | 18.7 MHz | 22.8 MHz | met |
+| regulation, 4/30/224 mVpp after the closed trim | +-0.5 dB | +0.02 to +0.04 dB | +0.02 to +0.03 dB | +0.03 dB | met |
+| regulation_mismatch, 8 samples at tt | +-0.5 dB | -0.04 to +0.10 dB | | | met |
+| output_offset (own row), 8 samples at tt | +-20 mV | -33.2 to +16.7 mV | | | missed (pending) |
+| settling, 6 dB steps at 4, 30 and 112 mVpp | 20 us | 8.5 to 11.5 us | 9 to 11.5 us | 7 to 11.5 us | met |
+| acquisition_error (own row), four runs | +-1.5 dB | +0.03 to +0.04 dB | +0.02 to +0.06 dB | +0.01 to +0.04 dB | met |
+| acquisition_time (own row), four runs | 35 us | 21 to 37 us | 23 to 41.5 us | 18 to 34 us | missed (pending) |
+| common_mode_error (own row), driver 100 mV above and below vcm | +-0.5 dB | | +0.02 to +0.03 dB | | met |
+| low_beat_error (own row), 0.5 MHz | +-0.5 dB | | | +0.19 dB | met |
+| low_beat_modulation (own row), 0.5 MHz, steepest slope | 0.1 dB | | | 0.075 dB | met |
+| high_beat_error (own row), 10 MHz | +-0.5 dB | | +0.01 to +0.02 dB | | met |
+| amplifier_stability | 45 deg | 68.3 deg (ptat) | 63.8 deg (bandgap) | 67.3 deg (integ) | met |
+| integrator_dc_gain (own row) | 72 dB | 99.5 dB | 98.2 dB | 80.5 dB | met |
+| bias_startup, whole macro on two ramps | 10 us | 1.19 us | 1.13 us | 1.32 us | met |
 | bandgap_voltage (own row) | 0.869 to 0.934 V | 0.900 V | 0.894 V | 0.903 V | met |
 | ptat_unit (own row), np against VT ln 8 over its poly | +-10 % | +3.4 % | +2.1 % | +5.5 % | met |
-| phase_margin, model | 60 deg | 82.3 deg | 82.0 deg | 83.2 deg | met |
-| model_regulation, 4 to 224 mVpp in 1 dB steps | +-0.5 dB | +0.01 dB | +0.02 dB | -0.01 dB | met |
-| model_agreement, settled vc at 4/30/224 mVpp | +-1 dB | -0.16 to +0.23 dB | -0.15 to +0.27 dB | -0.14 to +0.05 dB | met |
+| phase_margin, model | 60 deg | 64.3 deg | 63.6 deg | 67.2 deg | met |
+| model_regulation, 4 to 224 mVpp in 1 dB steps | +-0.5 dB | -0.01 dB | +0.04 dB | +0.02 dB | met |
+| model_agreement, settled vc at 4/30/224 mVpp | +-1 dB | -0.16 to +0.11 dB | -0.18 to +0.13 dB | -0.11 to +0.04 dB | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | met (Icarus, RTL) |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 36.2 ns, 0.095 ns | | | met (stock flow, ss_100C_1v60 and ff_n40C_1v95) |
 
@@ -91,13 +96,17 @@ corner against 43.17 +-0.1 dB) and the set-point's step between neighbouring cod
 0.264 dB against 0.2 to 0.3 dB), both on the extracted layout.
 
 The benches print more than the rows judge. vga_gain gives the measured span (window top minus
-bottom, the gain_range figure), the gain at the window ends (39.4 and -3.6 dB at tt; on the eight
-samples the top is 38.6 to 39.7 dB and the bottom -4.5 to -3.0 dB), the fitted line's span and
+bottom, the gain_range figure), the gain at the window ends at 2 MHz (39.6 and -4.1 dB at tt; on
+the eight samples the top is 37.9 to 40.1 dB and the bottom -4.9 to -2.7 dB) and at 10 MHz (top
+38.3 to 38.8 dB and bottom -5.9 to -4.0 dB over the corners, top 37.1 dB or more on the samples at
+tt), the fitted line's span and
 the local slopes, the smallest over the gains that 4 to 224 mVpp use judged by slope_in_use.
 That row's 20 dB/V comes from f_u = (ln10/20) S D / (2 pi Rint Cint): at ss_cold, the corner
 with the smallest D/(Rint Cint) in the model's fits, f_u is about 1.25 kHz per dB/V, so the 23 kHz
 that a 20 us settling needs asks for 18.5 dB/V. vga_ac gives the noise contributors at maximum
-gain and the servo's corner. The regulation bench gives each trim measurement (code, error and
+gain, the servo's corner, and the tap stack's headroom with tap 0's gates 0.1 V either side of
+vcm. The edges benches give vc's ripple, the gain law's local slope at the settled vc and vcm. The
+regulation bench gives each trim measurement (code, error and
 drift), the final code, the settled vc at each level as the RSSI reading (about -23 mV/dB), the
 set-point's drift from 27 C and the spread between levels. The model bench gives its fitted
 parameters, the loop's f_u at every level (above the 23 kHz that a 20 us settling needs) and the
@@ -118,15 +127,17 @@ code-8 reading, measures again and steps one code while the error exceeds half a
 twice.
 
 Some margins are thin or some plan targets are not reached. The gain law on the mismatch samples
-keeps only 0.09 dB of its +-1 dB, and every change of a netlist draws new samples: the last three
-netlists gave -0.97 to +0.91 dB at worst. What is left is the interpolation's tap-to-tap ripple
-(+-0.62 dB at tt) with the tap copies' own spread, 1.7 to 2.4 % over the samples against the
-0.1 dB (1.16 %) per tap of the plan; the pivot (vbg, 5.2 mV sigma untrimmed) and the PTAT unit
-(0.69 %) no longer move the law much. The noise stretch of 15 nV/rtHz is missed (16.4 to
-20.5 nV/rtHz). pb runs about 10 % low at ss_cold, where its
-regular-threshold diode needs 1.43 V. The tap tails keep about 30 mV of drain headroom at
-ff_hot. The off tap pairs couple the input into the summing node, which lifts the gain at the
-window bottom by 0.6 to 1.0 dB at 2 MHz.
+keeps only 0.03 dB of its +-1 dB: sample 3 flattens at the window top, where tap 0 takes all of
+the current. The acquisition time misses its 35 us: 4 mVpp arriving with vc on its bottom clamp
+walks up at the integrator's rate for an error of about D (37 us at tt and ss_cold), and after a
+supply ramp at ss_cold the detector's coupled gates settle for about 40 us. The output offset 20 us
+after the step to 224 mVpp reads -33.2 mV on one sample (settled, within 3 mV), because the
+low-threshold tap pairs have 1.6 times the VT mismatch and the loop is slower with the two-pole
+ripple filter. The detector's coupling corner is about 84 kHz at tt and 103 kHz at ff_hot, not the
+50 kHz of the plan, so the beat band's low edge reads +0.19 dB at ff_hot: a 727 kohm feed met the
+corner but slowed the coupled gates' common mode so much that power-up at ss_cold did not settle
+in 70 us (`doc/failures.rst`). The noise stretch of 15 nV/rtHz is met at ss_cold only (14.1) and
+missed at tt (16.2) and ff_hot (17.9).
 
 ![Whole loop at tt](doc/loop_tt.png)
 
@@ -145,21 +156,16 @@ bias_startup, with vbg stuck near 0 V). In the logic: an off-by-one reset code (
 gates on the wrong tap (LVS) and the last ladder shunt drawn as one unit (the ladder row) in the
 core, and a set-point segment in the wrong poly in the schematic but not in the drawn cell (LVS).
 
-In the CI run of c8117ff (the run folders' times), one whole-loop transient of 40 us took about
-70 s on one thread under a full CI load. A
-regulation run (a closed trim of one to three 35 us readings and three levels in 110 us, at the
-Newton tolerance that the register needs and the default step control) takes 5 to 7 minutes
-under that load, a settling run (360 us) about 11 minutes, the model bench about 3 minutes and the
-agreement bench about 8 minutes. On 8 cores the whole CI run (`.ci/run` on a clean clone of
-c9ee81f with an empty HOME, the stock flow included) took 1783 s (29.7 minutes), with 1739 s in
-`signoff run signoff/homagc.toml` and 11 s and 8 s for the two drawn blocks, and 180 CPU-minutes
-in all (regulation 61, settling 30, agreement 21, acquisition 21, stability 15, the rest 32, as
-`.ci/run` prints them): within the 30-minute aim and the 200 CPU-minutes that keep a 2-core
-machine within CI's 120 minutes, but only just. The run of c8117ff before it took 30.9 minutes
-and 188 CPU-minutes; the three acquisition runs start last, and the planted faults run after
-them. `signoff run` ends in SIGNOFF PASS for all three configurations on that clone, and
-`make loop` as the first command on a fresh clone with an empty HOME worked (250.3 mVpp,
-+0.01 dB, vc 0.812 V).
+On 8 cores the whole CI run (`.ci/run` on a clean clone of c1cb78c with an empty HOME, the stock
+flow included) took 2224 s (37.1 minutes), with 2178 s in `signoff run signoff/homagc.toml` and
+10 s and 7 s for the two drawn blocks, and 245 CPU-minutes in all (regulation 70, settling 39,
+agreement 27, acquisition 25, stability 21, beat_high 11, model 10, common_mode 9, as `.ci/run`
+prints them). That is beyond the 30-minute aim and the 200 CPU-minutes that keep a 2-core machine
+within CI's 120 minutes, and it is listed in `signoff/pending`. The edges benches run at reltol
+1e-5 (`doc/failures.rst` says why), a 10 MHz run takes about 5 CPU-minutes, and the slower loop
+lengthened the whole-loop runs. On that clone `signoff run` ends in SIGNOFF PASS for the two drawn
+blocks and in SIGNOFF FAIL for `signoff/homagc.toml`, whose only unmet rows are output_offset
+(listed in `signoff/pending` after the run) and acquisition_time (listed).
 
 ## Sign-off
 
@@ -168,8 +174,9 @@ The project needs the `signoff` command, which judges every bench against the lo
 everything that failed is listed in `signoff/pending`. There are three configurations:
 `signoff/homagc.toml` (kind models) holds every row of the specification and our own rows on the
 whole macro, and `signoff/homagc_core.toml` and `signoff/homagc_setpoint.toml` (kind analog) sign
-off the two drawn blocks alone. `signoff/pending` holds the common-mode loop's phase at one
-crossing and the review's findings that no run covers yet.
+off the two drawn blocks alone. `signoff/pending` holds the two rows of our own that are missed
+(acquisition_time, output_offset), the CI time, the detector's coupling corner, the common-mode
+loop's phase at one crossing and the review's findings that no run covers yet.
 
 | Bench | What it runs |
 |---|---|
@@ -177,9 +184,10 @@ crossing and the review's findings that no run covers yet.
 | vga_gain, vga_ac | vga with the bias and the detector as its load: gain law at 2 MHz with the window ends and local slopes, also on the mismatch samples; bandwidth and .noise at maximum gain with the contributors |
 | regulation | command: the closed production trim (`homagc/trim.py`) at 27 C and 1.8 V, each code loaded through trim_load and clk, then 4, 30 and 224 mVpp at the corner, with the output offset settled and 20 us after each step |
 | settling | whole macro, 6 dB steps 4 to 8, 30 to 60 and 112 to 224 mVpp, each both ways |
-| acquisition | whole macro with no vc preset: a supply ramp with 4 and with 224 mVpp present, and 224 mVpp after vc has run to its top limit |
-| detector | the detector driven by the VGA at a fixed vc: balance amplitude, sensitivity D, common mode (for the crossings and the loop budget; no row) |
-| stability | command: Middlebrook loop gain of every feedback amplifier and loop in the whole macro, with vc held by a DC-only servo |
+| acquisition | whole macro with no vc preset: a supply ramp with 4 and with 224 mVpp present, 224 mVpp arriving with vc on its top clamp, and 4 mVpp arriving with vc on its bottom clamp after 800 mVpp |
+| common_mode, beat_low, beat_high | whole macro at code 8, 4 and 224 mVpp, one body (`benches/edges.spice`): the driver's common mode 100 mV above and below vcm at 2 MHz, and the beat band's edges of 0.5 and 10 MHz; each prints vc's ripple and the gain law's local slope at the beat (beat_low also the steepest slope of the window), run at reltol 1e-5 |
+| detector | the detector driven by the VGA at a fixed vc: balance amplitude, sensitivity D, common mode, coupling corner and loss at 0.5 MHz, both tails' VDS and VDSAT (for the crossings and the loop budget; no row) |
+| stability | command: Middlebrook loop gain of every feedback amplifier and loop in the whole macro, with vc held by a DC-only servo; each vc clamp's loop on its limit, its level and its current at the window ends |
 | startup | whole macro, supply ramps of 1 and 20 us with no vc preset: start-up time of the bandgap and the PTAT unit, vbg and np against their ranges |
 | model | command: the blocks characterised at the corner (gain law over the window, control path AC, a whole-loop run with 2 dB steps for the detector's and integrator's dynamics, the integrator's op-amp gain), the Verilog-A loop fitted to them and run from 4 to 224 mVpp in 1 dB steps: regulation error, f_u and phase margin at every level and at the lowest and highest local slope |
 | agreement | command: the same characterisation and model, against the whole macro on transistors at 4, 30 and 224 mVpp (code 8): settled vc in dB of gain through the local slope |
@@ -188,8 +196,8 @@ crossing and the review's findings that no run covers yet.
 | logic, flow | commands: the Icarus bench and reset test, and the stock OpenROAD flow of trim_logic |
 
 The whole-circuit benches share `benches/fixture.spice`: the supply, the macro, 1 pF ADC loads, a
-driver that follows vcm through 100 ohm per side, and the digital pins through 1 kohm with 2 ns
-edges. The runs use Gear integration.
+driver through 100 ohm per side at vcm plus `cm_offset` and at the beat `fbeat` (0 V and 2 MHz
+unless a deck sets them), and the digital pins through 1 kohm with 2 ns edges. The runs use Gear integration.
 
 ## Use
 
@@ -201,6 +209,7 @@ From a fresh clone, with the sky130A kit under `$PDK_ROOT` and the stock flow un
 | `make test` | runs the pytest tests of the measurement, trim, loop-gain, loop-break, noise, model-fit, start-up, CPU-time, datasheet and ngspice-run code |
 | `make layout` | draws the core and the set-point with Magic into `build/layout/` (`make layout-png` redraws the PNGs) |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (`doc/crossings.rst`) |
+| `make edges` | runs the common_mode, beat_low and beat_high benches at every corner at 4 and 224 mVpp and writes `doc/edges.rst`, failed runs included |
 | `make xschem` | netlists the leaf schematics into `build/xschem/` |
 | `make model` | compiles the Verilog-A loop model with OpenVAF into `build/model/homagc_loop.osdi` |
 | `make flow` | runs trim_logic through the stock OpenROAD flow and prints its violations and slacks |
