@@ -40,7 +40,7 @@ def status(summary, beat):
     misses = []
     if abs(figures["error_db"]) > ERROR_DB:
         misses.append("error")
-    if beat == 0.5e6 and figures["gain_mod_db"] > GAIN_MOD_DB:
+    if beat == 0.5e6 and figures.get("gain_mod_steepest_db", figures["gain_mod_db"]) > GAIN_MOD_DB:
         misses.append("gain modulation")
     return "missed: " + ", ".join(misses) if misses else "met"
 
@@ -55,7 +55,8 @@ def main():
         "setpoint extracted, code 8, vc preset near its settled value, judged once settled over 30 us.",
         f"The error is the regulated output against 250 mVpp (+-{ERROR_DB} dB). The gain modulation is",
         "vc's peak-to-peak ripple times the local slope of the gain law at the settled vc, which the",
-        f"deck measures at the beat with vc held 10 mV either side ({GAIN_MOD_DB} dB at 0.5 MHz).",
+        "deck measures at the beat with vc held 10 mV either side. At 0.5 MHz the row judges it at the",
+        f"steepest slope of the window instead, given in brackets ({GAIN_MOD_DB} dB).",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -81,7 +82,7 @@ def main():
         lines += [f"   * - {corner}", f"     - {beat / 1e6:g}", f"     - {shift * 1e3:+g}",
                   f"     - {level * 1e3:g}", f"     - {show('error_db', 2)}", f"     - {show('vc_v', 3)}",
                   f"     - {show('local_slope_db_per_v', 1)}", f"     - {show('vc_ripple_mv', 3)}",
-                  f"     - {show('gain_mod_db', 3)}", f"     - {status(summary, beat)}"]
+                  f"     - {show('gain_mod_db', 3)}" + (f" ({figures['gain_mod_steepest_db']:.3f})" if "gain_mod_steepest_db" in figures else ""), f"     - {status(summary, beat)}"]
     print("\n".join(lines))
 
 
