@@ -107,20 +107,6 @@ def ripple_pp(time, value, frequency, end, periods):
     return sample.max() - sample.min()
 
 
-def local_slope(control, gain_db, least_span):
-    """Slope in dB/V of gain against control voltage by least squares.
-
-    The control voltages must span least_span volts or more, so that the slope is measured and
-    not read from the ripple.
-    """
-    control, gain_db = _checked(control, gain_db, rising=False)
-    span = control.max() - control.min()
-    if span < least_span:
-        raise MeasureError(f"the control voltage spans {span * 1e3:.1f} mV, "
-                           f"less than {least_span * 1e3:.1f} mV")
-    return np.polyfit(control, gain_db, 1)[0]
-
-
 def settling_time(time, amplitude, band_db, step_time):
     """Time after step_time for the amplitude to stay within band_db of its final value."""
     time, amplitude = _checked(time, amplitude)

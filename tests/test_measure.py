@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from homagc.measure import (MeasureError, amplitude_per_cycle, drift_db, gain_line, local_slope, mean_level,
+from homagc.measure import (MeasureError, amplitude_per_cycle, drift_db, gain_line, mean_level,
                             regulated_settling_time, ripple_pp, settled_amplitude, settling_time)
 
 
@@ -196,13 +196,3 @@ def test_ripple_span_outside_record_fails():
     with pytest.raises(MeasureError):
         ripple_pp(time, np.zeros_like(time), 2e6, 1e-6, 4)
 
-
-def test_slope_of_a_known_law():
-    control = np.linspace(1.0, 1.05, 12)
-    assert local_slope(control, 40 - 42 * control, 0.01) == pytest.approx(-42)
-
-
-def test_slope_over_too_small_a_span_fails():
-    control = np.linspace(1.0, 1.002, 12)
-    with pytest.raises(MeasureError):
-        local_slope(control, 40 - 42 * control, 0.01)
