@@ -16,8 +16,8 @@ from homagc.spice import SpiceError, read_wrdata  # noqa: E402
 END = 30e-6
 
 
-def printed(folder, names):
-    """Values that the deck printed as "name = number", the last of each."""
+def printed(folder, names, optional=()):
+    """Values that the deck printed as "name = number", the last of each; optional ones may be missing."""
     try:
         lines = (folder / "run.log").read_text().splitlines()
     except OSError as error:
@@ -25,7 +25,7 @@ def printed(folder, names):
     values = {}
     for line in lines:
         name, _, value = line.partition(" = ")
-        if name in names:
+        if name in names or name in optional:
             try:
                 values[name] = float(value)
             except ValueError:
@@ -38,7 +38,8 @@ def printed(folder, names):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    deck = printed(folder, ["beat_hz", "level_vpp", "cm_shift_v", "local_slope_db_per_v"])
+    deck = printed(folder, ["beat_hz", "level_vpp", "cm_shift_v", "local_slope_db_per_v"],
+                   optional=["steepest_slope_db_per_v"])
     beat, level, shift = deck["beat_hz"], deck["level_vpp"], deck["cm_shift_v"]
     figures = {}
 
@@ -84,8 +85,8 @@ def main():
         print(f"{name} = {figures[name]:.4f}")
 
     # the same ripple at the steepest local slope of the window, where the deck sweeps the law
-    if "steepest_slope_db_per_v = " in (folder / "run.log").read_text():
-        steepest = printed(folder, ["steepest_slope_db_per_v"])["steepest_slope_db_per_v"]
+    if "steepest_slope_db_per_v" in deck:
+        steepest = deck["steepest_slope_db_per_v"]
         figures["steepest_slope_db_per_v"] = steepest
         figures["gain_mod_steepest_db"] = ripple * steepest
         print(f"gain_mod_steepest_db = {figures['gain_mod_steepest_db']:.4f}")
