@@ -585,3 +585,20 @@ Detector coupling back at 290 kohm
   about 84 kHz at tt and 103 kHz at ff_hot again, and the low edge of the beat band reads
   +0.19 dB at ff_hot instead of +0.05. The 50 kHz corner waits for a common-mode restore of the
   coupled gates, which the precharge above did not give.
+
+Level before a settling step still moving at ss_cold
+  With the two-pole ripple filter the loop is slower, and at ss_cold the level before the 30 to
+  60 mVpp step drifted 0.087 dB over its last 6.9 us, against the 0.086 dB bound, so the bench
+  gave no time for that step. The 4 to 30 mVpp level is now held 40 us instead of 30 us, and the
+  later steps move 10 us later.
+
+Gain law flattening at the window top on one sample
+  After the vcm amplifier was changed, mismatch sample 3 read -1.19 dB at vc 1.3 V, where tap 0
+  takes all the current and the law flattens. The pivot moved from 9/10 to 0.911 of vbg, which
+  places the law so that it saturates evenly at both window ends; the sample now reads -0.97 dB.
+
+Output offset after a gain step (not mended)
+  In CI, mismatch sample 1 read -33.2 mV 20 us after the step to 224 mVpp, against +-20 mV, while
+  its settled offset is within 3 mV. The low-threshold tap pairs have 1.6 times the VT mismatch,
+  and the two-pole ripple filter slowed the loop, so the servo's residue after a gain step grew.
+  No fix yet; it is listed in signoff/pending.
