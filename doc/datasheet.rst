@@ -3,7 +3,7 @@ HOMAGC datasheet
 
 HOMAGC is a baseband automatic gain control macro for SKY130 FMCW radar receivers. It takes the
 beat signal, 4 to 224 mVpp differential, and delivers 250 mVpp differential to the ADC, with a
-control voltage that doubles as a logarithmic RSSI. It draws 0.59 mA from 1.8 V at the typical
+control voltage that doubles as a logarithmic RSSI. It draws 0.67 mA from 1.8 V at the typical
 corner and is trimmed once, at 27 C, through a 4-bit set-point code.
 
 Every figure on this page names the bench that made it and says whether it comes from the
@@ -86,8 +86,8 @@ Control window and gain law
 ---------------------------
 
 The window is 0.3 to 1.3 V at every corner, and higher vc means higher gain. From the vga_gain
-bench of the sign-off run, the gain at 2 MHz spans 42.8 dB at tt, 43.7 dB at ss_cold and 42.2 dB
-at ff_hot, about 43 dB/V, and stays within -0.72 to +0.67 dB of its best-fit line. The window top
+bench of the sign-off run, the gain at 2 MHz spans 43.6 dB at tt, 44.1 dB at ss_cold and 42.9 dB
+at ff_hot, about 43 dB/V, and stays within -0.69 to +0.83 dB of its best-fit line. The window top
 gives at least 38.6 dB and the bottom at most -2.5 dB at every corner, against the 35.9 and
 0.95 dB that 4 and 224 mVpp need.
 
