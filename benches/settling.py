@@ -7,12 +7,16 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from homagc.loop import BEAT_HZ, DRIFT_BOUND_DB, regulated_time, report_settled, settling_steps  # noqa: E402
+from homagc.loop import (BEAT_HZ, DRIFT_BOUND_DB, SCHEDULES, regulated_time, report_settled,  # noqa: E402
+                         settling_steps)
 from homagc.measure import amplitude_per_cycle  # noqa: E402
 from homagc.spice import SpiceError, read_wrdata  # noqa: E402
 
 
 def main():
+    deck = sys.argv[1] if len(sys.argv) > 1 else "settling"
+    if deck not in SCHEDULES:
+        sys.exit(f"settling: no schedule for {deck}")
     try:
         time, vout, vc = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "settling_wave.txt", 2)
     except (OSError, SpiceError) as error:
@@ -21,7 +25,7 @@ def main():
 
     print(f"drift_bound_db = {DRIFT_BOUND_DB:.4f}")
     failed = []
-    for start, end, before, after in settling_steps():
+    for start, end, before, after in settling_steps(deck):
         name = f"{before * 1e3:g}_to_{after * 1e3:g}"
         window = (ends > start) & (ends <= end)
 

@@ -1,7 +1,4 @@
 HOMAGC settling after 6 dB input steps, 4 to 8, 30 to 60 and 112 to 224 mVpp, up and down
-.include $ROOT/spice/vga.spice
-.include $ROOT/spice/homagc.spice
-.include $ROOT/benches/fixture.spice
 
 * Steps fall on zero crossings of the 2 MHz input. homagc/loop.py holds the same schedule.
 vamp amp 0 pwl(0 4m
@@ -14,15 +11,5 @@ vamp amp 0 pwl(0 4m
 + 280u 112m 280.002u 224m
 + 320u 224m 320.002u 112m)
 
-* start near the control voltage for 4 mVpp
-.ic v(rssi)=1.1
-
-.control
-set num_threads=1
-save v(outp) v(outn) v(rssi)
-tran 10n 360u
-let vout = v(outp)-v(outn)
-let vc_wave = v(rssi)
-wrdata settling_wave.txt vout vc_wave
-.endc
+.include $ROOT/benches/settling.spice
 .end

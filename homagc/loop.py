@@ -53,17 +53,23 @@ def regulated_time(ends, amplitude, start):
         return None, str(error)
 
 
-# The settling deck's input schedule: (time in s, level in Vpp) from t = 0, and the indices of
-# the 6 dB steps that are judged. benches/settling.sp holds the same schedule in its source.
+# The settling decks' input schedules: (time in s, level in Vpp) from t = 0, the record's end, and
+# the indices of the 6 dB steps that are judged. benches/settling.sp and
+# benches/settling_low_supply.sp hold the same schedules in their source.
 SETTLING_SCHEDULE = [(0, 0.004), (50e-6, 0.008), (90e-6, 0.004), (130e-6, 0.030), (170e-6, 0.060),
                      (210e-6, 0.030), (250e-6, 0.112), (280e-6, 0.224), (320e-6, 0.112)]
 SETTLING_STOP = 360e-6
 SETTLING_STEPS = [1, 2, 4, 5, 7, 8]
 
+SCHEDULES = {
+    "settling": (SETTLING_SCHEDULE, SETTLING_STOP, SETTLING_STEPS),
+    "settling_low_supply": ([(0, 0.004), (50e-6, 0.008), (110e-6, 0.004), (170e-6, 0.112),
+                             (240e-6, 0.224), (300e-6, 0.112)], 360e-6, [1, 2, 4, 5]),
+}
 
-def settling_steps():
-    """Each judged step as (start, window end, level before, level after) in s and Vpp."""
-    ends = [time for time, _ in SETTLING_SCHEDULE[1:]] + [SETTLING_STOP]
-    return [(SETTLING_SCHEDULE[k][0], ends[k], SETTLING_SCHEDULE[k - 1][1], SETTLING_SCHEDULE[k][1])
-            for k in SETTLING_STEPS]
 
+def settling_steps(deck="settling"):
+    """Each judged step of a settling deck as (start, window end, level before, level after) in s and Vpp."""
+    schedule, stop, steps = SCHEDULES[deck]
+    ends = [time for time, _ in schedule[1:]] + [stop]
+    return [(schedule[k][0], ends[k], schedule[k - 1][1], schedule[k][1]) for k in steps]

@@ -128,19 +128,30 @@ def test_model_cards_scale_only_the_set_point():
     assert math.isclose(float(cards.split("theta1=")[1].split()[0]), 1.2)
 
 
-def test_settling_schedule_matches_the_deck():
+@pytest.mark.parametrize("deck", ["settling", "settling_low_supply"])
+def test_settling_schedule_matches_the_deck(deck):
     import re
 
-    from homagc.loop import SETTLING_SCHEDULE, settling_steps
+    from homagc.loop import SCHEDULES
 
-    deck = (model.ROOT / "benches/settling.sp").read_text()
-    pwl = deck[deck.index("pwl(") + 4:deck.index(")", deck.index("pwl("))].replace("+", " ")
+    schedule = SCHEDULES[deck][0]
+    source = (model.ROOT / f"benches/{deck}.sp").read_text()
+    pwl = source[source.index("pwl(") + 4:source.index(")", source.index("pwl("))].replace("+", " ")
     values = [float(value[:-1]) * (1e-6 if value.endswith("u") else 1e-3)
               for value in re.findall(r"[\d.]+[um]", pwl)]
     points = list(zip(values[1::2], values[2::2]))
     levels = [values[0]] + [level for _, level in points[1::2]]
     times = [0] + [time for time, _ in points[0::2]]
-    assert levels == pytest.approx([level for _, level in SETTLING_SCHEDULE])
-    assert times == pytest.approx([time for time, _ in SETTLING_SCHEDULE])
+    assert levels == pytest.approx([level for _, level in schedule])
+    assert times == pytest.approx([time for time, _ in schedule])
+
+
+def test_settling_steps_are_the_judged_steps():
+    from homagc.loop import settling_steps
+
     assert settling_steps()[0] == pytest.approx((50e-6, 90e-6, 0.004, 0.008))
     assert settling_steps()[-1] == pytest.approx((320e-6, 360e-6, 0.224, 0.112))
+    low_supply = settling_steps("settling_low_supply")
+    levels = [level for _, _, before, after in low_supply for level in (before, after)]
+    assert levels == pytest.approx([0.004, 0.008, 0.008, 0.004, 0.112, 0.224, 0.224, 0.112])
+    assert low_supply[-1] == pytest.approx((300e-6, 360e-6, 0.224, 0.112))
