@@ -12,5 +12,6 @@ save v(outp) v(outn) v(rssi)
 tran 10n 360u
 let vout = v(outp)-v(outn)
 let vc_wave = v(rssi)
-wrdata settling_wave.txt vout vc_wave
+let out_cm = (v(outp)+v(outn))/2
+wrdata settling_wave.txt vout vc_wave out_cm
 .endc

@@ -214,7 +214,7 @@ def plot_regulation(run, out, with_model):
 # one settling step
 def read_settling(path):
     try:
-        time, vout, vc = read_wrdata(path, 2)
+        time, vout, vc, _ = read_wrdata(path, 3)
     except (OSError, SpiceError) as error:
         raise PlotError(f"{path}: {error}") from None
     if time[-1] < STEP_S + STEP_SPAN_S[1]:

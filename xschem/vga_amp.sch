@@ -125,65 +125,66 @@ C {lab_pin.sym} 4820 70 0 1 {name=l39 lab=s1n}
 N 4800 120 4780 120 {lab=vss}
 C {lab_pin.sym} 4780 120 0 0 {name=l40 lab=vss}
 T {9 kohm across the sources} 4760 182 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 5260 120 0 0 {name=T1p W=8 L=2 nf=4 ad=1.16 as=1.16 pd=18.32 ps=18.32 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5260 120 0 0 {name=T1p W=32 L=2 nf=8 ad=4.64 as=4.64 pd=68.64 ps=68.64 nrd='0.14/32' nrs='0.14/32' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 5280 90 5280 70 {lab=s1p}
 C {lab_pin.sym} 5280 70 0 1 {name=l41 lab=s1p}
-N 5240 120 5220 120 {lab=np}
-C {lab_pin.sym} 5220 120 0 0 {name=l42 lab=np}
+N 5240 120 5220 120 {lab=nl}
+C {lab_pin.sym} 5220 120 0 0 {name=l42 lab=nl}
 N 5280 150 5280 170 {lab=vss}
 C {lab_pin.sym} 5280 170 0 1 {name=l43 lab=vss}
 N 5280 120 5380 120 {lab=vss}
 C {lab_pin.sym} 5380 120 0 1 {name=l44 lab=vss}
-T {four units, 40 uA} 5200 182 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 3940 320 0 0 {name=T1n W=8 L=2 nf=4 ad=1.16 as=1.16 pd=18.32 ps=18.32 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {four units at quarter density, 0.18 V of VDSAT at 85 C} 5200 182 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 3940 320 0 0 {name=T1n W=32 L=2 nf=8 ad=4.64 as=4.64 pd=68.64 ps=68.64 nrd='0.14/32' nrs='0.14/32' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 3960 290 3960 270 {lab=s1n}
 C {lab_pin.sym} 3960 270 0 1 {name=l45 lab=s1n}
-N 3920 320 3900 320 {lab=np}
-C {lab_pin.sym} 3900 320 0 0 {name=l46 lab=np}
+N 3920 320 3900 320 {lab=nl}
+C {lab_pin.sym} 3900 320 0 0 {name=l46 lab=nl}
 N 3960 350 3960 370 {lab=vss}
 C {lab_pin.sym} 3960 370 0 1 {name=l47 lab=vss}
 N 3960 320 4060 320 {lab=vss}
 C {lab_pin.sym} 4060 320 0 1 {name=l48 lab=vss}
-T {four units, 40 uA} 3880 382 0 0 0.25 0.25 {layer=8}
-T {first-stage loads, poly in parallel with pmos sources} -60 560 0 0 0.5 0.5 {}
-T {The sources carry 33 of the 50 uA a side, so the poly load is three times what its drop alone would allow.
-The smaller drop keeps the second stage's tail above 0.25 V at 1.62 V 85 C.} -60 594 0 0 0.3 0.3 {layer=4}
-C {sky130_fd_pr/res_high_po_0p35.sym} 60 724 0 0 {name=RL1p L=37.6 model=res_high_po_0p35 mult=1 spiceprefix=X}
+T {four units at quarter density, 0.18 V of VDSAT at 85 C} 3880 382 0 0 0.25 0.25 {layer=8}
+T {first-stage loads, a poly divider in parallel with pmos sources} -60 560 0 0 0.5 0.5 {}
+T {Each load is 37.5 kohm split into two units to vdd and two to vss, which holds the first stage's output near half the supply.
+The sources carry the tail and correction currents, and a flat half unit lifts the output 0.19 V over the divider,
+so that the second stage's tails and inputs keep their headroom from 1.62 to 1.98 V and the output common mode no longer follows vc.} -60 594 0 0 0.3 0.3 {layer=4}
+C {sky130_fd_pr/res_high_po_0p35.sym} 60 724 0 0 {name=RL1pa L=37.6 model=res_high_po_0p35 mult=1 spiceprefix=X}
 N 60 754 60 774 {lab=vdd}
-C {lab_pin.sym} 60 774 0 1 {name=l49 lab=vdd}
-N 60 694 60 674 {lab=o1n}
-C {lab_pin.sym} 60 674 0 1 {name=l50 lab=o1n}
+C {lab_pin.sym} 60 774 0 1 {name=ln1 lab=vdd}
+N 60 694 60 674 {lab=o1na}
+C {lab_pin.sym} 60 674 0 1 {name=ln2 lab=o1na}
 N 40 724 20 724 {lab=vss}
-C {lab_pin.sym} 20 724 0 0 {name=l51 lab=vss}
-T {37.5 kohm, 0.64 V drop at 17 uA} 0 786 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 724 0 0 {name=RL1n L=37.6 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {lab_pin.sym} 20 724 0 0 {name=ln3 lab=vss}
+T {two units to vdd} 0 786 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 724 0 0 {name=RL1na L=37.6 model=res_high_po_0p35 mult=1 spiceprefix=X}
 N 500 754 500 774 {lab=vdd}
-C {lab_pin.sym} 500 774 0 1 {name=l52 lab=vdd}
-N 500 694 500 674 {lab=o1p}
-C {lab_pin.sym} 500 674 0 1 {name=l53 lab=o1p}
+C {lab_pin.sym} 500 774 0 1 {name=ln4 lab=vdd}
+N 500 694 500 674 {lab=o1pa}
+C {lab_pin.sym} 500 674 0 1 {name=ln5 lab=o1pa}
 N 480 724 460 724 {lab=vss}
-C {lab_pin.sym} 460 724 0 0 {name=l54 lab=vss}
-T {37.5 kohm, 0.64 V drop at 17 uA} 440 786 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 724 0 0 {name=P1p W=13.2 L=2 nf=3 ad=1.91 as=1.91 pd=26.94 ps=26.94 nrd='0.14/13.2' nrs='0.14/13.2' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 460 724 0 0 {name=ln6 lab=vss}
+T {two units to vdd} 440 786 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 724 0 0 {name=P1p W=80 L=2 nf=20 ad=11.6 as=11.6 pd=171.6 ps=171.6 nrd='0.14/80' nrs='0.14/80' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 960 754 960 774 {lab=o1n}
 C {lab_pin.sym} 960 774 0 1 {name=l55 lab=o1n}
-N 920 724 900 724 {lab=pr}
-C {lab_pin.sym} 900 724 0 0 {name=l56 lab=pr}
+N 920 724 900 724 {lab=pq}
+C {lab_pin.sym} 900 724 0 0 {name=l56 lab=pq}
 N 960 694 960 674 {lab=vdd}
 C {lab_pin.sym} 960 674 0 1 {name=l57 lab=vdd}
 N 960 724 1060 724 {lab=vdd}
 C {lab_pin.sym} 1060 724 0 1 {name=l58 lab=vdd}
-T {3.3 units, 33 uA} 880 786 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 724 0 0 {name=P1n W=13.2 L=2 nf=3 ad=1.91 as=1.91 pd=26.94 ps=26.94 nrd='0.14/13.2' nrs='0.14/13.2' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {five units at quarter density, the tail and the correction tail} 880 786 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 724 0 0 {name=P1n W=80 L=2 nf=20 ad=11.6 as=11.6 pd=171.6 ps=171.6 nrd='0.14/80' nrs='0.14/80' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 1400 754 1400 774 {lab=o1p}
 C {lab_pin.sym} 1400 774 0 1 {name=l59 lab=o1p}
-N 1360 724 1340 724 {lab=pr}
-C {lab_pin.sym} 1340 724 0 0 {name=l60 lab=pr}
+N 1360 724 1340 724 {lab=pq}
+C {lab_pin.sym} 1340 724 0 0 {name=l60 lab=pq}
 N 1400 694 1400 674 {lab=vdd}
 C {lab_pin.sym} 1400 674 0 1 {name=l61 lab=vdd}
 N 1400 724 1500 724 {lab=vdd}
 C {lab_pin.sym} 1500 724 0 1 {name=l62 lab=vdd}
-T {3.3 units, 33 uA} 1320 786 0 0 0.25 0.25 {layer=8}
+T {five units at quarter density, the tail and the correction tail} 1320 786 0 0 0.25 0.25 {layer=8}
 T {second stage, degenerated nmos pair, pmos loads under common-mode control, poly differential load} 1820 560 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1940 680 0 0 {name=M2p W=20 L=0.25 nf=4 ad=2.9 as=2.9 pd=42.32 ps=42.32 nrd='0.14/20' nrs='0.14/20' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 1960 650 1960 630 {lab=outp}
@@ -213,26 +214,26 @@ C {lab_pin.sym} 2820 630 0 1 {name=l72 lab=s2n}
 N 2800 680 2780 680 {lab=vss}
 C {lab_pin.sym} 2780 680 0 0 {name=l73 lab=vss}
 T {2 kohm across the sources} 2760 742 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 3260 680 0 0 {name=T2p W=16 L=2 nf=8 ad=2.32 as=2.32 pd=36.64 ps=36.64 nrd='0.14/16' nrs='0.14/16' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3260 680 0 0 {name=T2p W=64 L=2 nf=16 ad=9.28 as=9.28 pd=137.3 ps=137.3 nrd='0.14/64' nrs='0.14/64' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 3280 650 3280 630 {lab=s2p}
 C {lab_pin.sym} 3280 630 0 1 {name=l74 lab=s2p}
-N 3240 680 3220 680 {lab=np}
-C {lab_pin.sym} 3220 680 0 0 {name=l75 lab=np}
+N 3240 680 3220 680 {lab=nl}
+C {lab_pin.sym} 3220 680 0 0 {name=l75 lab=nl}
 N 3280 710 3280 730 {lab=vss}
 C {lab_pin.sym} 3280 730 0 1 {name=l76 lab=vss}
 N 3280 680 3380 680 {lab=vss}
 C {lab_pin.sym} 3380 680 0 1 {name=l77 lab=vss}
-T {eight units, 80 uA} 3200 742 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 1940 880 0 0 {name=T2n W=16 L=2 nf=8 ad=2.32 as=2.32 pd=36.64 ps=36.64 nrd='0.14/16' nrs='0.14/16' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {eight units at quarter density} 3200 742 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 1940 880 0 0 {name=T2n W=64 L=2 nf=16 ad=9.28 as=9.28 pd=137.3 ps=137.3 nrd='0.14/64' nrs='0.14/64' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1960 850 1960 830 {lab=s2n}
 C {lab_pin.sym} 1960 830 0 1 {name=l78 lab=s2n}
-N 1920 880 1900 880 {lab=np}
-C {lab_pin.sym} 1900 880 0 0 {name=l79 lab=np}
+N 1920 880 1900 880 {lab=nl}
+C {lab_pin.sym} 1900 880 0 0 {name=l79 lab=nl}
 N 1960 910 1960 930 {lab=vss}
 C {lab_pin.sym} 1960 930 0 1 {name=l80 lab=vss}
 N 1960 880 2060 880 {lab=vss}
 C {lab_pin.sym} 2060 880 0 1 {name=l81 lab=vss}
-T {eight units, 80 uA} 1880 942 0 0 0.25 0.25 {layer=8}
+T {eight units at quarter density} 1880 942 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 880 0 0 {name=L2p W=16 L=2 nf=4 ad=2.32 as=2.32 pd=34.32 ps=34.32 nrd='0.14/16' nrs='0.14/16' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 2400 910 2400 930 {lab=outp}
 C {lab_pin.sym} 2400 930 0 1 {name=l82 lab=outp}
@@ -349,26 +350,26 @@ C {lab_pin.sym} 6140 630 0 1 {name=l124 lab=scb}
 N 6120 680 6100 680 {lab=vss}
 C {lab_pin.sym} 6100 680 0 0 {name=l125 lab=vss}
 T {30 kohm across the sources} 6080 742 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 6580 680 0 0 {name=CTa W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd='0.14/2' nrs='0.14/2' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 6580 680 0 0 {name=CTa W=8 L=2 nf=2 ad=1.16 as=1.16 pd=17.16 ps=17.16 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 6600 650 6600 630 {lab=sca}
 C {lab_pin.sym} 6600 630 0 1 {name=l126 lab=sca}
-N 6560 680 6540 680 {lab=np}
-C {lab_pin.sym} 6540 680 0 0 {name=l127 lab=np}
+N 6560 680 6540 680 {lab=nl}
+C {lab_pin.sym} 6540 680 0 0 {name=l127 lab=nl}
 N 6600 710 6600 730 {lab=vss}
 C {lab_pin.sym} 6600 730 0 1 {name=l128 lab=vss}
 N 6600 680 6700 680 {lab=vss}
 C {lab_pin.sym} 6700 680 0 1 {name=l129 lab=vss}
-T {unit 10 uA} 6520 742 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 5260 880 0 0 {name=CTb W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd='0.14/2' nrs='0.14/2' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {unit at quarter density} 6520 742 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 5260 880 0 0 {name=CTb W=8 L=2 nf=2 ad=1.16 as=1.16 pd=17.16 ps=17.16 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 5280 850 5280 830 {lab=scb}
 C {lab_pin.sym} 5280 830 0 1 {name=l130 lab=scb}
-N 5240 880 5220 880 {lab=np}
-C {lab_pin.sym} 5220 880 0 0 {name=l131 lab=np}
+N 5240 880 5220 880 {lab=nl}
+C {lab_pin.sym} 5220 880 0 0 {name=l131 lab=nl}
 N 5280 910 5280 930 {lab=vss}
 C {lab_pin.sym} 5280 930 0 1 {name=l132 lab=vss}
 N 5280 880 5380 880 {lab=vss}
 C {lab_pin.sym} 5380 880 0 1 {name=l133 lab=vss}
-T {unit 10 uA} 5200 942 0 0 0.25 0.25 {layer=8}
+T {unit at quarter density} 5200 942 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5700 880 0 0 {name=CD W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd='0.14/2' nrs='0.14/2' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 5720 910 5720 930 {lab=pcm}
 C {lab_pin.sym} 5720 930 0 1 {name=l134 lab=pcm}
@@ -568,26 +569,26 @@ C {lab_pin.sym} 3820 1612 0 1 {name=l213 lab=scn}
 N 3800 1662 3780 1662 {lab=vss}
 C {lab_pin.sym} 3780 1662 0 0 {name=l214 lab=vss}
 T {54 kohm across the sources} 3760 1724 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 4260 1662 0 0 {name=S2tp W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd='0.14/2' nrs='0.14/2' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4260 1662 0 0 {name=S2tp W=8 L=2 nf=2 ad=1.16 as=1.16 pd=17.16 ps=17.16 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 4280 1632 4280 1612 {lab=scp}
 C {lab_pin.sym} 4280 1612 0 1 {name=l215 lab=scp}
-N 4240 1662 4220 1662 {lab=np}
-C {lab_pin.sym} 4220 1662 0 0 {name=l216 lab=np}
+N 4240 1662 4220 1662 {lab=nl}
+C {lab_pin.sym} 4220 1662 0 0 {name=l216 lab=nl}
 N 4280 1692 4280 1712 {lab=vss}
 C {lab_pin.sym} 4280 1712 0 1 {name=l217 lab=vss}
 N 4280 1662 4380 1662 {lab=vss}
 C {lab_pin.sym} 4380 1662 0 1 {name=l218 lab=vss}
-T {unit 10 uA} 4200 1724 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 4700 1662 0 0 {name=S2tn W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd='0.14/2' nrs='0.14/2' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {unit at quarter density} 4200 1724 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 4700 1662 0 0 {name=S2tn W=8 L=2 nf=2 ad=1.16 as=1.16 pd=17.16 ps=17.16 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 4720 1632 4720 1612 {lab=scn}
 C {lab_pin.sym} 4720 1612 0 1 {name=l219 lab=scn}
-N 4680 1662 4660 1662 {lab=np}
-C {lab_pin.sym} 4660 1662 0 0 {name=l220 lab=np}
+N 4680 1662 4660 1662 {lab=nl}
+C {lab_pin.sym} 4660 1662 0 0 {name=l220 lab=nl}
 N 4720 1692 4720 1712 {lab=vss}
 C {lab_pin.sym} 4720 1712 0 1 {name=l221 lab=vss}
 N 4720 1662 4820 1662 {lab=vss}
 C {lab_pin.sym} 4820 1662 0 1 {name=l222 lab=vss}
-T {unit 10 uA} 4640 1724 0 0 0.25 0.25 {layer=8}
+T {unit at quarter density} 4640 1724 0 0 0.25 0.25 {layer=8}
 T {offset servo tails, each a stack of four for matching} -60 6940 0 0 0.5 0.5 {}
 T {Four W=8 L=8 in series give the unit tail's W/L of 2/8 with sixteen times its area. The tail current mismatch flows through the 476 kohm across the sources, and at the unit size it set the output offset at about 12 mV sigma.} -60 6974 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 940 7100 0 0 {name=S1tpa W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -664,3 +665,113 @@ C {lab_pin.sym} 2500 7150 0 1 {name=ls31 lab=vss}
 N 2500 7100 2560 7100 {lab=vss}
 C {lab_pin.sym} 2560 7100 0 1 {name=ls32 lab=vss}
 T {tail 2.5 uA, stack of four} 1760 7162 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 60 924 0 0 {name=RL1pb L=37.6 model=res_high_po_0p35 mult=1 spiceprefix=X}
+N 60 954 60 974 {lab=o1na}
+C {lab_pin.sym} 60 974 0 1 {name=ln7 lab=o1na}
+N 60 894 60 874 {lab=o1n}
+C {lab_pin.sym} 60 874 0 1 {name=ln8 lab=o1n}
+N 40 924 20 924 {lab=vss}
+C {lab_pin.sym} 20 924 0 0 {name=ln9 lab=vss}
+T {two units to vdd} 0 986 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 924 0 0 {name=RL1nb L=37.6 model=res_high_po_0p35 mult=1 spiceprefix=X}
+N 500 954 500 974 {lab=o1pa}
+C {lab_pin.sym} 500 974 0 1 {name=ln10 lab=o1pa}
+N 500 894 500 874 {lab=o1p}
+C {lab_pin.sym} 500 874 0 1 {name=ln11 lab=o1p}
+N 480 924 460 924 {lab=vss}
+C {lab_pin.sym} 460 924 0 0 {name=ln12 lab=vss}
+T {two units to vdd} 440 986 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 60 1124 0 0 {name=RL1pc L=37.6 model=res_high_po_0p35 mult=1 spiceprefix=X}
+N 60 1154 60 1174 {lab=o1n}
+C {lab_pin.sym} 60 1174 0 1 {name=ln13 lab=o1n}
+N 60 1094 60 1074 {lab=o1nb}
+C {lab_pin.sym} 60 1074 0 1 {name=ln14 lab=o1nb}
+N 40 1124 20 1124 {lab=vss}
+C {lab_pin.sym} 20 1124 0 0 {name=ln15 lab=vss}
+T {two units to vss} 0 1186 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 1124 0 0 {name=RL1nc L=37.6 model=res_high_po_0p35 mult=1 spiceprefix=X}
+N 500 1154 500 1174 {lab=o1p}
+C {lab_pin.sym} 500 1174 0 1 {name=ln16 lab=o1p}
+N 500 1094 500 1074 {lab=o1pb}
+C {lab_pin.sym} 500 1074 0 1 {name=ln17 lab=o1pb}
+N 480 1124 460 1124 {lab=vss}
+C {lab_pin.sym} 460 1124 0 0 {name=ln18 lab=vss}
+T {two units to vss} 440 1186 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 940 1124 0 0 {name=RL1pd L=37.6 model=res_high_po_0p35 mult=1 spiceprefix=X}
+N 940 1154 940 1174 {lab=o1nb}
+C {lab_pin.sym} 940 1174 0 1 {name=ln19 lab=o1nb}
+N 940 1094 940 1074 {lab=vss}
+C {lab_pin.sym} 940 1074 0 1 {name=ln20 lab=vss}
+N 920 1124 900 1124 {lab=vss}
+C {lab_pin.sym} 900 1124 0 0 {name=ln21 lab=vss}
+T {two units to vss} 880 1186 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1380 1124 0 0 {name=RL1nd L=37.6 model=res_high_po_0p35 mult=1 spiceprefix=X}
+N 1380 1154 1380 1174 {lab=o1pb}
+C {lab_pin.sym} 1380 1174 0 1 {name=ln22 lab=o1pb}
+N 1380 1094 1380 1074 {lab=vss}
+C {lab_pin.sym} 1380 1074 0 1 {name=ln23 lab=vss}
+N 1360 1124 1340 1124 {lab=vss}
+C {lab_pin.sym} 1340 1124 0 0 {name=ln24 lab=vss}
+T {two units to vss} 1320 1186 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 940 924 0 0 {name=F1p W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd='0.14/2' nrs='0.14/2' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+N 960 894 960 874 {lab=vdd}
+C {lab_pin.sym} 960 874 0 1 {name=ln25 lab=vdd}
+N 920 924 900 924 {lab=pb}
+C {lab_pin.sym} 900 924 0 0 {name=ln26 lab=pb}
+N 960 954 960 974 {lab=o1n}
+C {lab_pin.sym} 960 974 0 1 {name=ln27 lab=o1n}
+N 960 924 1060 924 {lab=vdd}
+C {lab_pin.sym} 1060 924 0 1 {name=ln28 lab=vdd}
+T {flat half unit, 5 uA} 880 986 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 924 0 0 {name=F1n W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd='0.14/2' nrs='0.14/2' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1400 894 1400 874 {lab=vdd}
+C {lab_pin.sym} 1400 874 0 1 {name=ln29 lab=vdd}
+N 1360 924 1340 924 {lab=pb}
+C {lab_pin.sym} 1340 924 0 0 {name=ln30 lab=pb}
+N 1400 954 1400 974 {lab=o1p}
+C {lab_pin.sym} 1400 974 0 1 {name=ln31 lab=o1p}
+N 1400 924 1500 924 {lab=vdd}
+C {lab_pin.sym} 1500 924 0 1 {name=ln32 lab=vdd}
+T {flat half unit, 5 uA} 1320 986 0 0 0.25 0.25 {layer=8}
+T {quarter-density references} -60 7400 0 0 0.5 0.5 {}
+T {The tails and the first-stage sources copy a unit from diodes four times as wide as the unit's own, so each keeps its current at half the unit's VDSAT.} -60 7434 0 0 0.3 0.3 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 7540 0 0 {name=PL W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd='0.14/4' nrs='0.14/4' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N 80 7510 80 7490 {lab=vdd}
+C {lab_pin.sym} 80 7490 0 1 {name=ln33 lab=vdd}
+N 40 7540 20 7540 {lab=pr}
+C {lab_pin.sym} 20 7540 0 0 {name=ln34 lab=pr}
+N 80 7570 80 7590 {lab=nl}
+C {lab_pin.sym} 80 7590 0 1 {name=ln35 lab=nl}
+N 80 7540 180 7540 {lab=vdd}
+C {lab_pin.sym} 180 7540 0 1 {name=ln36 lab=vdd}
+T {unit from pr} 0 7602 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 500 7540 0 0 {name=DL W=8 L=2 nf=2 ad=1.16 as=1.16 pd=17.16 ps=17.16 nrd='0.14/8' nrs='0.14/8' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+N 520 7510 520 7490 {lab=nl}
+C {lab_pin.sym} 520 7490 0 1 {name=ln37 lab=nl}
+N 480 7540 460 7540 {lab=nl}
+C {lab_pin.sym} 460 7540 0 0 {name=ln38 lab=nl}
+N 520 7570 520 7590 {lab=vss}
+C {lab_pin.sym} 520 7590 0 1 {name=ln39 lab=vss}
+N 520 7540 620 7540 {lab=vss}
+C {lab_pin.sym} 620 7540 0 1 {name=ln40 lab=vss}
+T {quarter-density diode for the tails} 440 7602 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 940 7540 0 0 {name=NQ W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd='0.14/2' nrs='0.14/2' sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+N 960 7510 960 7490 {lab=pq}
+C {lab_pin.sym} 960 7490 0 1 {name=ln41 lab=pq}
+N 920 7540 900 7540 {lab=np}
+C {lab_pin.sym} 900 7540 0 0 {name=ln42 lab=np}
+N 960 7570 960 7590 {lab=vss}
+C {lab_pin.sym} 960 7590 0 1 {name=ln43 lab=vss}
+N 960 7540 1060 7540 {lab=vss}
+C {lab_pin.sym} 1060 7540 0 1 {name=ln44 lab=vss}
+T {unit 10 uA} 880 7602 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 7540 0 0 {name=PQ W=16 L=2 nf=4 ad=2.32 as=2.32 pd=34.32 ps=34.32 nrd='0.14/16' nrs='0.14/16' sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N 1400 7510 1400 7490 {lab=vdd}
+C {lab_pin.sym} 1400 7490 0 1 {name=ln45 lab=vdd}
+N 1360 7540 1340 7540 {lab=pq}
+C {lab_pin.sym} 1340 7540 0 0 {name=ln46 lab=pq}
+N 1400 7570 1400 7590 {lab=pq}
+C {lab_pin.sym} 1400 7590 0 1 {name=ln47 lab=pq}
+N 1400 7540 1500 7540 {lab=vdd}
+C {lab_pin.sym} 1500 7540 0 1 {name=ln48 lab=vdd}
+T {quarter-density diode for the first-stage sources} 1320 7602 0 0 0.25 0.25 {layer=8}
