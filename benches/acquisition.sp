@@ -30,10 +30,12 @@ let vc_wave = v(rssi)
 wrdata acquisition_ramp224.txt vout vc_wave
 
 * supply steady and no input, so vc starts on its top clamp, then 224 mVpp at 5 us
+* vc overshoots toward its bottom clamp and walks back at the integrator's rate, so the record
+* runs 50 us for its end to be judged settled.
 alter @vramp[pwl] = [ 0 0 1 0 ]
 alter @vrst[pwl] = [ 0 0 1e-6 0 1.002e-6 1 ]
 alter @vamp[pwl] = [ 0 0 5e-6 0 5.002e-6 0.224 1 0.224 ]
-tran 10n 40u
+tran 10n 50u
 let vout = v(outp)-v(outn)
 let vc_wave = v(rssi)
 wrdata acquisition_overload.txt vout vc_wave

@@ -16,11 +16,11 @@ save v(outp) v(outn) v(rssi) v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3)
 * until it stops; trim.sh reads each record and writes code.cmd, which loads the next code and
 * sets trim_again.
 * reltol is tightened because at the default a register flop of one mismatch sample settled into
-* its other state with no clock edge, a Newton solution rather than a circuit fault. trtol scales
-* the time-step control back to the default's (trtol 7 at reltol 1e-3), so only the Newton
-* tolerance is tight: at reltol 1e-4 alone the step control rejected one step in seven and the run
-* took about 1.4 times as long.
-option temp=27 reltol=1e-4 trtol=70
+* its other state with no clock edge, a Newton solution rather than a circuit fault. The step
+* control stays at its default: with trtol scaled up to 70 the steps around a clock edge grew so
+* long that the bit-3 flop of another sample flipped at the edge with trim_load low, which a 1 ns
+* step does not show.
+option temp=27 reltol=1e-4
 alter vsupply dc=1.8
 tran 10n 35u
 let vout = v(outp)-v(outn)
@@ -45,7 +45,7 @@ end
 * the corner's temperature and supply, the code loaded at 1.5 us, then 4, 30 and 224 mVpp
 * option has no effect inside a sourced script, so corner.cmd only sets the variable.
 source corner.cmd
-option temp=$corner_temp reltol=1e-4 trtol=70
+option temp=$corner_temp reltol=1e-4
 alter @vamp[pwl] = [ 0 4m 40u 4m 40.002u 30m 75u 30m 75.002u 224m ]
 tran 10n 110u
 let vout = v(outp)-v(outn)
