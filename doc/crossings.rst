@@ -21,8 +21,9 @@ Results
 
 The figures come from one run of ``make crossings`` on commit a4b519e, after the tap copies in
 vga_interp, the wider ladder units, the bandgap's larger pair and mirrors, the whole-macro
-start-up bench and the anchored phase margin. Every row that the benches judge is met at every
-crossing, except that the stability bench gives no margin for vga_amp's common-mode loop at
+start-up bench and the anchored phase margin. The stability bench at ff_hot_low_supply was run
+again on commit 885d61f, after vga_amp's first stage was put on a divider load (below). Every row
+that the benches judge is met at every crossing, except the integrator's clamps at
 ff_hot_low_supply (below).
 
 ==============================  ====================  ================  ===================  ================
@@ -41,7 +42,7 @@ vga_ac, servo corner (kHz)      87                    115               114     
 vga_ac, output CM (V)           0.915                 0.902             0.896                0.872
 detector, balance (dB)          +0.06                 +0.14             -0.07                -0.26
 detector, D (mV)                26.9                  26.3              23.2                 24.0
-stability, worst PM (deg)       70.6 (bandgap)        68.3 (buffer)     none (cmfb, below)   72.2 (ctrl_cm)
+stability, worst PM (deg)       70.6 (bandgap)        68.3 (buffer)     67.8 (clamp_top)     72.2 (ctrl_cm)
 loop, error (dB)                +0.07                 +0.13             -0.04                -0.10
 loop, supply current (mA)       0.526                 0.607             0.682                0.544
 ==============================  ====================  ================  ===================  ================
@@ -49,14 +50,16 @@ loop, supply current (mA)       0.526                 0.607             0.682   
 Failures found at the crossings
 -------------------------------
 
-At ff_hot_low_supply the loop gain of vga_amp's common-mode loop has a sharp peak near 0.4 to
-0.8 MHz (23 dB at vc 0.4 V, 33 dB at 0.85 V), across which its phase rises by a whole turn at
-vc 0.85 and 1.3 V. The phase margin is now unwrapped from the lowest frequency, so that loop
-would read about 437 degrees, and the bench fails it rather than print a margin; the former
-reading, folded into one turn, gave about 77 degrees. Whether the peak is the loop's own or a
-near-zero of the Middlebrook combination has not been run down, so the case is listed in
-``signoff/pending``. Every other loop there has 65.8 degrees or more. The sign-off corners show
-no such peak.
+At ff_hot_low_supply the integrator's clamps miss their limits. The top clamp carries 95 nA at
+vc 1.3 V against the bench's 10 nA, which leaves the op-amp 3.1 dB of DC gain at that vc, and the
+bottom clamp stops vc at 0.149 V, 0.151 V beyond the window against 0.15 V. Every loop there has
+67.8 degrees or more. The run on 41494cc, before the divider load, gave the same clamp figures,
+so the clamps were not changed by it, and the case is listed in ``signoff/pending``. That run also
+showed the integrator's loop gain with its phase climbing half a turn near 0.5 MHz at vc 0.4 and
+0.85 V, because vga_amp's output common mode then followed vc into the detector. With the divider
+load the integrator's loop has 68.5 degrees and the common-mode loop 78.7 degrees there. The sharp
+peak in the common-mode loop that an earlier run at a4b519e found near 0.4 to 0.8 MHz did not
+appear in either run.
 
 Earlier runs of vga_gain and of operating-point decks at these points found three faults, each
 mended and kept as a point of the gain-law work. At ff, 1.62 V and 85 C the gain law collapsed

@@ -89,6 +89,8 @@ R46    serious   ADC kickback read by the detector                        open  
 R47    minor     repeated time stamps stop a bench                        one reader merges equal stamps, fails on backward time      tests/test_spice.py; every whole-loop bench
 R48    serious   what follows the detector's tap is outside the loop      open                                                        open: no sampled bench
 R49    serious   class-A drive of the ADC network                         open                                                        open: no sampled bench
+R50    serious   settling takes up to 35.5 us at 1.62 V and 85 C          vga_amp's first stage on a poly divider at half the         settling_low_supply: settling_low_supply_hot at every corner
+                                                                          supply, tails and sources at quarter density                at 1.62 V and 85 C
 =====  ========  =======================================================  ==========================================================  ============================================================
 
 Cases of the second reading

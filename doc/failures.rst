@@ -602,3 +602,36 @@ Output offset after a gain step (not mended)
   its settled offset is within 3 mV. The low-threshold tap pairs have 1.6 times the VT mismatch,
   and the two-pole ripple filter slowed the loop, so the servo's residue after a gain step grew.
   No fix yet; it is listed in signoff/pending.
+
+Output common mode following vc at 1.62 V and 85 C
+  At 1.62 V and 85 C the settling_low_supply deck took 31.5 us at tt and 35.5 us at ss for the
+  step from 224 to 112 mVpp, and at ff ngspice had not finished after 20 minutes. vga_amp's
+  first-stage tails sat in triode there (0.28 to 0.49 V against 0.32 V of VDSAT), so the tap
+  load's common mode, which moves about 0.2 V over the window because the last tap's tail is
+  tapered, set the first stage's current. Its poly loads to vdd passed that on to the second
+  stage's input, whose tails were in triode too (0.15 to 0.30 V), and the output common mode
+  fell by up to 170 mV from vc 0.3 to 1.3 V. The detector reads a common-mode change below its
+  coupling corner as amplitude, so a term in dvc/dt reached the integrator's input and the loop
+  slowed about twofold. At ff the integrator's loop gain climbed half a turn near 0.5 MHz in the
+  stability bench. The first stage's load is now a poly divider, two units to vdd and two to vss
+  (the same 37.5 kohm, at half the supply), with PMOS sources that carry the tail and correction
+  currents and a flat half unit that lifts the output 0.19 V. The tails, the correction and
+  common-mode tails and the sources copy from quarter-density diodes. The output common mode now
+  moves less than 3 mV over the window at tt, ss and ff at both supply ends and both temperature
+  ends (operating point), and the deck settles in 8 to 15 us at tt, 10 to 17.5 us at ss and 5 to
+  12.5 us at ff (signoff sim before CI, vga_core and setpoint extracted).
+
+Trim register flipped by the step control
+  After the change above, mismatch sample 2 ended +1.10 dB after trim. Its bit-3 flop fell from
+  code 8 to code 0 at the clock edge at 1.5 us, with trim_load low and the gated clock still,
+  so the trim's first reading was -2.52 dB and the trim ran to code 13. The regulation deck had
+  scaled the step control by trtol 70, and the steps around the edge grew long enough for the
+  flop's Newton solution to land in its other state. With a 1 ns step, or with the default
+  trtol, the flop holds and the sample trims to -0.03 dB. The deck now keeps the default step
+  control, which costs about 40 % more time in the regulation runs.
+
+Overload record too short at ss_cold
+  With 224 mVpp arriving on the top clamp, vc overshoots toward its bottom clamp and walks back
+  at the integrator's rate, and at ss_cold the output was flat only from about 38 us. The end of
+  the 40 us record drifted 0.087 dB over its last 6.9 us against 0.086 dB, so the bench gave no
+  time for that run. The record now runs 50 us.

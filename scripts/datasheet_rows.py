@@ -161,7 +161,9 @@ def places(spec, config):
         corners = [typical_corner(config)] if samples else [corner["name"] for corner in config.corners]
     if spec.get("at"):
         names = sorted(spec["at"])
-        combos = itertools.product(*(spec["at"][name] for name in names))
+        # a setting is one value or a list of them
+        choices = [value if isinstance(value, list) else [value] for value in (spec["at"][name] for name in names)]
+        combos = itertools.product(*choices)
         settings = [" ".join(f"{name}={value:g}" for name, value in zip(names, combo)) for combo in combos]
         return [(corner, [f"{corner} {setting}" for setting in settings]) for corner in corners]
     if not samples:

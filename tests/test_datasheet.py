@@ -142,3 +142,16 @@ def test_regulation_plot_needs_the_model_unless_left_out(tmp_path):
 def test_regulation_plot_with_the_model_sweep(tmp_path):
     datasheet_plots.plot_regulation(CASES / "run", tmp_path / "regulation.png", with_model=True)
     assert (tmp_path / "regulation.png").stat().st_size > 0
+
+
+def at_config():
+    from types import SimpleNamespace
+    return SimpleNamespace(path="config.toml", corners=[{"name": "tt", "process": "tt"},
+                                                        {"name": "ss_cold", "process": "ss"}])
+
+
+def test_at_settings_of_one_value_and_of_lists():
+    scalar = datasheet_rows.places({"at": {"vdd": 1.62, "temp": 85}}, at_config())
+    assert scalar == [("tt", ["tt temp=85 vdd=1.62"]), ("ss_cold", ["ss_cold temp=85 vdd=1.62"])]
+    listed = datasheet_rows.places({"at": {"level": [0.224, 0.004]}, "corners": ["ss_cold"]}, at_config())
+    assert listed == [("ss_cold", ["ss_cold level=0.224", "ss_cold level=0.004"])]
