@@ -3,7 +3,7 @@ HOMAGC datasheet
 
 HOMAGC is a baseband automatic gain control macro for SKY130 FMCW radar receivers. It takes the
 beat signal, 4 to 224 mVpp differential, and delivers 250 mVpp differential to the ADC, with a
-control voltage that doubles as a logarithmic RSSI. It draws 0.67 mA from 1.8 V at the typical
+control voltage that doubles as a logarithmic RSSI. It draws 0.72 mA from 1.8 V at the typical
 corner and is trimmed once, at 27 C, through a 4-bit set-point code.
 
 Every figure on this page names the bench that made it and says whether it comes from the
@@ -22,7 +22,11 @@ golden-ratio input resistance, the last one R-0.5R. Its six taps (0 to -43.17 dB
 weak-inversion NMOS transconductor pair, and the pairs' drains are summed in one cascoded load.
 A fixed-gain amplifier (vga_amp) follows, with a common-mode loop and an offset servo. Its gain is
 set by resistor ratios and by gm·R products whose tails are PTAT currents over the loads' own
-poly, so the absolute gain does not move with temperature or process.
+poly, so the absolute gain does not move with temperature or process. The first stage's load is a
+poly divider from vdd to vss, which holds that stage's output near half the supply, and every tail
+copies its current at a quarter of the unit's density. The second stage therefore keeps its
+headroom from 1.62 to 1.98 V, and the output common mode stays where it is as the gain changes.
+That matters to the detector, which would read a moving common mode as amplitude.
 
 The control voltage vc picks the taps. vga_ctrl turns vc, against a poly-referenced pivot, into a
 differential voltage with a PTAT gain, and vga_interp compares it with five thresholds on a
@@ -33,7 +37,7 @@ width and the threshold spacing are both PTAT, the law keeps its shape over temp
 
 The detector is AC-coupled from the output. A min-follower rectifier on both output phases gives
 the mean absolute value, and a replica rectifier on the set-point voltage gives the reference.
-Two real filter poles (about 180 and 420 kHz with the integrator as load, model fit at tt) remove
+Two real filter poles (about 190 and 370 kHz with the integrator as load, model fit at tt) remove
 the ripple at twice the beat frequency. The integrator is a folded-cascode op-amp (80 to 109 dB
 of DC gain in the loop) with a series zero far above the poles (3.9 MHz in the fit at tt), and its
 output is vc. Two clamps, small amplifiers on the op-amp's first-stage output, hold vc within
@@ -55,7 +59,7 @@ Pin            Direction  Function
 vdd, vss       supply     1.62 to 1.98 V
 inp, inn       in         beat signal, 4 to 224 mVpp differential, DC-coupled at the common mode vcm
 vcm            out        common-mode reference for the input driver (about 1.03 V), sinks and sources 70 uA
-outp, outn     out        250 mVpp differential to the ADC, common mode about 0.9 V, up to 1 pF per side
+outp, outn     out        250 mVpp differential to the ADC, common mode 0.84 to 0.94 V, up to 1 pF per side
 rssi           out        the control voltage vc, falling 23 mV per dB of input, up to 1 pF
 trim0..trim3   in         set-point code, 0.25 dB per code, code 8 nominal
 trim_load      in         trim0..trim3 are captured on each rising clk while trim_load is high
@@ -86,9 +90,9 @@ Control window and gain law
 ---------------------------
 
 The window is 0.3 to 1.3 V at every corner, and higher vc means higher gain. From the vga_gain
-bench of the sign-off run, the gain at 2 MHz spans 43.6 dB at tt, 44.1 dB at ss_cold and 42.9 dB
+bench of the sign-off run, the gain at 2 MHz spans 43.7 dB at tt, 44.1 dB at ss_cold and 42.9 dB
 at ff_hot, about 43 dB/V, and stays within -0.69 to +0.83 dB of its best-fit line. The window top
-gives at least 38.6 dB and the bottom at most -2.5 dB at every corner, against the 35.9 and
+gives at least 38.9 dB and the bottom at most -3.9 dB at every corner, against the 35.9 and
 0.95 dB that 4 and 224 mVpp need.
 
 .. image:: gain_vs_vc.png
@@ -99,8 +103,8 @@ thresholds theta_k and a common width w, tap k gets the share
     s_k = 1 / (1 + exp(-(vc - theta_k) / w)),   share_0 = s_1,   share_k = s_(k+1) · (1 - s_1) ... (1 - s_k)
 
 and the gain is 20 log10 of the sum of the shares times each tap's gain. At tt the fit gives
-thresholds of 1.219, 1.050, 0.831, 0.664 and 0.420 V, a width of 52 mV and tap gains of 40.6,
-31.1, 22.7, 14.2, 5.8 and -5.2 dB, within 0.01 dB of the transistors at every point (model run of
+thresholds of 1.237, 1.070, 0.850, 0.682 and 0.436 V, a width of 53 mV and tap gains of 40.9,
+31.3, 23.0, 14.5, 6.0 and -6.0 dB, within 0.01 dB of the transistors at every point (model run of
 the sign-off, at every corner in its log).
 
 RSSI
@@ -113,7 +117,7 @@ conformance is the largest distance of a point from the line, in dB of input.
 .. include:: datasheet_rssi.rst
 
 The slope follows the gain law, so it is about -23 mV/dB at every corner. The local slope of the
-law varies between the taps, from about 31 to 53 dB/V at tt in the model, and that is what the
+law varies between the taps, from about 31 to 57 dB/V at tt in the model, and that is what the
 conformance shows.
 
 Regulation and trim
@@ -121,8 +125,8 @@ Regulation and trim
 
 The regulated amplitude is set by the set-point, 250 mVpp at code 8 by design, and each code moves
 it by 0.25 dB (code 0 is -2.0 dB and code 15 is +1.75 dB). Untrimmed, the regulated output at
-30 mVpp is within +-0.05 dB of 250 mVpp at the three corners, and on the eight mismatch samples
-the untrimmed amplitude ranges from 237 to 258 mVpp.
+30 mVpp is within 0.00 to +0.07 dB of 250 mVpp at the three corners, and on the eight mismatch
+samples the untrimmed amplitude ranges from 241 to 263 mVpp.
 
 The production trim is ``homagc/trim.py``:
 
@@ -141,11 +145,13 @@ mismatch sample moved 0.30 dB per code, and a trim from one reading left it 0.39
 The regulation bench runs exactly this inside one ngspice session, loading each code through
 trim_load and clk with real edges, then runs 4, 30 and 224 mVpp at the corner's temperature and
 supply. Each reading, in the trim and at each level, is taken only once the loop has settled
-(less than 0.086 dB of drift over the 6.9 us before it). The result after trim is within -0.01
-to +0.03 dB at the three corners and within -0.12 to +0.14 dB on the eight mismatch samples, of
-which five needed a second reading (schematic, vga_core and setpoint extracted, sign-off run of
-signoff/homagc.toml). The output offset after trim is within -6.7 to +4.7 mV on the same
-samples, settled and 20 us after each level step. The model carries the full sweep from 4 to
+(less than 0.086 dB of drift over the 6.9 us before it). The result after trim is within +0.02
+to +0.04 dB at the three corners and within -0.12 to +0.13 dB on the eight mismatch samples, of
+which four needed a second reading (schematic, vga_core and setpoint extracted, sign-off run of
+signoff/homagc.toml). Settled, the output offset after trim is within -3.6 to +11.1 mV on the
+same samples. 20 us after a level step it is within -10.2 to +11.1 mV on seven of them, and
+sample 1 reads -32.3 mV after the step to 224 mVpp and +20.4 mV after the step to 30 mVpp
+(Known limits). The model carries the full sweep from 4 to
 224 mVpp in 1 dB steps, trimmed on its own amplitude at 30 mVpp, and stays flat across it.
 
 .. image:: regulation.png
@@ -174,18 +180,22 @@ uses).
 
 .. include:: datasheet_model.rst
 
-The loop's unity-gain frequency follows the local slope of the gain law, between about 34 and
+The loop's unity-gain frequency follows the local slope of the gain law, between about 33 and
 65 kHz over the input range and the corners, so the 23 kHz that a 20 us settling needs holds at
-every level. The phase margin is 63.5 to 77.7 degrees over the levels and corners: the ripple
+every level. The phase margin is 63.9 to 77.6 degrees over the levels and corners: the ripple
 filter's two poles cost about 20 degrees at the fastest level, which is what holds the gain
 modulation at a 0.5 MHz beat within 0.1 dB.
 The agreement bench compares the model's settled vc with the whole macro on transistors at 4, 30
 and 224 mVpp at each corner. The difference, in dB of gain through the local slope, is within
--0.18 to +0.13 dB (the rows table has each figure). The model also runs the settling bench's
-steps, and settles in 3.8 to 9.4 us where the transistors take 7 to 11.5 us.
+-0.16 to +0.12 dB (the rows table has each figure). The model also runs the settling bench's
+steps, and settles in 3.8 to 9.6 us where the transistors take 7 to 12 us.
 
-A 6 dB step settles to within 0.5 dB in 7 to 11.5 us at every corner (settling bench, schematic).
-The plot shows the step from 30 to 60 mVpp.
+A 6 dB step settles to within 0.5 dB in 7 to 12 us at every corner (settling bench, schematic).
+At 1.62 V and 85 C, where the supply range's low end meets the temperature range's high end, the
+steps at 4 and 112 mVpp settle in 8 to 15 us at tt, 10 to 17.5 us at ss and 5 to 12.5 us at ff
+(settling_low_supply bench, schematic). Between the levels the output common mode moves 1.4 mV or
+less there and 0.7 mV at the three corners, so the detector sees no common-mode change that it
+could take for amplitude. The plot shows the step from 30 to 60 mVpp.
 
 .. image:: settling.png
 
@@ -209,10 +219,10 @@ At 0.5 MHz the detector's AC coupling loses amplitude that its DC replica does n
 lifts the output by that loss: +0.19 dB at ff_hot, where the coupling corner is highest (about
 103 kHz). The ripple at twice the beat reaches vc through the detector's two filter poles. Its
 gain modulation, vc's peak-to-peak ripple times the steepest local slope of the window at the beat
-(about 55 dB/V), is 0.075 dB at ff_hot and less at the other corners. At 10 MHz the off tap pairs'
+(about 55 dB/V), is 0.074 dB at ff_hot and less at the other corners. At 10 MHz the off tap pairs'
 overlap capacitance would feed the input into the summing nodes; cross-coupled neutralisers on
-taps 0 to 2 cancel it, so the window bottom reads -4.0 to -5.9 dB at 10 MHz over the corners, and
-the window top 38.3 dB or more (vga_gain, schematic with the core extracted).
+taps 0 to 2 cancel it, so the window bottom reads -4.1 to -6.4 dB at 10 MHz over the corners, and
+the window top 37.8 dB or more (vga_gain, schematic with the core extracted).
 
 .. include:: edges.rst
 
@@ -220,7 +230,7 @@ Start-up and acquisition
 ------------------------
 
 Inside the macro, with every block as its load, the bandgap and the PTAT unit are within their
-ranges and within 5 % of their final values no later than 1.34 us after the supply reaches its
+ranges and within 5 % of their final values no later than 1.33 us after the supply reaches its
 value, for ramps of 1 and 20 us, at every corner (startup bench, schematic). vbg settles at 0.894
 to 0.903 V and the PTAT unit within +2.1 to +5.5 % of its law over the corners.
 
@@ -231,18 +241,18 @@ no clamp current reaches the integrating capacitor. The clamps stop vc at about 
 (stability bench, schematic, which also shows each clamp's loop stable on its limit).
 
 The acquisition bench starts the loop with no vc preset. The loop reaches 250 mVpp within 0.5 dB
-in these times (schematic, CI run of c1cb78c):
+in these times (schematic, CI run of 2a52a28):
 
 =====================================================  ========  ========  ========
 Run                                                    tt        ss_cold   ff_hot
 =====================================================  ========  ========  ========
-supply ramp with 4 mVpp present                        35 us     41.5 us   28 us
-supply ramp with 224 mVpp present                      34.5 us   41.5 us   27 us
-224 mVpp arriving, vc on its top clamp                 21 us     23 us     18 us
+supply ramp with 4 mVpp present                        35 us     42 us     27.5 us
+supply ramp with 224 mVpp present                      34.5 us   42 us     27 us
+224 mVpp arriving, vc on its top clamp                 20.5 us   21.5 us   18 us
 4 mVpp arriving, vc on its bottom clamp after 800 mVpp 37 us     37 us     34 us
 =====================================================  ========  ========  ========
 
-None of the loops latches, and the final error is within +0.01 to +0.06 dB. Each run's end is
+None of the loops latches, and the final error is within +0.03 to +0.06 dB. Each run's end is
 judged settled before its error is read. The 35 us of our own row is missed at tt and ss_cold.
 From the bottom clamp the detector's error is at most about its sensitivity D, so vc walks up at
 the integrator's rate for that error. After a supply ramp at ss_cold the detector's coupled gates
@@ -251,12 +261,12 @@ take most of the time to settle to their bias.
 Noise and bandwidth
 -------------------
 
-At maximum gain the input-referred noise at 1 MHz is 16.2 nV/rtHz at tt, 14.1 at ss_cold and
-17.9 at ff_hot, with both drawn blocks extracted. At tt the tap pair gives 15.1 nV/rtHz of it, the
-tap load 3.6, the ladder and the source 2.3 and vga_amp 4.1. The stretch of 15 nV/rtHz is met at
-ss_cold only. Below the offset servo's corner (68 to 111 kHz) the gain falls, so the
-input-referred noise rises there. The -3 dB bandwidth at maximum gain is 20.5 MHz at tt, 18.7 MHz
-at ss_cold and 22.8 MHz at ff_hot.
+At maximum gain the input-referred noise at 1 MHz is 16.4 nV/rtHz at tt, 14.2 at ss_cold and
+18.2 at ff_hot, with both drawn blocks extracted. At tt the tap pair gives 15.1 nV/rtHz of it, the
+tap load 3.6, the ladder and the source 2.3 and vga_amp 4.8. The stretch of 15 nV/rtHz is met at
+ss_cold only. Below the offset servo's corner (65 to 106 kHz) the gain falls, so the
+input-referred noise rises there. The -3 dB bandwidth at maximum gain is 19.5 MHz at tt, 17.7 MHz
+at ss_cold and 21.8 MHz at ff_hot.
 
 .. image:: noise.png
 
@@ -290,14 +300,15 @@ Known limits
 ------------
 
 Two rows of our own are missed. The acquisition time of 35 us is missed at tt (37 us from the
-bottom clamp) and ss_cold (41.5 us after a supply ramp, 37 us from the bottom clamp), for the
-reasons under Start-up and acquisition. The output offset 20 us after the step to 224 mVpp reads
--33.2 mV on one of the eight mismatch samples against +-20 mV, while settled it is within 3 mV:
+bottom clamp) and ss_cold (42 us after a supply ramp, 37 us from the bottom clamp), for the
+reasons under Start-up and acquisition. On one of the eight mismatch samples the output offset
+20 us after a level step reads -32.3 mV (to 224 mVpp) and +20.4 mV (to 30 mVpp) against +-20 mV,
+while settled it is within 3.1 mV:
 the low-threshold tap pairs have 1.6 times the VT mismatch of the former ones, and the loop is
 slower with the two-pole ripple filter, so the servo's residue after a gain step is larger. The
 detector's coupling corner is about 84 kHz at tt and 103 kHz at ff_hot rather than the 50 kHz
 planned, which costs +0.19 dB at the beat band's low edge at ff_hot. On the eight mismatch samples
-the gain law's error against its line is -0.97 to +0.72 dB against +-1 dB (vga_gain, schematic
+the gain law's error against its line is -0.97 to +0.73 dB against +-1 dB (vga_gain, schematic
 with the core extracted), with sample 3 flattening at the window top. The noise stretch of
 15 nV/rtHz is met at ss_cold only. The model works on the signal's envelope. It leaves out the
 ripple at twice the beat frequency, the output offset and the servo, the clamps and the static

@@ -82,8 +82,8 @@ R43    serious   acquisition from the bottom clamp never run              bottom
                                                                                                                                       (homagc:spec:acquisition_time)
 R44    minor     ripple filter, droop, trim in hold, steering offset      steering pairs at 16 um2 (0.07 dB at 27 C); ripple filter   vga_gain on the samples; beat_low; the rest open
                                                                           of two real poles; droop and trim in hold open
-R45    serious   CI CPU time past 200 minutes with the new runs           CPU time per bench printed by .ci/run; regulation at the    open: 245 CPU-minutes, 37.1 min on 8 cores in the run of
-                                                                          default step control (308 to 227 s a run)                   c1cb78c (ci_time in signoff/pending); .ci/run
+R45    serious   CI CPU time past 200 minutes with the new runs           CPU time per bench printed by .ci/run; regulation at the    open: 665 CPU-minutes, 95.5 min on this 8-core machine in
+                                                                          default step control                                        the run of 2a52a28 (ci_time in signoff/pending); .ci/run
                                                                                                                                       (scripts/cpu_time.py)
 R46    serious   ADC kickback read by the detector                        open                                                        open: no sampled bench
 R47    minor     repeated time stamps stop a bench                        one reader merges equal stamps, fails on backward time      tests/test_spice.py; every whole-loop bench

@@ -20,10 +20,11 @@ Every block is transistors and kit resistors and capacitors, and the ladder and 
 of the specification are met at tt, ss_cold and ff_hot and, where they have samples, on the eight
 mismatch samples, and so are the three rows of the Verilog-A loop model. The loop holds its level
 at both ends of a 0.5 to 10 MHz beat band and with the driver's common mode 100 mV either side of
-vcm, by rows of our own. Two rows of our own are missed and listed in `signoff/pending`: the
-acquisition time, tightened to 35 us (37 us at tt and 41.5 us at ss_cold), and the output offset
-20 us after a gain step on one mismatch sample (-33.2 mV against +-20 mV). The last CI run took
-37 minutes and 245 CPU-minutes, beyond the 30 minutes and about 200 CPU-minutes that CI aims at.
+vcm, and the settling row holds at 1.62 V and 85 C as well, by rows of our own. Two rows of our
+own are missed and listed in `signoff/pending`: the acquisition time, tightened to 35 us (37 us at
+tt and 42 us at ss_cold), and the output offset 20 us after a gain step on one mismatch sample
+(-32.3 mV against +-20 mV). The last CI run took 95.5 minutes and 665 CPU-minutes on this 8-core
+machine, far beyond the 30 minutes and about 200 CPU-minutes that CI aims at.
 `doc/datasheet.rst` is the datasheet.
 
 The eight analog leaf cells are xschem schematics in `xschem/` (a symbol and a schematic each,
@@ -40,7 +41,7 @@ kit's SPICE of its cells has no junction areas).
 | vga_core | golden-ratio ladder (1.47 kohm units on 5.73 um high_po poly, about 0.2 % sigma each, in one column with a dummy at each end; last section R-0.5R with its centre at vcm), six low-threshold NMOS tap pairs in weak inversion and cross-coupled neutralisers on taps 0 to 2, drawn common-centroid with the drain buses swapped row to row (11042 um2) |
 | vga_interp | five weak-inversion steering pairs (16 um2 per device) in a cascade on a PTAT replica current, thresholds on PTAT-fed poly strings, tap tails copied up in strong inversion (0.25 V or more of overdrive at ss_cold, Ie 24 uA PTAT), leakage return |
 | vga_ctrl | vc to vcp/vcn about the pivot through poly and a translinear cell with a PTAT over flat current gain, common-mode loop on vcp/vcn |
-| vga_amp | cascoded 48 kohm tap loads (tap-stage gain 12), two resistor-ratio stages on PTAT tails, split-load common-mode loop, offset servo (70 to 120 kHz corner) on stacked sense tails |
+| vga_amp | cascoded 48 kohm tap loads (tap-stage gain 12), two resistor-ratio stages on PTAT tails copied at quarter density, the first loaded by a poly divider at half the supply so that the output common mode holds from 1.62 to 1.98 V whatever the gain, split-load common-mode loop, offset servo (65 to 106 kHz corner) on stacked sense tails |
 | det | AC coupling (290 kohm and 6 pF), min-follower full-wave rectifier and its replica on the set-point, a ripple filter of two real poles, tails at low density on their own low-threshold diode, sized for matching |
 | setpoint | buffered bandgap voltage into a 16-tap poly string, 0.25 dB per tap, drawn in Magic (9996 um2) |
 | integ | folded-cascode op-amp integrator (98 dB or more at the detector's common mode) with a series zero near 1.6 MHz, and vc clamps at about 0.16 to 0.19 V and 1.36 to 1.43 V that act on the first stage's output, never on Cint |
@@ -51,41 +52,42 @@ kit's SPICE of its cells has no junction areas).
 
 `doc/datasheet.rst` is the datasheet, with every row at every corner, its margin and its source
 in a table generated from the sign-off runs. The figures below come from the same runs:
-`signoff run` of each configuration in `.ci/run` on a clean clone of this tree at commit c1cb78c. `vga_core` and
+`signoff run` of each configuration in `.ci/run` on a clean clone of this tree at commit 2a52a28. `vga_core` and
 `setpoint` are their extracted layouts (capacitance only) in every run and the other blocks are
 schematic, so `signoff` labels the figures "schematic"; the three rows of the model bench and
 the agreement bench come from the Verilog-A model.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt, regulated output (30 mVpp, code 8) | +-1 dB | +0.03 dB | | | met |
-| function | +-1.5 dB | +0.03 dB | -0.02 dB | +0.03 dB | met |
-| supply_current | 1.2 mA | 0.667 mA | | | met |
-| gain_range, window top minus bottom | 40 dB | 43.63 dB | 44.10 dB | 42.87 dB | met |
+| function_tt, regulated output (30 mVpp, code 8) | +-1 dB | +0.04 dB | | | met |
+| function | +-1.5 dB | +0.04 dB | -0.01 dB | +0.03 dB | met |
+| supply_current | 1.2 mA | 0.720 mA | | | met |
+| gain_range, window top minus bottom | 40 dB | 43.65 dB | 44.13 dB | 42.87 dB | met |
 | gain_error | +-1 dB | -0.58/+0.66 dB | -0.64/+0.51 dB | -0.69/+0.83 dB | met |
-| gain_error_mismatch (own row), 8 samples at tt | +-1 dB | -0.97/+0.72 dB | | | met |
-| slope_in_use (own row), 4 to 224 mVpp | 20 dB/V | 32.0 dB/V | 36.5 dB/V | 29.1 dB/V | met |
-| slope_in_use_mismatch (own row), 8 samples at tt | 20 dB/V | 30.4 to 33.8 dB/V | | | met |
-| noise, core extracted | 25 nV/rtHz | 16.2 | 14.1 | 17.9 | met (stretch 15 met at ss_cold only) |
-| bandwidth, core extracted | 10 MHz | 20.5 MHz | 18.7 MHz | 22.8 MHz | met |
-| regulation, 4/30/224 mVpp after the closed trim | +-0.5 dB | +0.02 to +0.04 dB | +0.02 to +0.03 dB | +0.03 dB | met |
-| regulation_mismatch, 8 samples at tt | +-0.5 dB | -0.04 to +0.10 dB | | | met |
-| output_offset (own row), 8 samples at tt | +-20 mV | -33.2 to +16.7 mV | | | missed (pending) |
-| settling, 6 dB steps at 4, 30 and 112 mVpp | 20 us | 8.5 to 11.5 us | 9 to 11.5 us | 7 to 11.5 us | met |
-| acquisition_error (own row), four runs | +-1.5 dB | +0.03 to +0.04 dB | +0.02 to +0.06 dB | +0.01 to +0.04 dB | met |
-| acquisition_time (own row), four runs | 35 us | 21 to 37 us | 23 to 41.5 us | 18 to 34 us | missed (pending) |
-| common_mode_error (own row), driver 100 mV above and below vcm | +-0.5 dB | | +0.02 to +0.03 dB | | met |
+| gain_error_mismatch (own row), 8 samples at tt | +-1 dB | -0.97/+0.73 dB | | | met |
+| slope_in_use (own row), 4 to 224 mVpp | 20 dB/V | 32.0 dB/V | 36.6 dB/V | 29.1 dB/V | met |
+| slope_in_use_mismatch (own row), 8 samples at tt | 20 dB/V | 30.8 to 33.9 dB/V | | | met |
+| noise, core extracted | 25 nV/rtHz | 16.4 | 14.2 | 18.2 | met (stretch 15 met at ss_cold only) |
+| bandwidth, core extracted | 10 MHz | 19.5 MHz | 17.7 MHz | 21.8 MHz | met |
+| regulation, 4/30/224 mVpp after the closed trim | +-0.5 dB | +0.02 to +0.04 dB | +0.03 dB | +0.03 to +0.04 dB | met |
+| regulation_mismatch, 8 samples at tt | +-0.5 dB | -0.12 to +0.13 dB | | | met |
+| output_offset (own row), 8 samples at tt | +-20 mV | -32.3 to +20.4 mV | | | missed (pending) |
+| settling, 6 dB steps at 4, 30 and 112 mVpp | 20 us | 8.5 to 12 us | 9 to 12 us | 7 to 11.5 us | met |
+| settling_low_supply_hot (own row), 6 dB steps at 4 and 112 mVpp at 1.62 V and 85 C, with each corner's process, R and C | 20 us | 8 to 15 us | 10 to 17.5 us | 5 to 12.5 us | met |
+| acquisition_error (own row), four runs | +-1.5 dB | +0.03 to +0.04 dB | +0.03 to +0.06 dB | +0.03 to +0.04 dB | met |
+| acquisition_time (own row), four runs | 35 us | 20.5 to 37 us | 21.5 to 42 us | 18 to 34 us | missed (pending) |
+| common_mode_error (own row), driver 100 mV above and below vcm | +-0.5 dB | | +0.03 dB | | met |
 | low_beat_error (own row), 0.5 MHz | +-0.5 dB | | | +0.19 dB | met |
-| low_beat_modulation (own row), 0.5 MHz, steepest slope | 0.1 dB | | | 0.075 dB | met |
-| high_beat_error (own row), 10 MHz | +-0.5 dB | | +0.01 to +0.02 dB | | met |
+| low_beat_modulation (own row), 0.5 MHz, steepest slope | 0.1 dB | | | 0.074 dB | met |
+| high_beat_error (own row), 10 MHz | +-0.5 dB | | +0.01 dB | | met |
 | amplifier_stability | 45 deg | 68.3 deg (ptat) | 63.8 deg (bandgap) | 67.3 deg (integ) | met |
 | integrator_dc_gain (own row) | 72 dB | 99.5 dB | 98.2 dB | 80.5 dB | met |
-| bias_startup, whole macro on two ramps | 10 us | 1.19 us | 1.13 us | 1.32 us | met |
+| bias_startup, whole macro on two ramps | 10 us | 1.20 us | 1.14 us | 1.33 us | met |
 | bandgap_voltage (own row) | 0.869 to 0.934 V | 0.900 V | 0.894 V | 0.903 V | met |
 | ptat_unit (own row), np against VT ln 8 over its poly | +-10 % | +3.4 % | +2.1 % | +5.5 % | met |
-| phase_margin, model | 60 deg | 64.3 deg | 63.6 deg | 67.2 deg | met |
-| model_regulation, 4 to 224 mVpp in 1 dB steps | +-0.5 dB | -0.01 dB | +0.04 dB | +0.02 dB | met |
-| model_agreement, settled vc at 4/30/224 mVpp | +-1 dB | -0.16 to +0.11 dB | -0.18 to +0.13 dB | -0.11 to +0.04 dB | met |
+| phase_margin, model | 60 deg | 64.9 deg | 63.9 deg | 67.1 deg | met |
+| model_regulation, 4 to 224 mVpp in 1 dB steps | +-0.5 dB | -0.004 dB | +0.03 dB | +0.03 dB | met |
+| model_agreement, settled vc at 4/30/224 mVpp | +-1 dB | -0.15 to +0.11 dB | -0.16 to +0.12 dB | -0.10 to +0.05 dB | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | met (Icarus, RTL) |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 36.2 ns, 0.095 ns | | | met (stock flow, ss_100C_1v60 and ff_n40C_1v95) |
 
@@ -96,9 +98,9 @@ corner against 43.17 +-0.1 dB) and the set-point's step between neighbouring cod
 0.264 dB against 0.2 to 0.3 dB), both on the extracted layout.
 
 The benches print more than the rows judge. vga_gain gives the measured span (window top minus
-bottom, the gain_range figure), the gain at the window ends at 2 MHz (39.6 and -4.1 dB at tt; on
-the eight samples the top is 37.9 to 40.1 dB and the bottom -4.9 to -2.7 dB) and at 10 MHz (top
-38.3 to 38.8 dB and bottom -5.9 to -4.0 dB over the corners, top 37.1 dB or more on the samples at
+bottom, the gain_range figure), the gain at the window ends at 2 MHz (39.4 and -4.2 dB at tt; on
+the eight samples the top is 37.7 to 40.0 dB and the bottom -5.1 to -3.0 dB) and at 10 MHz (top
+37.8 to 38.5 dB and bottom -6.4 to -4.1 dB over the corners, top 36.8 dB or more on the samples at
 tt), the fitted line's span and
 the local slopes, the smallest over the gains that 4 to 224 mVpp use judged by slope_in_use.
 That row's 20 dB/V comes from f_u = (ln10/20) S D / (2 pi Rint Cint): at ss_cold, the corner
@@ -106,6 +108,8 @@ with the smallest D/(Rint Cint) in the model's fits, f_u is about 1.25 kHz per d
 that a 20 us settling needs asks for 18.5 dB/V. vga_ac gives the noise contributors at maximum
 gain, the servo's corner, and the tap stack's headroom with tap 0's gates 0.1 V either side of
 vcm. The edges benches give vc's ripple, the gain law's local slope at the settled vc and vcm. The
+settling benches give the output common mode at each level (0.7 mV of spread at the three corners
+and 1.4 mV or less at 1.62 V and 85 C). The
 regulation bench gives each trim measurement (code, error and
 drift), the final code, the settled vc at each level as the RSSI reading (about -23 mV/dB), the
 set-point's drift from 27 C and the spread between levels. The model bench gives its fitted
@@ -131,13 +135,14 @@ keeps only 0.03 dB of its +-1 dB: sample 3 flattens at the window top, where tap
 the current. The acquisition time misses its 35 us: 4 mVpp arriving with vc on its bottom clamp
 walks up at the integrator's rate for an error of about D (37 us at tt and ss_cold), and after a
 supply ramp at ss_cold the detector's coupled gates settle for about 40 us. The output offset 20 us
-after the step to 224 mVpp reads -33.2 mV on one sample (settled, within 3 mV), because the
+after the steps to 224 and 30 mVpp reads -32.3 and +20.4 mV on one sample (settled, within
+3.1 mV), because the
 low-threshold tap pairs have 1.6 times the VT mismatch and the loop is slower with the two-pole
 ripple filter. The detector's coupling corner is about 84 kHz at tt and 103 kHz at ff_hot, not the
 50 kHz of the plan, so the beat band's low edge reads +0.19 dB at ff_hot: a 727 kohm feed met the
 corner but slowed the coupled gates' common mode so much that power-up at ss_cold did not settle
-in 70 us (`doc/failures.rst`). The noise stretch of 15 nV/rtHz is met at ss_cold only (14.1) and
-missed at tt (16.2) and ff_hot (17.9).
+in 70 us (`doc/failures.rst`). The noise stretch of 15 nV/rtHz is met at ss_cold only (14.2) and
+missed at tt (16.4) and ff_hot (18.2).
 
 ![Whole loop at tt](doc/loop_tt.png)
 
@@ -156,18 +161,19 @@ bias_startup, with vbg stuck near 0 V). In the logic: an off-by-one reset code (
 gates on the wrong tap (LVS) and the last ladder shunt drawn as one unit (the ladder row) in the
 core, and a set-point segment in the wrong poly in the schematic but not in the drawn cell (LVS).
 
-On 8 cores the whole CI run (`.ci/run` on a clean clone of c1cb78c with an empty HOME, the stock
-flow included) took 2224 s (37.1 minutes), with 2178 s in `signoff run signoff/homagc.toml` and
-10 s and 7 s for the two drawn blocks, and 245 CPU-minutes in all (regulation 70, settling 39,
-agreement 27, acquisition 25, stability 21, beat_high 11, model 10, common_mode 9, as `.ci/run`
-prints them). That is beyond the 30-minute aim and the 200 CPU-minutes that keep a 2-core machine
-within CI's 120 minutes, and it is listed in `signoff/pending`. The edges benches run at reltol
-1e-5 (`doc/failures.rst` says why), a 10 MHz run takes about 5 CPU-minutes, and the slower loop
-lengthened the whole-loop runs. On that clone `signoff run` ends in SIGNOFF PASS for the two drawn
-blocks and in SIGNOFF FAIL for `signoff/homagc.toml`, whose only unmet rows are output_offset
-(listed in `signoff/pending` after the run) and acquisition_time (listed). `make loop` as the
-first command on a fresh clone of the next commit, with an empty HOME, worked (251.0 mVpp,
-+0.03 dB, vc 0.813 V).
+On this 8-core machine the whole CI run (`.ci/run` on a clean clone of 2a52a28 with an empty
+HOME, the stock flow included) took 5730 s (95.5 minutes), with 5663 s in `signoff run
+signoff/homagc.toml` and 17 s and 12 s for the two drawn blocks, and 665 CPU-minutes in all
+(regulation 211, settling_low_supply 71, settling 68, acquisition 57, agreement 56, stability 53,
+model 24, common_mode 19, as `.ci/run` prints them). The machine runs each deck about twice as
+slowly under full load as the one that ran CI of c1cb78c (245 CPU-minutes in 37.1 minutes):
+stability, whose decks changed only by vga_amp's new devices, took 53 CPU-minutes against 21.
+Since that run the settling deck at 1.62 V and 85 C was added, and the regulation runs went back
+to the default step control (`doc/failures.rst` says why), which costs them about 40 %. Either
+way the run is beyond the 30-minute aim and the 200 CPU-minutes that keep a 2-core machine within
+CI's 120 minutes, and it is listed in `signoff/pending`. On that clone `signoff run` ends in
+SIGNOFF PASS for the two drawn blocks and in SIGNOFF OPEN for `signoff/homagc.toml`, whose only
+unmet rows are output_offset and acquisition_time, both listed.
 
 ## Sign-off
 
@@ -177,8 +183,8 @@ everything that failed is listed in `signoff/pending`. There are three configura
 `signoff/homagc.toml` (kind models) holds every row of the specification and our own rows on the
 whole macro, and `signoff/homagc_core.toml` and `signoff/homagc_setpoint.toml` (kind analog) sign
 off the two drawn blocks alone. `signoff/pending` holds the two rows of our own that are missed
-(acquisition_time, output_offset), the CI time, the detector's coupling corner, the common-mode
-loop's phase at one crossing and the review's findings that no run covers yet.
+(acquisition_time, output_offset), the CI time, the detector's coupling corner, the integrator's
+clamps at one crossing and the review's findings that no run covers yet.
 
 | Bench | What it runs |
 |---|---|
@@ -186,6 +192,7 @@ loop's phase at one crossing and the review's findings that no run covers yet.
 | vga_gain, vga_ac | vga with the bias and the detector as its load: gain law at 2 MHz with the window ends and local slopes, also on the mismatch samples; bandwidth and .noise at maximum gain with the contributors |
 | regulation | command: the closed production trim (`homagc/trim.py`) at 27 C and 1.8 V, each code loaded through trim_load and clk, then 4, 30 and 224 mVpp at the corner, with the output offset settled and 20 us after each step |
 | settling | whole macro, 6 dB steps 4 to 8, 30 to 60 and 112 to 224 mVpp, each both ways |
+| settling_low_supply | the same at 1.62 V and 85 C, 6 dB steps 4 to 8 and 112 to 224 mVpp, each both ways, each level held 60 us; both settling decks print the output common mode at each level |
 | acquisition | whole macro with no vc preset: a supply ramp with 4 and with 224 mVpp present, 224 mVpp arriving with vc on its top clamp, and 4 mVpp arriving with vc on its bottom clamp after 800 mVpp |
 | common_mode, beat_low, beat_high | whole macro at code 8, 4 and 224 mVpp, one body (`benches/edges.spice`): the driver's common mode 100 mV above and below vcm at 2 MHz, and the beat band's edges of 0.5 and 10 MHz; each prints vc's ripple and the gain law's local slope at the beat (beat_low also the steepest slope of the window), run at reltol 1e-5 |
 | detector | the detector driven by the VGA at a fixed vc: balance amplitude, sensitivity D, common mode, coupling corner and loss at 0.5 MHz, both tails' VDS and VDSAT (for the crossings and the loop budget; no row) |
